@@ -1,0 +1,5 @@
+import sys
+
+from uttile.cli import main
+
+sys.exit(main())

@@ -1,0 +1,95 @@
+"""Circuit descriptions of the leaf cells and the plain SPICE writer."""
+
+import importlib.util
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+LENGTH = 0.13
+
+
+class CircuitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float = LENGTH
+
+    @property
+    def bulk(self):
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def _add(self, kind, name, drain, gate, source, width, length):
+        if any(device.name == name for device in self.devices):
+            raise CircuitError(f"{self.name}: device {name} is described twice")
+        self.devices.append(Device(name, kind, drain, gate, source, width, length))
+
+    def nmos(self, name, d, g, s, w, l=LENGTH):
+        self._add("nmos", name, d, g, s, w, l)
+
+    def pmos(self, name, d, g, s, w, l=LENGTH):
+        self._add("pmos", name, d, g, s, w, l)
+
+    def nets(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found.update((device.drain, device.gate, device.source, device.bulk))
+        return found
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise CircuitError(f"{self.name} has no device {name}")
+
+
+def _size(value_um):
+    return f"{value_um * 1000:.0f}n"
+
+
+def write_spice(circuit):
+    lines = [
+        f"* {circuit.name}: schematic written by uttile.circuits from cells/{circuit.name}/circuit.py",
+        f".subckt {circuit.name} {' '.join(circuit.ports)}",
+    ]
+    for device in circuit.devices:
+        lines.append(
+            f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+            f"{device.model} w={_size(device.width)} l={_size(device.length)} ng=1 m=1"
+        )
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def load(cell_dir):
+    """The Circuit that cells/NAME/circuit.py describes."""
+    path = Path(cell_dir) / "circuit.py"
+    if not path.is_file():
+        raise CircuitError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location(f"uttile_cell_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not hasattr(module, "circuit"):
+        raise CircuitError(f"{path} has no function circuit()")
+    circuit = module.circuit()
+    if circuit.name != path.parent.name:
+        raise CircuitError(f"{path} describes {circuit.name}, not {path.parent.name}")
+    return circuit

@@ -1,0 +1,155 @@
+"""A small maze router for the nets that a stick diagram asks to have routed."""
+
+import heapq
+
+import klayout.db as db
+
+COST = {"Metal1": 3, "Metal1_vertical": 2, "Metal2": 1, "Metal2_vertical": 4, "via": 4}
+
+
+class RouteError(Exception):
+    pass
+
+
+class Router:
+    """Routes on the grid of slot centres and tracks, keeping every space rule to the other nets."""
+
+    def __init__(self, converter):
+        self.c = converter
+        rule = converter.rule
+        self.width = {"Metal1": rule("M1.a"), "Metal2": rule("Mn.a")}
+        self.space = {"Metal1": rule("M1.b"), "Metal2": rule("Mn.b"), "Via1": rule("V1.b")}
+        self.via_half = rule("V1.a") // 2
+        self.via_side, self.via_cap = rule("V1.c"), rule("V1.c1")
+        self.metal2_side = max(rule("Mn.c"), (rule("Mn.a") - 2 * self.via_half + 1) // 2)
+        self.xs = [converter.x_centre(i) for i in range(len(converter.slot_left))]
+        names = ["n"] + sorted((k for k in converter.tracks if k.startswith("m")), key=lambda k: converter.tracks[k])
+        self.ys = [converter.tracks[name] for name in names]
+
+    def _index(self):
+        boxes = {"Metal1": {}, "Metal2": {}, "Via1": {}}
+        for layer, box, net, _ in self.c.shapes:
+            if layer in boxes:
+                boxes[layer].setdefault(net, []).append(box)
+        return boxes
+
+    def segment(self, layer, a, b):
+        half = self.width[layer] // 2
+        (x1, y1), (x2, y2) = a, b
+        return db.Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def via_shapes(self, point):
+        x, y = point
+        h = self.via_half
+        return [("Via1", db.Box(x - h, y - h, x + h, y + h)),
+                ("Metal1", db.Box(x - h - self.via_side, y - h - self.via_cap, x + h + self.via_side, y + h + self.via_cap)),
+                ("Metal2", db.Box(x - h - self.via_cap, y - h - self.metal2_side, x + h + self.via_cap, y + h + self.metal2_side))]
+
+    def _clear(self, boxes, net, layer, box):
+        space = self.space[layer]
+        probe = box.enlarged(space - 1, space - 1)
+        for owner, shapes in boxes[layer].items():
+            if owner == net and layer != "Via1":
+                continue
+            for other in shapes:
+                if probe.overlaps(other) and not (owner == net and other == box):
+                    if layer == "Via1" and owner == net and other.overlaps(box):
+                        continue
+                    return False
+        return True
+
+    def _touches(self, boxes, net, layer, point):
+        x, y = point
+        probe = db.Box(x - 1, y - 1, x + 1, y + 1)
+        return any(box.overlaps(probe) for box in boxes[layer].get(net, []))
+
+    def route(self, net, line):
+        boxes = self._index()
+        nodes = [(layer, i, j) for layer in ("Metal1", "Metal2")
+                 for i in range(len(self.xs)) for j in range(len(self.ys))]
+        point = {node: (self.xs[node[1]], self.ys[node[2]]) for node in nodes}
+        terminals = self._terminals(boxes, net)
+        if len(terminals) < 2:
+            return
+        tree = set(terminals[0])
+        for target in terminals[1:]:
+            if tree & target:
+                tree |= target
+                continue
+            path = self._search(boxes, net, point, tree, target)
+            if path is None:
+                if self.c.debug:
+                    print("  stuck", net, "tree", sorted(tree)[:3], "target", sorted(target)[:3])
+                raise RouteError(f"{self.c.stick.path}:{line}: no route found for {net}")
+            for layer, box in self._draw(path, point):
+                self.c.add(layer, (box.left, box.bottom, box.right, box.top), net, line)
+                boxes[layer].setdefault(net, []).append(box)
+            tree |= target | {node for node, _ in path}
+
+    def _terminals(self, boxes, net):
+        """Grid nodes on each separate piece of the net's Metal1, one set a piece."""
+        region = db.Region(boxes["Metal1"].get(net, [])).merged()
+        pieces = []
+        for polygon in region.each():
+            found = set()
+            for i, x in enumerate(self.xs):
+                for j, y in enumerate(self.ys):
+                    if polygon.inside(db.Point(x, y)):
+                        found.add(("Metal1", i, j))
+            if not found:
+                raise RouteError(f"{self.c.stick.path}: a piece of {net} at {polygon.bbox()} lies on no grid node")
+            pieces.append(found)
+        pieces.sort(key=lambda piece: min(piece))
+        return pieces
+
+    def _moves(self, node):
+        layer, i, j = node
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            ni, nj = i + di, j + dj
+            if 0 <= ni < len(self.xs) and 0 <= nj < len(self.ys):
+                kind = layer + ("_vertical" if dj else "")
+                yield (layer, ni, nj), COST[kind], (layer, node, (layer, ni, nj))
+        other = "Metal2" if layer == "Metal1" else "Metal1"
+        yield (other, i, j), COST["via"], ("via", node, (other, i, j))
+
+    def _legal(self, boxes, net, point, move):
+        kind, a, b = move
+        if kind == "via":
+            return all(self._clear(boxes, net, layer, box) for layer, box in self.via_shapes(point[a]))
+        return self._clear(boxes, net, kind, self.segment(kind, point[a], point[b]))
+
+    def _search(self, boxes, net, point, sources, targets):
+        queue = [(0, node) for node in sorted(sources)]
+        heapq.heapify(queue)
+        best = {node: 0 for node in sources}
+        came = {}
+        while queue:
+            cost, node = heapq.heappop(queue)
+            if node in targets:
+                path = []
+                while node in came:
+                    previous, move = came[node]
+                    path.append((node, move))
+                    node = previous
+                return list(reversed(path))
+            if cost > best.get(node, 1 << 60):
+                continue
+            for nxt, step, move in self._moves(node):
+                total = cost + step
+                if total >= best.get(nxt, 1 << 60):
+                    continue
+                if not self._legal(boxes, net, point, move):
+                    continue
+                best[nxt] = total
+                came[nxt] = (node, move)
+                heapq.heappush(queue, (total, nxt))
+        return None
+
+    def _draw(self, path, point):
+        shapes = []
+        for _, (kind, a, b) in path:
+            if kind == "via":
+                shapes += self.via_shapes(point[a])
+            else:
+                shapes.append((kind, self.segment(kind, point[a], point[b])))
+        return shapes
