@@ -4,7 +4,9 @@ import heapq
 
 import klayout.db as db
 
-COST = {"Metal1": 3, "Metal1_vertical": 2, "Metal2": 1, "Metal2_vertical": 4, "via": 4}
+COST = {"Metal1": 2, "Metal1_vertical": 1, "Metal2": 1, "Metal2_vertical": 3, "via": 3}
+LANE_FACTOR = 2
+BAND_FACTOR = 2
 
 
 class RouteError(Exception):
@@ -25,6 +27,10 @@ class Router:
         self.xs = [converter.x_centre(i) for i in range(len(converter.slot_left))]
         names = ["n"] + sorted((k for k in converter.tracks if k.startswith("m")), key=lambda k: converter.tracks[k])
         self.ys = [converter.tracks[name] for name in names]
+        # Metal2 keeps to every third track and Metal1 to every second, so one wire blocks no more than it must.
+        self.lane = {"Metal2": {j for j, name in enumerate(names) if name == "n" or int(name[1:]) % 3 == 0},
+                     "Metal1": {j for j, name in enumerate(names) if name == "n" or int(name[1:]) % 2 == 0}}
+        self.bands = (converter.band["n"][1], converter.band["p"][0])
 
     def _index(self):
         boxes = {"Metal1": {}, "Metal2": {}, "Via1": {}}
@@ -49,12 +55,11 @@ class Router:
         space = self.space[layer]
         probe = box.enlarged(space - 1, space - 1)
         for owner, shapes in boxes[layer].items():
+            # Via cuts keep their space to cuts of their own net too, since two that touch make one odd cut.
             if owner == net and layer != "Via1":
                 continue
             for other in shapes:
-                if probe.overlaps(other) and not (owner == net and other == box):
-                    if layer == "Via1" and owner == net and other.overlaps(box):
-                        continue
+                if probe.overlaps(other) and other != box:
                     return False
         return True
 
@@ -64,13 +69,15 @@ class Router:
         return any(box.overlaps(probe) for box in boxes[layer].get(net, []))
 
     def route(self, net, line):
+        """Shapes that join every piece of the net, clear of all shapes now in the converter."""
         boxes = self._index()
         nodes = [(layer, i, j) for layer in ("Metal1", "Metal2")
                  for i in range(len(self.xs)) for j in range(len(self.ys))]
         point = {node: (self.xs[node[1]], self.ys[node[2]]) for node in nodes}
         terminals = self._terminals(boxes, net)
+        added = []
         if len(terminals) < 2:
-            return
+            return added
         tree = set(terminals[0])
         for target in terminals[1:]:
             if tree & target:
@@ -78,13 +85,12 @@ class Router:
                 continue
             path = self._search(boxes, net, point, tree, target)
             if path is None:
-                if self.c.debug:
-                    print("  stuck", net, "tree", sorted(tree)[:3], "target", sorted(target)[:3])
                 raise RouteError(f"{self.c.stick.path}:{line}: no route found for {net}")
             for layer, box in self._draw(path, point):
-                self.c.add(layer, (box.left, box.bottom, box.right, box.top), net, line)
+                added.append((layer, box, net, line))
                 boxes[layer].setdefault(net, []).append(box)
             tree |= target | {node for node, _ in path}
+        return added
 
     def _terminals(self, boxes, net):
         """Grid nodes on each separate piece of the net's Metal1, one set a piece."""
@@ -108,7 +114,13 @@ class Router:
             ni, nj = i + di, j + dj
             if 0 <= ni < len(self.xs) and 0 <= nj < len(self.ys):
                 kind = layer + ("_vertical" if dj else "")
-                yield (layer, ni, nj), COST[kind], (layer, node, (layer, ni, nj))
+                cost = COST[kind]
+                if di and j not in self.lane[layer]:
+                    cost *= LANE_FACTOR
+                # Metal1 inside the diffusion rows takes room from the contacts' own straps.
+                if layer == "Metal1" and di and not self.bands[0] < self.ys[j] < self.bands[1]:
+                    cost *= BAND_FACTOR
+                yield (layer, ni, nj), cost, (layer, node, (layer, ni, nj))
         other = "Metal2" if layer == "Metal1" else "Metal1"
         yield (other, i, j), COST["via"], ("via", node, (other, i, j))
 

@@ -476,7 +476,7 @@ class Converter:
         if net not in self.nets:
             self.stick.fail(line, f"unknown net {net!r}")
 
-    ROUTE_TRIES = 40
+    ROUTE_TRIES = 20
 
     def _routes(self):
         from uttile.route import Router, RouteError
@@ -484,13 +484,12 @@ class Converter:
         for mark in order:
             self._known(mark.net, mark.line)
         fixed = list(self.shapes)
-        # On a failed net, start again with that net first; the count of tries bounds the search.
+        # Nets are routed in the stick's order; a net that fails goes first on the next try.
         for _ in range(self.ROUTE_TRIES):
             self.shapes = list(fixed)
-            router = Router(self)
             try:
                 for mark in order:
-                    router.route(mark.net, mark.line)
+                    self.shapes += Router(self).route(mark.net, mark.line)
                 return
             except RouteError as error:
                 failed = next(m for m in order if f"for {m.net}" in str(error))
@@ -499,17 +498,18 @@ class Converter:
                 order.remove(failed)
                 order.insert(0, failed)
                 last = error
-        if order:
-            raise StickError(f"{last} after {self.ROUTE_TRIES} orders of the nets")
+        raise StickError(f"{last} in {self.ROUTE_TRIES} orders of the nets")
 
     AREA = {"Metal1": ("M1.d", "M1.b"), "Metal2": ("Mn.d", "Mn.b")}
 
-    def _finish_metal(self):
+    def _finish_metal(self, only=None):
         """Fills same-net notches narrower than the space rule and grows pieces under the least area."""
         for layer, (area_rule, space_rule) in self.AREA.items():
             space = self.rule(space_rule)
             half = -(-space // 2)
             nets = sorted({net for shape_layer, _, net, _ in self.shapes if shape_layer == layer and net})
+            if only is not None:
+                nets = [net for net in nets if net in only]
             for net in nets:
                 region = self.net_region(layer, net).merged()
                 closed = region.sized(half, half, 2).sized(-half, -half, 2)
@@ -527,11 +527,11 @@ class Converter:
         width, height = box.width(), box.height()
         taller = GRID * -(-(least // width - height) // GRID) + GRID
         wider = GRID * -(-((least // height - width) // 2) // GRID) + GRID
+        half = _snap_up(taller / 2 * DBU)
         candidates = [db.Box(box.left, box.bottom - taller, box.right, box.top),
                       db.Box(box.left, box.bottom, box.right, box.top + taller),
                       db.Box(box.left - wider, box.bottom, box.right + wider, box.top),
-                      db.Box(box.left, box.bottom - _snap_up(taller / 2 * DBU), box.right,
-                             box.top + _snap_up(taller / 2 * DBU))]
+                      db.Box(box.left, box.bottom - half, box.right, box.top + half)]
         others = [other for shape_layer, other, owner, _ in self.shapes if shape_layer == layer and owner != net]
         for candidate in candidates:
             probe = candidate.enlarged(space - 1, space - 1)
@@ -603,6 +603,9 @@ class Converter:
         self._diffusion()
         self._gates()
         self._wires()
+        # Nets that carry only a label grow to their least area before the router claims the room.
+        routed = {m.net for m in self.stick.wires + self.stick.vias + self.stick.routes}
+        self._finish_metal(only=self.nets - routed - set(SUPPLIES))
         self._routes()
         self._finish_metal()
         self._marks()
