@@ -1,0 +1,45 @@
+import pytest
+
+from uttile.circuits import Circuit, CircuitError, load, write_spice
+
+
+def test_latch_description(tmp_path):
+    from pathlib import Path
+    circuit = load(Path(__file__).parent.parent / "cells" / "uttile_idice_lat")
+    assert circuit.ports == ["D", "CLK", "Q", "VDD", "VSS"]
+    assert {"w4", "q1", "w3", "q3", "u1", "d1", "u3", "d3", "clkb1", "clkb3"} <= circuit.nets()
+    tp9, tn9 = circuit.device("TP9"), circuit.device("TN9")
+    assert (tp9.drain, tp9.gate, tn9.drain, tn9.gate) == ("w3", "q1", "w4", "q1")
+    assert (circuit.device("TP6").gate, circuit.device("TN5").gate) == ("CLK", "clkb1")
+    assert len(circuit.devices) == 28
+
+
+def test_spice_lines():
+    circuit = Circuit("uttile_case", ["A", "Y", "VDD", "VSS"])
+    circuit.nmos("TN0", d="Y", g="A", s="VSS", w=0.5)
+    circuit.pmos("TP0", d="Y", g="A", s="VDD", w=0.75)
+    text = write_spice(circuit)
+    assert ".subckt uttile_case A Y VDD VSS" in text
+    assert "XTN0 Y A VSS VSS sg13_lv_nmos w=500n l=130n ng=1 m=1" in text
+    assert "XTP0 Y A VDD VDD sg13_lv_pmos w=750n l=130n ng=1 m=1" in text
+
+
+def test_device_twice():
+    circuit = Circuit("uttile_case", ["A"])
+    circuit.nmos("TN0", d="A", g="A", s="VSS", w=0.5)
+    with pytest.raises(CircuitError, match="TN0 is described twice"):
+        circuit.nmos("TN0", d="A", g="A", s="VSS", w=0.5)
+
+
+def test_missing_or_wrong_description(tmp_path):
+    with pytest.raises(CircuitError, match="circuit.py is missing"):
+        load(tmp_path)
+    cell = tmp_path / "uttile_other"
+    cell.mkdir()
+    (cell / "circuit.py").write_text("from uttile.circuits import Circuit\n\n"
+                                     "def circuit():\n    return Circuit('uttile_case', ['A'])\n")
+    with pytest.raises(CircuitError, match="describes uttile_case, not uttile_other"):
+        load(cell)
+    (cell / "circuit.py").write_text("x = 1\n")
+    with pytest.raises(CircuitError, match="has no function circuit"):
+        load(cell)

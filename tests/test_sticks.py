@@ -1,0 +1,181 @@
+import pytest
+import klayout.db as db
+
+from tests.geometry import enclosure, region, space, width
+from uttile.sticks import Converter, StickError, convert, parse
+
+
+@pytest.fixture(scope="module")
+def limits(rules, template):
+    from pathlib import Path
+    case = Path(__file__).parent / "cases" / "sticks" / "limits.stk"
+    converter, layout = convert(case, None, rules, template)
+    layers = {name: region(layout, rules, name) for name in
+              ("Activ", "GatPoly", "Cont", "Metal1", "Metal2", "Via1", "pSD", "NWell")}
+    return converter, layout, layers
+
+
+def um(rules, name):
+    return rules.dbu(name)
+
+
+def test_converts(limits):
+    converter, layout, _ = limits
+    assert layout.top_cell().name == "uttile_case_limits"
+    assert converter.width == 10 * 480
+
+
+# Each rule below is binding in the case: the converter must draw it exactly at its value.
+def test_contact_to_gate(limits, rules):
+    _, _, r = limits
+    on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])
+    assert space(on_activ, r["GatPoly"]) == um(rules, "Cnt.f")
+
+
+def test_contact_on_poly_to_activ(limits, rules):
+    _, _, r = limits
+    on_poly = r["Cont"] & r["GatPoly"]
+    assert space(on_poly, r["Activ"]) == um(rules, "Cnt.e")
+
+
+def test_poly_pad_to_activ(limits, rules):
+    _, _, r = limits
+    assert space(r["GatPoly"], r["Activ"]) == um(rules, "Gat.d")
+
+
+def test_poly_space_across_a_bare_slot(limits, rules):
+    _, _, r = limits
+    assert space(r["GatPoly"]) == um(rules, "Gat.b")
+
+
+def test_gate_end_cap(limits, rules):
+    _, _, r = limits
+    gates = r["GatPoly"] & r["Activ"]
+    ends = r["GatPoly"] - r["Activ"]
+    assert least_extension(gates, ends) == um(rules, "Gat.c")
+
+
+def least_extension(gates, ends):
+    found = []
+    for gate in gates.each():
+        box = gate.bbox()
+        for end in ends.each():
+            other = end.bbox()
+            if other.left <= box.left and other.right >= box.right:
+                if other.bottom == box.top:
+                    found.append(other.top - box.top)
+                if other.top == box.bottom:
+                    found.append(box.bottom - other.bottom)
+    return min(found)
+
+
+def test_activ_space_at_a_break(limits, rules):
+    _, _, r = limits
+    assert space(r["Activ"]) == um(rules, "Act.b")
+
+
+def test_contact_enclosures(limits, rules):
+    _, _, r = limits
+    on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])
+    on_poly = r["Cont"] & r["GatPoly"]
+    assert enclosure(r["Activ"], on_activ) == um(rules, "Cnt.c")
+    assert enclosure(r["GatPoly"], on_poly) == um(rules, "Cnt.d")
+    assert width(r["Cont"]) == um(rules, "Cnt.a")
+    assert space(r["Cont"]) == um(rules, "Cnt.b")
+
+
+def test_metal1(limits, rules):
+    _, _, r = limits
+    assert width(r["Metal1"]) == um(rules, "M1.a")
+    assert space(r["Metal1"]) >= um(rules, "M1.b")
+    assert min(p.area() for p in r["Metal1"].each()) * 1e-6 >= rules["M1.d"]
+
+
+def test_metal1_beside_a_wide_slot(limits, rules):
+    converter, _, r = limits
+    strap = converter.net_region("Metal1", "x").merged()
+    others = r["Metal1"] - strap
+    assert space(strap, others) == um(rules, "M1.b")
+
+
+def test_implants(limits, rules, template):
+    _, _, r = limits
+    nfets = (r["GatPoly"] & r["Activ"]) - r["NWell"]
+    pfets = (r["GatPoly"] & r["Activ"]) & r["NWell"]
+    assert space(nfets, r["pSD"]) == um(rules, "pSD.j")
+    assert enclosure(r["pSD"], pfets) == um(rules, "pSD.i")
+    assert enclosure(r["NWell"], r["Activ"] & r["pSD"] & r["NWell"]) >= um(rules, "NW.c")
+
+
+def test_latch_vias(rules, template):
+    from pathlib import Path
+    case = Path(__file__).parent.parent / "cells" / "uttile_idice_lat" / "uttile_idice_lat.stk"
+    _, layout = convert(case, None, rules, template)
+    vias = region(layout, rules, "Via1")
+    metal1, metal2 = region(layout, rules, "Metal1"), region(layout, rules, "Metal2")
+    assert width(vias) == um(rules, "V1.a")
+    assert space(vias) >= um(rules, "V1.b")
+    assert enclosure(metal1, vias) >= um(rules, "V1.c")
+    assert enclosure(metal2, vias) >= um(rules, "Mn.c")
+    assert width(metal2) >= um(rules, "Mn.a")
+    assert space(metal2) >= um(rules, "Mn.b")
+
+
+def test_measurement_sees_a_shrink(rules):
+    a = db.Region(db.Box(0, 0, 160, 160))
+    b = db.Region(db.Box(160 + um(rules, "M1.b") - 5, 0, 500, 160))
+    assert space(a, b) == um(rules, "M1.b") - 5
+    with pytest.raises(AssertionError):
+        space(a, db.Region(db.Box(5000, 0, 5200, 160)))
+
+
+def write(tmp_path, text):
+    path = tmp_path / "case.stk"
+    path.write_text(text)
+    return path
+
+
+HEAD = "cell uttile_case\nsites 4\nrow n nmos w=0.50 l=0.13\nrow p pmos w=0.75 l=0.13\n"
+BODY = "place n VSS TN0:A@m2< Y\nplace p VDD TP0:A Y\nroute Y\npin A\npin Y\n"
+
+
+def test_the_inverter_case_builds(cases, rules, template):
+    converter, _ = convert(cases / "sticks" / "inverter.stk", None, rules, template)
+    assert {"A", "Y"} <= converter.nets
+
+
+@pytest.mark.parametrize("text, line, message", [
+    (HEAD + BODY + "wire Y metal7 2.n 2.p\n", 10, "unknown layer 'metal7'"),
+    (HEAD + BODY + "pin B\n", 10, "unknown net 'B'"),
+    (HEAD + "place n VSS Y TN0:A@m2<\nplace p VDD TP0:A Y\n", 5, "diffusion net Y sits on gate slot 1"),
+    (HEAD + "place n VSS TN0:A@m2< Y\nplace p TP0:A VDD Y\n", 6, "device TP0 sits on diffusion slot 0"),
+    (HEAD + "place x VSS TN0:A Y\n", 5, "place names row 'x'"),
+    (HEAD + BODY + "via Y\n", 10, "missing field: via NET POINT"),
+    ("cell uttile_case\nsites 4\nrow n nmos w=0.50\n", 3, "missing field: row NAME"),
+    (HEAD + BODY + "wire Y metal1 2.n\n", 10, "missing field: wire"),
+    (HEAD + BODY + "pin Y 2.q7\n", 10, "unknown track 'q7'"),
+    (HEAD + "place n VSS TN0:A Y\nplace p VDD TP0:A Y\nroute Y\n", 5, "gate A at slot 1 has no contact track"),
+])
+def test_garbled_sticks_stop_at_their_line(tmp_path, rules, template, text, line, message):
+    path = write(tmp_path, text)
+    with pytest.raises(StickError) as caught:
+        convert(path, None, rules, template)
+    assert f"{path}:{line}:" in str(caught.value)
+    assert message in str(caught.value)
+
+
+def test_missing_stick_file(tmp_path):
+    with pytest.raises(StickError, match="stick file is missing"):
+        parse(tmp_path / "none.stk")
+
+
+def test_too_many_slots_for_the_sites(tmp_path, rules, template):
+    text = HEAD.replace("sites 4", "sites 1") + BODY
+    with pytest.raises(StickError, match="more than 1 sites hold"):
+        convert(write(tmp_path, text), None, rules, template)
+
+
+def test_a_short_between_wires_names_both_lines(tmp_path, rules, template):
+    text = HEAD + BODY.replace("route Y\n", "wire Y metal1 2.n 2.p\n") + "wire A metal1 0.m2 2.m2\n"
+    with pytest.raises(StickError, match=r"M1.b: A \(lines \[.*10.*\]\) and Y"):
+        convert(write(tmp_path, text), None, rules, template)
