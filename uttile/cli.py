@@ -7,7 +7,7 @@ from pathlib import Path
 from uttile.circuits import load, write_spice
 from uttile.lef import write_lef
 from uttile.rules import Rules
-from uttile.sticks import StickError, convert
+from uttile.sticks import StickError, convert, write_wires
 from uttile.template import measure
 
 
@@ -39,7 +39,17 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="layout, schematic and LEF of row cells")
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--out", default="build")
+    route_parser = commands.add_parser("route", help="route a cell's nets into cells/NAME/NAME.wires")
+    route_parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
+    if args.command == "route":
+        for name in args.cells:
+            try:
+                print(f"wrote {write_wires(Path('cells') / name / f'{name}.stk')}")
+            except StickError as error:
+                print(f"uttile: {error}", file=sys.stderr)
+                return 1
+        return 0
     if args.command == "build":
         try:
             build(".", args.cells or cells("."), args.out)

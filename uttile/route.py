@@ -26,7 +26,9 @@ class Router:
         self.metal2_side = max(rule("Mn.c"), (rule("Mn.a") - 2 * self.via_half + 1) // 2)
         self.xs = [converter.x_centre(i) for i in range(len(converter.slot_left))]
         names = ["n"] + sorted((k for k in converter.tracks if k.startswith("m")), key=lambda k: converter.tracks[k])
+        self.names = names
         self.ys = [converter.tracks[name] for name in names]
+        self.moves = []
         # Metal2 keeps to every third track and Metal1 to every second, so one wire blocks no more than it must.
         self.lane = {"Metal2": {j for j, name in enumerate(names) if name == "n" or int(name[1:]) % 3 == 0},
                      "Metal1": {j for j, name in enumerate(names) if name == "n" or int(name[1:]) % 2 == 0}}
@@ -89,6 +91,7 @@ class Router:
             for layer, box in self._draw(path, point):
                 added.append((layer, box, net, line))
                 boxes[layer].setdefault(net, []).append(box)
+            self.moves += [(net, move) for _, move in path]
             tree |= target | {node for node, _ in path}
         return added
 
@@ -165,3 +168,22 @@ class Router:
             else:
                 shapes.append((kind, self.segment(kind, point[a], point[b])))
         return shapes
+
+
+def wire_lines(router):
+    """The routed moves as stick lines: a wire a straight run on one layer, a via a change of layer."""
+    lines = []
+    name = lambda node: f"{node[1]}.{router.names[node[2]]}"
+    runs = []
+    for net, (kind, a, b) in router.moves:
+        if kind == "via":
+            lines.append(("via", net, name(a)))
+            continue
+        direction = (b[1] - a[1], b[2] - a[2])
+        if runs and runs[-1][0] == net and runs[-1][1] == kind and runs[-1][3] == a and runs[-1][4] == direction:
+            runs[-1][3] = b
+            continue
+        runs.append([net, kind, a, b, direction])
+    for net, kind, a, b, _ in runs:
+        lines.append(("wire", net, f"{kind.lower()} {name(a)} {name(b)}"))
+    return [f"{keyword} {net} {rest}" for keyword, net, rest in sorted(set(lines))]

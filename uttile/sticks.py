@@ -1,5 +1,6 @@
 """Stick diagrams of leaf cells and their conversion to polygons."""
 
+import hashlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,6 +42,7 @@ class Wire:
     layer: str
     points: list
     line: int
+    path: Path = None
 
 
 @dataclass
@@ -48,6 +50,7 @@ class Mark:
     net: str
     point: tuple
     line: int
+    path: Path = None
 
 
 @dataclass
@@ -62,9 +65,15 @@ class Stick:
     pins: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     routes: list = field(default_factory=list)
+    routed: bool = False
+    reading: Path = None
 
-    def fail(self, line, message):
-        raise StickError(f"{self.path}:{line}: {message}")
+    def fail(self, line, message, path=None):
+        raise StickError(f"{path or self.reading or self.path}:{line}: {message}")
+
+    @property
+    def wires_path(self):
+        return self.path.with_suffix(".wires")
 
 
 def _fields(stick, line, words, needed, usage):
@@ -87,12 +96,33 @@ def _point(stick, line, text):
     return int(match.group(1)), match.group(2)
 
 
+def stick_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
 def parse(path):
     path = Path(path)
     if not path.is_file():
         raise StickError(f"{path}: stick file is missing")
     stick = Stick(path=path)
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    _read(stick, path, path.read_text())
+    if stick.routes and stick.wires_path.is_file():
+        text = stick.wires_path.read_text()
+        first = text.splitlines()[0] if text else ""
+        if f"stick {stick_hash(path)}" not in first:
+            raise StickError(f"{stick.wires_path}:1: written for another version of {path.name}; "
+                             f"run python -m uttile route {stick.name}")
+        before = len(stick.wires), len(stick.vias)
+        _read(stick, stick.wires_path, text)
+        for item in stick.wires[before[0]:] + stick.vias[before[1]:]:
+            item.path = stick.wires_path
+        stick.routed = True
+    return stick
+
+
+def _read(stick, path, text):
+    stick.reading = path
+    for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
@@ -136,7 +166,10 @@ def parse(path):
             _fields(stick, number, words, 2, "route NET ...")
             stick.routes.extend(Mark(net, None, number) for net in words[1:])
         else:
-            stick.fail(number, f"unknown keyword {keyword!r}")
+            stick.fail(number, f"unknown keyword {keyword!r}", path)
+    stick.reading = None
+    if path.suffix == ".wires":
+        return
     if not stick.name:
         raise StickError(f"{path}: missing field: cell NAME")
     if stick.sites <= 0:
@@ -315,12 +348,12 @@ class Converter:
             raise IndexError(slot)
         return self.slot_left[slot] + self.slot_width[slot] // 2
 
-    def point(self, mark_line, point):
+    def point(self, mark_line, point, path=None):
         slot, track = point
         if slot >= len(self.slot_left):
-            self.stick.fail(mark_line, f"slot {slot} lies past the last slot")
+            self.stick.fail(mark_line, f"slot {slot} lies past the last slot", path)
         if track not in self.tracks:
-            self.stick.fail(mark_line, f"unknown track {track!r}")
+            self.stick.fail(mark_line, f"unknown track {track!r}", path)
         return self.x_centre(slot), self.tracks[track]
 
     def add(self, layer, box, net, line):
@@ -453,12 +486,12 @@ class Converter:
         widths = {"metal1": self.rule("M1.a"), "metal2": self.rule("Mn.a")}
         layers = {"metal1": "Metal1", "metal2": "Metal2"}
         for wire in self.stick.wires:
-            self._known(wire.net, wire.line)
+            self._known(wire.net, wire.line, wire.path)
             half = widths[wire.layer] // 2
-            points = [self.point(wire.line, p) for p in wire.points]
+            points = [self.point(wire.line, p, wire.path) for p in wire.points]
             for (x1, y1), (x2, y2) in zip(points, points[1:]):
                 if x1 != x2 and y1 != y2:
-                    self.stick.fail(wire.line, "a wire segment must be horizontal or vertical")
+                    self.stick.fail(wire.line, "a wire segment must be horizontal or vertical", wire.path)
                 box = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
                 self.add(layers[wire.layer], box, wire.net, wire.line)
         h = self.rule("V1.a") // 2
@@ -466,15 +499,15 @@ class Converter:
         # The deck's table has no Mn.c1, so the Metal2 end cap takes V1.c1, equal in the layout rules.
         metal2_side = max(self.rule("Mn.c"), (self.rule("Mn.a") - 2 * h + 1) // 2)
         for via in self.stick.vias:
-            self._known(via.net, via.line)
-            x, y = self.point(via.line, via.point)
+            self._known(via.net, via.line, via.path)
+            x, y = self.point(via.line, via.point, via.path)
             self.add("Via1", (x - h, y - h, x + h, y + h), via.net, via.line)
             self.add("Metal1", (x - h - side, y - h - cap, x + h + side, y + h + cap), via.net, via.line)
             self.add("Metal2", (x - h - cap, y - h - metal2_side, x + h + cap, y + h + metal2_side), via.net, via.line)
 
-    def _known(self, net, line):
+    def _known(self, net, line, path=None):
         if net not in self.nets:
-            self.stick.fail(line, f"unknown net {net!r}")
+            self.stick.fail(line, f"unknown net {net!r}", path)
 
     ROUTE_TRIES = 20
 
@@ -483,13 +516,18 @@ class Converter:
         order = list(self.stick.routes)
         for mark in order:
             self._known(mark.net, mark.line)
+        if self.stick.routed:
+            return
         fixed = list(self.shapes)
         # Nets are routed in the stick's order; a net that fails goes first on the next try.
         for _ in range(self.ROUTE_TRIES):
             self.shapes = list(fixed)
+            self.moves = []
             try:
                 for mark in order:
-                    self.shapes += Router(self).route(mark.net, mark.line)
+                    router = Router(self)
+                    self.shapes += router.route(mark.net, mark.line)
+                    self.moves.append(router)
                 return
             except RouteError as error:
                 failed = next(m for m in order if f"for {m.net}" in str(error))
@@ -605,6 +643,7 @@ class Converter:
         self._wires()
         # Nets that carry only a label grow to their least area before the router claims the room.
         routed = {m.net for m in self.stick.wires + self.stick.vias + self.stick.routes}
+        self.moves = []
         self._finish_metal(only=self.nets - routed - set(SUPPLIES))
         self._routes()
         self._finish_metal()
@@ -648,3 +687,23 @@ def convert(stick_path, gds_path=None, rules=None, template=None):
         Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(gds_path))
     return converter, layout
+
+
+def write_wires(stick_path, rules=None, template=None):
+    """Routes the stick's nets afresh and writes them to NAME.wires beside it."""
+    from uttile.route import wire_lines
+    stick = parse(stick_path)
+    if stick.routed:
+        stick = parse_without_wires(stick_path)
+    converter = Converter(stick, rules, template).build()
+    lines = [f"# {stick.wires_path.name}: written by uttile.route for stick {stick_hash(stick_path)} of {stick.path.name}"]
+    for router in converter.moves:
+        lines += wire_lines(router)
+    stick.wires_path.write_text("\n".join(lines) + "\n")
+    return stick.wires_path
+
+
+def parse_without_wires(path):
+    stick = Stick(path=Path(path))
+    _read(stick, stick.path, stick.path.read_text())
+    return stick
