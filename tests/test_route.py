@@ -1,0 +1,41 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from uttile.sticks import StickError, convert, parse, write_wires
+
+LATCH = Path(__file__).parent.parent / "cells" / "uttile_idice_lat"
+
+
+def test_committed_wires_are_the_routers(tmp_path, rules, template):
+    for name in ("uttile_idice_lat.stk", "uttile_idice_lat.wires"):
+        shutil.copy(LATCH / name, tmp_path / name)
+    write_wires(tmp_path / "uttile_idice_lat.stk", rules, template)
+    assert (tmp_path / "uttile_idice_lat.wires").read_text() == (LATCH / "uttile_idice_lat.wires").read_text()
+
+
+def test_stale_wires_are_refused(tmp_path):
+    for name in ("uttile_idice_lat.stk", "uttile_idice_lat.wires"):
+        shutil.copy(LATCH / name, tmp_path / name)
+    stick = tmp_path / "uttile_idice_lat.stk"
+    stick.write_text(stick.read_text() + "label d1\n")
+    with pytest.raises(StickError, match=r"uttile_idice_lat.wires:1: written for another version"):
+        parse(stick)
+
+
+def test_routed_inverter_joins_its_output(cases, rules, template):
+    converter, _ = convert(cases / "sticks" / "inverter.stk", None, rules, template)
+    output = converter.net_region("Metal1", "Y").merged()
+    assert output.count() == 1
+
+
+def test_a_net_with_no_way_names_its_line(tmp_path, rules, template):
+    text = ("cell uttile_case\nsites 4\nrow n nmos w=0.50 l=0.13\nrow p pmos w=0.75 l=0.13\n"
+            "place n VSS TN0:A@m2< Y\nplace p VDD TP0:A Y\n"
+            "wire VSS metal1 2.m0 2.m12\nwire VSS metal2 0.m0 2.m0\nwire VSS metal2 0.m6 2.m6\n"
+            "route Y\npin A\npin Y\n")
+    path = tmp_path / "case.stk"
+    path.write_text(text)
+    with pytest.raises(StickError, match=rf"{path}:10: no route found for Y"):
+        convert(path, None, rules, template)
