@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of uttile was reviewed three times. The first review, before any design work, gave findings R1 to R10. A second review by a person read the plan and the specification and gave cases C1 to C4. A third review, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. Each finding below names the run or test that covers it, or the later work that will.
+
+First review of the architecture
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - One clock driver rated for 8 slices drove up to 64, with a far-end slew of 1.47 ns at ss 0.72 V.
+     - serious
+     - Three driver strengths rated for 8, 16 and 32 slices, picked from the bit count.
+     - Not built yet. The clock-driver bench comes with uttile_clkdrv.
+   * - R2
+     - A strike on the one link node between latches was written into both halves of the next latch at 40 fC.
+     - serious
+     - Each written node has its own input, DA and DB, fed from two different ring nodes upstream.
+     - The latch has separate writers for q1 and q3. The link-node rows of the critical-charge study come with the flop.
+   * - R3
+     - Row cells with separate CLK and CLKB pins had an unrecorded skew limit of about 200 ps.
+     - serious
+     - Row cells take one CLK pin and make their inverted clocks inside.
+     - LVS of uttile_idice_lat against ports D, CLK, Q, and `signoff`'s logic check at the typical and slow corners.
+   * - R4
+     - With only the ports labelled, a strike on an inner node under the TP9 fault landed on nothing.
+     - serious
+     - Every ring node and inner node is labelled on Metal1 in the top cell.
+     - The latch labels w4, q1, w3, q3, u1, d1, u3, d3, clkb1 and clkb3, and the clock-strike bench probes clkb1 and clkb3 by name. The TP9 fault is caught by lvs. Its catch by the critical-charge row waits for that study.
+   * - R5
+     - Characterisation came to about 70 core-minutes against 15 planned.
+     - serious
+     - Only leaf cells and slices are simulated, constraints use the kit's 4 by 4 grid, and each job has a transient budget.
+     - Not built yet. The characteriser's budget test comes with it.
+   * - R6
+     - `signoff run` came to 87 core-minutes against 25 planned.
+     - serious
+     - The budget uses the measured figures, CI prints each step's wall time, and the plan names the order of cuts.
+     - .ci/run prints each step. Its run of 2026-12-19 took 71 s for `signoff run` with three faults, entered in the README.
+   * - R7
+     - A one-row macro put half of each rail outside its outline, on the rails of the rows beside it.
+     - serious
+     - Macros are two rows tall with the rails and Metal3 straps inside.
+     - Not built yet. The end cap and the macros come later.
+   * - R8
+     - The kit's res and cap corners select resistor and MIM models, not wiring, so parasitic corners cannot be made.
+     - minor
+     - Every corner uses the nominal extraction, and the Liberty header says so.
+     - Not built yet. The Liberty writer comes with the characteriser.
+   * - R9
+     - TP9 and TN9 drove the wrong nodes, so the TP9 cut left the paper's feedback in place.
+     - minor
+     - The ring is w4, q1, w3, q3, and TP9 and TN9, gated by q1, drive w3 and w4.
+     - tests/test_circuits.py holds the devices to these roles, LVS of the latch passes, and the TP9 fault is caught by lvs.
+   * - R10
+     - One views folder held the Verilog of both supplies, so one supply's delays fell outside the other's tables.
+     - minor
+     - views/1v20 and views/0v80, each named in its own configuration.
+     - Not built yet. The Verilog with delays comes with the characteriser.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - In hold with D unlike the stored bit, a strike pulling the one inverted clock low opened both writers and flipped the latch.
+     - serious
+     - Two clock inverters, one for each half, at opposite ends of the cell. A strike on CLK itself lands in the clock driver, which must hold its level against the same 10x limit.
+     - The row clock_strike_hold_ratio runs benches/clock_strike.sp on the extracted latch. It measured 44.6x at typ_1p20V_25C and 60.1x at slow_1p08V_125C on 2026-12-19. The variant with one inverter gave 2.8x to 3.0x in a schematic run. The driver's part waits on the pending list with uttile_clkdrv.
+   * - C2
+     - Upset tolerance was never measured at the 0.8 V supply, where device strengths shift by different factors.
+     - serious
+     - The hold and write critical-charge rows run at tt 0.80 V and ss 0.72 V too, in the 0.8 V configuration.
+     - Not built yet, on the pending list under uttile_0v80. The third review's single-node strikes on q1 and w4 at ss 0.72 V, 125 C and -40 C, held to 500 fC on the schematic.
+   * - C3
+     - The only slow corner at 0.8 V is hot, while the stacked gates are slowest cold.
+     - serious
+     - The 0.8 V Liberty, the driver rating and the sign-off corners gain ss 0.72 V -40 C and ff 0.88 V 125 C.
+     - Not built yet, on the pending list under uttile_0v80. The third review measured D to Q of 1520 ps rising and 1601 ps falling at ss 0.72 V -40 C, against 835 ps and 901 ps at 125 C, which confirms the case.
+   * - C4
+     - The spacing row left out neighbouring ring nodes that flip the latch when one strike reaches both.
+     - serious
+     - The layout keeps the PMOS drain of each ring node 2.5 um from the NMOS drain of the node whose pull-up it gates (w4 to q1, q1 to w3, w3 to q3, q3 to w4).
+     - The row dice_cross_pair_spacing of signoff/uttile.toml. Its bench is not written yet, so the row stands on the pending list.
+
+Third review, of the changes for C1 and C4
+------------------------------------------
+
+The reviewer ran the schematic netlist at ss 1.08 V, tt 1.20 V and ss 0.72 V. The least hold-mode critical charge of sg13g2_dlhq_1 was 8.3 fC at the slow corner and 11.3 fC at the typical one, so the latch needs 83 fC and 113 fC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The zones left out the NMOS drains of the clock inverters. A strike on the drain of TN14 and on the NMOS drain of w3 together flipped the bit at 19.3 fC at ss 1.08 V.
+     - serious
+     - The NMOS drain of each clock inverter counts as the q node that it writes. The inverters sit at the two ends of the cell, far from the ring zones of the other half.
+     - The definition of the row dice_cross_pair_spacing counts them. Its bench is not written yet.
+   * - P2
+     - The zones left out the stack nodes. In hold u1 and d1 act as q1, and a pair strike through d1 flipped the bit at 7.3 fC, as through q1.
+     - serious
+     - u1 and d1 count as q1, and u3 and d3 as q3, in every zone and spacing row.
+     - The definitions of the rows dice_pair_spacing and dice_cross_pair_spacing in this project count them. Their bench is not written yet.
+   * - P3
+     - Of the cross-type pairs, only the PMOS drain of a node with the NMOS drain of the node whose pull-up it gates is fatal. The reverse order held to 500 fC.
+     - minor
+     - The cross-pair row holds only the fatal order, the four pairs of C4.
+     - The row dice_cross_pair_spacing. The layout keeps the reverse order apart as well.
+   * - P4
+     - A strike on the CLK net opens both halves at once. Driven by sg13g2_buf_1 it flipped the bit at 38.8 fC, and by sg13g2_buf_4 at 141.6 fC.
+     - minor
+     - A row cell cannot harden its clock pin. The clock driver of the macros must hold its output against the 10x limit.
+     - The pending row of uttile_clkdrv carries the rule until the driver is built.
+
+The third review also found that the schematic has no drain areas while the kit's cells do. The clock-strike row therefore runs on the extracted netlist in `signoff run`. Start-up at ss 0.72 V -40 C settles to the rails within 2 us, so a start-up bench at that corner must wait that long or load the register first.

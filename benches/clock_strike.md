@@ -42,7 +42,9 @@ With D equal to 1 and the bit 0, TP1 is off and a low clkb opens no path to q1 o
 
 ## Results
 
-Measured on the schematic with `signoff sim CONFIG clock_strike --schematic --corner NAME`. The single-clock variant removes TP15/TN15 and gates TP4 and TN11 from clkb1.
+`signoff run signoff/uttile.toml` measures the row on the extracted netlist of uttile_idice_lat. The run of 2026-12-19 gave a hold_ratio of 44.6 at typ_1p20V_25C and 60.1 at slow_1p08V_125C, with both clock charges at the bound.
+
+The table below was measured on the schematic with `signoff sim CONFIG clock_strike --schematic --corner NAME`, from a scratch configuration that is not kept. The single-clock variant removes TP15/TN15 and gates TP4 and TN11 from clkb1. Its netlist was written for this run only and is not in the repository.
 
 | Corner | Design | clock_charge_fc | clock_at_bound | reference_charge_fc | hold_ratio |
 |---|---|---|---|---|---|

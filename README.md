@@ -1,0 +1,85 @@
+# uttile
+
+uttile generates upset-tolerant trim-register cells and macros for IHP SG13G2. A detector read-out team uses them for the bias DACs that sit beside its charge amplifiers, where a register must keep its value under ion strikes and put small clock spikes on its own supply. The design is set out in the project's architecture and its design review. doc/design_review.rst keeps the project's table of the review findings.
+
+This release holds one cell, uttile_idice_lat, drawn and checked. Its timing views, the other cells and the macros are on the pending list (signoff/pending).
+
+## Quick start
+
+In a fresh clone:
+
+| command | what it does |
+| --- | --- |
+| `make` | sets up the Python environment in build/venv and builds the layouts, schematics and LEF of all row cells under build/ |
+| `make test` | runs everything that CI runs: the unit tests and `signoff run signoff/uttile.toml` on what was just built |
+
+`python -m uttile route NAME` routes a cell afresh and rewrites cells/NAME/NAME.wires.
+
+## Tools
+
+The project needs these on the machine, where they are installed:
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and the specification rows |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rule values, layer numbers, the row template, device models |
+| Python 3.11 with `klayout` and `pytest` from PyPI | the generator and its tests, installed into build/venv by `make` |
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and nothing on that list is signed off.
+
+## The isolated-DICE latch
+
+uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is high. Its four-node ring w4, q1, w3, q3 and its isolation pairs follow the architecture's device table. It makes its inverted clock inside, in two inverters: TP14/TN14 drive clkb1 for the q1 half and TP15/TN15 drive clkb3 for the q3 half. With one inverted clock, a strike on it in hold opened both writers and flipped the bit at 23 to 48 fC in a schematic run of the clock-strike bench, under a third of the 10x limit. With two, one struck clock node writes one half, and the ring restores it. The row clock_strike_hold_ratio of signoff/uttile.toml holds the extracted latch to the 10x limit at the typical and slow corners.
+
+| pin | direction | function |
+| --- | --- | --- |
+| D | input | data, written into q1 and q3 while CLK is high |
+| CLK | input | clock |
+| Q | output | guard gate of q1 and q3 |
+| VDD, VSS | supply | rails of the kit's row template |
+
+All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 31 sites wide (14.88 um, 56.25 um2). The ring nodes sit in four zones, in the order q1 half, guard gate, w3 over w4, filler, w4 over w3, q3 half. The zones keep w4 apart from w3 and q1 apart from q3. They also keep the PMOS drain of each ring node apart from the NMOS drain of the node whose pull-up it gates, where the stack nodes u1, d1, u3 and d3 count with their q node and the NMOS drains of the two clock inverters with the q node that they write. The spacing bench that measures these distances on the GDS is not written yet, so the rows dice_pair_spacing and dice_cross_pair_spacing stand on the pending list.
+
+The ring nodes w4, q1, w3, q3, the stack nodes u1, d1, u3, d3 and the inverted clocks clkb1, clkb3 are labelled on Metal1 in the top cell.
+
+## How a cell is drawn
+
+Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, in Metal1 and Metal2, keeping each space rule to the other nets. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can remove one of them.
+
+## Row template
+
+The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dlhq_1, which agree) and the SITE of the kit's cell LEF, by `python -m uttile.template`. The values below are from its run of 2026-12-19.
+
+| item | value |
+| --- | --- |
+| site | CoreSite, 0.48 um by 3.78 um |
+| Metal1 rails | 0.44 um wide, centred on y = 0 and y = 3.78 um |
+| NWell | y = 1.75 to 4.17 um, 0.25 um past each side |
+| pSD | PMOS band y = 1.76 to 3.60 um, p-tap strip y = -0.18 to 0.18 um, 0.07 um past each side |
+| taps | Activ y = -0.15 to 0.15 um under VSS and y = 3.63 to 3.93 um under VDD, contacts 0.16 um into each site |
+
+## Build steps and budget
+
+CI prints the wall time of each step. The times below are from a run of .ci/run in a fresh clone on 2026-12-19, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
+
+| step | measured | budget |
+| --- | --- | --- |
+| environment set-up (install) | 16 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| layouts, schematics and LEF | 1 s | in the line above |
+| unit tests | 2 s | 3 core-minutes |
+| `signoff run` with three faults | 71 s | 90 core-minutes, with both configurations |
+| characterisation | not built yet | 20 core-minutes |
+| routed block and reference register | not built yet | 10 core-minutes |
+
+## Repository
+
+| path | holds |
+| --- | --- |
+| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, cli |
+| cells/NAME/ | circuit description, stick diagram, routed wires and plain Verilog model of each leaf cell |
+| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | SPICE decks of the project's own studies |
+| tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted patches |
+| doc/ | the design review table |
+| build/ | everything generated, never committed |
