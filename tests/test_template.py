@@ -23,3 +23,64 @@ def test_template_values(template):
     assert template.psd_band_top == pytest.approx(3.60)
     assert template.tap_bottom == pytest.approx(-0.15)
     assert template.ntap_top == pytest.approx(3.93)
+
+
+def kit_like(tmp_path, rules, overhangs):
+    """A GDS with the three measured cells drawn like the kit's, each with its own pSD overhang."""
+    import klayout.db as db
+
+    from uttile.template import MEASURED_CELLS
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name, overhang in zip(MEASURED_CELLS, overhangs):
+        cell = layout.create_cell(name)
+
+        def box(layer, *corners):
+            cell.shapes(layout.layer(*rules.layer(layer))).insert(db.Box(*corners))
+
+        box("prBoundary.boundary", 0, 0, 1440, 3780)
+        box("Metal1", 0, -220, 1440, 220)
+        box("Metal1", 0, 3560, 1440, 4000)
+        box("NWell", -250, 1750, 1690, 4170)
+        box("pSD", -overhang, -180, 1440 + overhang, 180)
+        box("pSD", -overhang, 1760, 1440 + overhang, 3600)
+        box("Activ", 0, -150, 1440, 150)
+        box("Activ", 0, 3630, 1440, 3930)
+        box("Cont", 160, -80, 320, 80)
+    path = tmp_path / "kit.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("overhangs", [(70, 65, 65), (65, 65, 70)])
+def test_largest_overhang_in_either_order(tmp_path, rules, overhangs):
+    from uttile.template import measure
+    template = measure(rules=rules, gds=kit_like(tmp_path, rules, overhangs), lef=kit_root() / CELL_LEF)
+    assert template.psd_overhang == pytest.approx(0.07)
+    assert template.rail_width == pytest.approx(0.44)
+
+
+def test_garbled_or_missing_gds(tmp_path, rules):
+    from uttile.rules import RuleError
+    from uttile.template import measure
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(RuleError, match="cannot be read"):
+        measure(rules=rules, gds=garbled, lef=kit_root() / CELL_LEF)
+    with pytest.raises(RuleError, match="is missing"):
+        measure(rules=rules, gds=tmp_path / "none.gds", lef=kit_root() / CELL_LEF)
+
+
+def test_a_cell_without_its_rails_fails(tmp_path, rules):
+    import klayout.db as db
+
+    from uttile.rules import RuleError
+    from uttile.template import measure
+    path = kit_like(tmp_path, rules, (70, 70, 70))
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("sg13g2_buf_1")
+    cell.shapes(layout.layer(*rules.layer("Metal1"))).clear()
+    layout.write(str(path))
+    with pytest.raises(RuleError, match="sg13g2_buf_1: Metal1 does not show"):
+        measure(rules=rules, gds=path, lef=kit_root() / CELL_LEF)

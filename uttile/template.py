@@ -97,17 +97,26 @@ def _measure_cell(layout, cell, rules):
     )
 
 
-def measure(kit="ihp-sg13g2", pdk_root=None, rules=None):
-    root = kit_root(kit, pdk_root)
+def measure(kit="ihp-sg13g2", pdk_root=None, rules=None, gds=None, lef=None):
+    root = kit_root(kit, pdk_root) if gds is None or lef is None else None
     rules = rules or Rules(kit, pdk_root)
-    site_width, site_height = _site(root / CELL_LEF)
+    lef = lef or root / CELL_LEF
+    gds = gds or root / STDCELL_GDS
+    if not lef.is_file():
+        raise RuleError(f"{lef} is missing")
+    if not gds.is_file():
+        raise RuleError(f"{gds} is missing")
+    site_width, site_height = _site(lef)
     layout = db.Layout()
-    layout.read(str(root / STDCELL_GDS))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise RuleError(f"{gds} cannot be read: {str(error)[:120]}") from None
     found = []
     for name in MEASURED_CELLS:
         cell = layout.cell(name)
         if cell is None:
-            raise RuleError(f"{name} is not in {root / STDCELL_GDS}")
+            raise RuleError(f"{name} is not in {gds}")
         found.append(_measure_cell(layout, cell, rules))
     first = {k: v for k, v in found[0].items() if k != "contact_lefts"}
     # Overhangs past the cell edge vary by a few nm from cell to cell, so take the largest.
