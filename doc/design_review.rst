@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of uttile was reviewed three times. The first review, before any design work, gave findings R1 to R10. A second review by a person read the plan and the specification and gave cases C1 to C4. A third review, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. Each finding below names the run or test that covers it, or the later work that will.
+The plan of uttile went through three design reviews. The first, before any design work, gave findings R1 to R10. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. Each finding below names the run or test that covers it, or the later work that will.
 
 First review of the architecture
 --------------------------------
@@ -97,7 +97,7 @@ Second review of the plan
      - The spacing row left out neighbouring ring nodes that flip the latch when one strike reaches both.
      - serious
      - The layout keeps the PMOS drain of each ring node 2.5 um from the NMOS drain of the node whose pull-up it gates (w4 to q1, q1 to w3, w3 to q3, q3 to w4).
-     - The row dice_cross_pair_spacing of signoff/uttile.toml, measured by the spacing bench on the GDS at 5.01 um on 2026-12-19.
+     - The row dice_cross_pair_spacing of signoff/uttile.toml, measured by the spacing bench on the GDS at 2.94 um on 2026-12-19.
 
 Third review, of the changes for C1 and C4
 ------------------------------------------

@@ -95,7 +95,13 @@ def test_metal1_beside_a_wide_slot(limits, rules):
     converter, _, r = limits
     strap = converter.net_region("Metal1", "x").merged()
     others = r["Metal1"] - strap
-    assert space(strap, others) == um(rules, "M1.b")
+    assert space(strap, others) >= um(rules, "M1.b")
+
+
+def test_moved_poly_contact_in_a_wide_slot(cases, rules, template):
+    _, layout = convert(cases / "sticks" / "shifted.stk", None, rules, template)
+    poly = region(layout, rules, "GatPoly")
+    assert space(poly) == um(rules, "Gat.b")
 
 
 def test_implants(limits, rules, template):

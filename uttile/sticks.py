@@ -283,9 +283,12 @@ class Converter:
                 self.slots[row].append(self._token(row, index, token))
 
         contacted = 2 * rule("Cnt.f") + rule("Cnt.a")
-        # A wide slot lets a Metal1 strap pass between contacts centred on the gates beside it.
+        # A wide slot lets a Metal1 strap pass between contacts centred on the gates beside it,
+        # or holds a poly contact moved off its gate clear of the next gate.
         pad = rule("M1.a") // 2 + rule("M1.c1")
-        wide = max(contacted, 2 * (pad + rule("M1.b") + rule("M1.a") // 2) - min(r.length for r in stick.rows.values()) / DBU)
+        length = min(r.length for r in stick.rows.values()) / DBU
+        wide = max(contacted, 2 * (pad + rule("M1.b") + rule("M1.a") // 2) - length,
+                   2 * (rule("Cnt.a") // 2 + rule("Cnt.d") + rule("Gat.b")))
         widths = []
         for index in range(count):
             width = 0

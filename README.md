@@ -39,16 +39,16 @@ uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is 
 | Q | output | guard gate of q1 and q3 |
 | VDD, VSS | supply | rails of the kit's row template |
 
-All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 31 sites wide (14.88 um, 56.25 um2). From left to right it holds the first clock inverter, the q1 half, the guard gate, the w3-over-w4 column of TP9/TN9, a filler, the w4-over-w3 column of TP8/TN8, the q3 half and the second clock inverter.
+All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 32 sites wide (15.36 um, 58.06 um2). From left to right it holds the first clock inverter, the q1 half, a filler, the w4 zone (TP8 and TN9), the guard gate, the w3 zone (TP9 and TN8), a filler, the q3 half and the second clock inverter. Each ring node has a zone of its own, with its PMOS and NMOS drains in one column, and the fillers and the guard gate keep the zones apart.
 
 The spacing bench (`python -m uttile.spacing GDS CELL`, bench spacing of signoff/uttile.toml) extracts the drain diffusion of each labelled net from the GDS and measures two figures. The stack nodes u1, d1, u3 and d3 count with their q node, and the NMOS drains of the two clock inverters with the q node that they write.
 
 | figure | pairs | limit | measured |
 | --- | --- | --- | --- |
-| idice_pair_min_um | w3 with w4 and q1 with q3, any type of diffusion | at least 2.5 um | 1.57 um, open |
-| idice_cross_pair_min_um | PMOS drain of w4, q1, w3, q3 with the NMOS drain of q1, w3, q3, w4 | at least 2.5 um | 5.01 um |
+| idice_pair_min_um | w3 with w4 and q1 with q3, any type of diffusion | at least 2.5 um | 3.24 um |
+| idice_cross_pair_min_um | PMOS drain of w4, q1, w3, q3 with the NMOS drain of q1, w3, q3, w4 | at least 2.5 um | 2.94 um |
 
-The figures are from `signoff run signoff/uttile.toml` of 2026-12-19. The pair figure fails because the columns of TP8/TN8 and TP9/TN9 stack a PMOS drain of one w node over the NMOS drain of the other. Such a pair can push only one node the wrong way, but the specification counts every type. A layout with one zone for each node did not route yet, so the row stands on the pending list.
+The figures are from `signoff run signoff/uttile.toml` of 2026-12-19. The zones cost area. The latch is over the goal of 55 um2, which stands on the pending list.
 
 The ring nodes w4, q1, w3, q3, the stack nodes u1, d1, u3, d3 and the inverted clocks clkb1, clkb3 are labelled on Metal1 in the top cell.
 
