@@ -127,7 +127,7 @@ The reviewer ran the schematic netlist at ss 1.08 V, tt 1.20 V and ss 0.72 V. Th
      - Of the cross-type pairs, only the PMOS drain of a node with the NMOS drain of the node whose pull-up it gates is fatal. The reverse order held to 500 fC.
      - minor
      - The cross-pair row holds only the fatal order, the four pairs of C4.
-     - The row dice_cross_pair_spacing. The layout keeps the reverse order apart as well.
+     - The row dice_cross_pair_spacing. In the layout the reverse order comes to 2.31 um at the closest, by the spacing bench's extraction on 2026-12-19.
    * - P4
      - A strike on the CLK net opens both halves at once. Driven by sg13g2_buf_1 it flipped the bit at 38.8 fC, and by sg13g2_buf_4 at 141.6 fC.
      - minor

@@ -1,0 +1,63 @@
+Stick diagrams
+==============
+
+A stick diagram, cells/NAME/NAME.stk, describes one leaf cell on the kit's row template. It places transistors as gate columns on one NMOS and one PMOS diffusion row and names the net of every diffusion between them. The converter in uttile/sticks.py draws it with klayout.db. It takes every width, space and enclosure from the kit's rule value table and the row template from the kit's cells, so the file holds device sizes and topology only.
+
+Lines
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - line
+     - meaning
+   * - ``cell NAME``
+     - the cell's name
+   * - ``sites N``
+     - the width in CoreSite sites
+   * - ``row NAME nmos|pmos w=W l=L``
+     - a diffusion row and the width and length of its transistors in um
+   * - ``place ROW TOKEN ...``
+     - the slots of a row, from left to right, aligned with the other row slot by slot
+   * - ``route NET ...``
+     - nets for the router to join, in this order
+   * - ``wire NET metal1|metal2 POINT POINT ...``
+     - a wire through grid points, each segment horizontal or vertical
+   * - ``via NET POINT``
+     - a Via1 with its Metal1 and Metal2 pads
+   * - ``pin NET [POINT]`` and ``label NET [POINT]``
+     - a Metal1 label, with a pin shape for a pin, on the net's largest Metal1 rectangle when no point is given
+
+A point is ``SLOT.TRACK``. Tracks are ``n`` and ``p`` at the diffusion contacts, ``vss`` and ``vdd`` on the rails, and ``m0``, ``m1`` and upwards at half the Metal1 pitch from the lowest poly contact.
+
+Slots
+-----
+
+Slots alternate between diffusion and gate, starting and ending with diffusion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - token
+     - slot
+   * - ``NET``
+     - diffusion of NET, contacted when the net is a supply or is wired, routed or labelled
+   * - ``NET+``
+     - a wide contacted diffusion, where a Metal1 strap passes between contacts centred on the gates beside it, or a poly contact moved off its gate sits clear of the next gate
+   * - ``NET~``
+     - diffusion without a contact, as wide as a contacted one
+   * - ``DEVICE:NET@mK``
+     - a gate of NET with its poly contact on track mK; ``<`` or ``>`` after the track moves the contact over the slot to the left or right, and two tracks separated by a comma give two contacts
+   * - ``|``
+     - a break in the diffusion
+   * - ``.``
+     - nothing
+
+Two gates in one column that share a net share one poly line. Two gates of different nets are drawn as two poly pieces, each up to its own contact.
+
+Routing
+-------
+
+``python -m uttile route NAME`` joins the nets of the ``route`` line with a maze router on the grid of slot centres and tracks, in Metal1 and Metal2, and keeps every space rule to the other nets. It writes cells/NAME/NAME.wires, whose first line names the stick it was made for. A build reads the wires from that file and refuses one made for another version of the stick. A net that the router cannot join stops the build with the line of its ``route``.
