@@ -44,7 +44,7 @@ First review of the architecture
      - `signoff run` came to 87 core-minutes against 25 planned.
      - serious
      - The budget uses the measured figures, CI prints each step's wall time, and the plan names the order of cuts.
-     - .ci/run prints each step. Its run of 2026-12-19 took 71 s for `signoff run` with three faults, entered in the README.
+     - .ci/run prints each step. Its run of 2026-12-19 took 70 s for `signoff run` with three faults and 110 s in all, entered in the README.
    * - R7
      - A one-row macro put half of each rail outside its outline, on the rails of the rows beside it.
      - serious

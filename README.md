@@ -74,10 +74,11 @@ CI prints the wall time of each step. The times below are from a run of .ci/run 
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install) | 16 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
-| layouts, schematics and LEF | 1 s | in the line above |
-| unit tests | 2 s | 3 core-minutes |
-| `signoff run` with three faults | 71 s | 90 core-minutes, with both configurations |
+| environment set-up (install) | 14 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| layouts, schematics and LEF | under 1 s | in the line above |
+| unit tests | 26 s | 3 core-minutes |
+| `signoff run` with three faults | 70 s | 90 core-minutes, with both configurations |
+| whole .ci/run | 110 s | 60 minutes of wall time |
 | characterisation | not built yet | 20 core-minutes |
 | routed block and reference register | not built yet | 10 core-minutes |
 
@@ -85,10 +86,10 @@ CI prints the wall time of each step. The times below are from a run of .ci/run 
 
 | path | holds |
 | --- | --- |
-| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, cli |
+| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, cli |
 | cells/NAME/ | circuit description, stick diagram, routed wires and plain Verilog model of each leaf cell |
 | signoff/ | the configuration, the locked limits and the pending list |
 | benches/ | SPICE decks of the project's own studies |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted patches |
-| doc/ | the design review table |
+| doc/ | the design review table and the stick format |
 | build/ | everything generated, never committed |
