@@ -10,7 +10,9 @@ BAND_FACTOR = 2
 
 
 class RouteError(Exception):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 class Router:
@@ -65,11 +67,6 @@ class Router:
                     return False
         return True
 
-    def _touches(self, boxes, net, layer, point):
-        x, y = point
-        probe = db.Box(x - 1, y - 1, x + 1, y + 1)
-        return any(box.overlaps(probe) for box in boxes[layer].get(net, []))
-
     def route(self, net, line):
         """Shapes that join every piece of the net, clear of all shapes now in the converter."""
         boxes = self._index()
@@ -87,7 +84,7 @@ class Router:
                 continue
             path = self._search(boxes, net, point, tree, target)
             if path is None:
-                raise RouteError(f"{self.c.stick.path}:{line}: no route found for {net}")
+                raise RouteError(f"{self.c.stick.path}:{line}: no route found for {net}", net)
             for layer, box in self._draw(path, point):
                 added.append((layer, box, net, line))
                 boxes[layer].setdefault(net, []).append(box)

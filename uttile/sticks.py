@@ -195,7 +195,6 @@ class Converter:
         self.rules = rules or Rules()
         self.template = template or measure(rules=self.rules)
         self.shapes = []
-        self.debug = False
         self.nets = set(SUPPLIES)
         self._rows_by_kind = {row.kind: row for row in stick.rows.values()}
 
@@ -482,8 +481,6 @@ class Converter:
                     self.add("Metal1", (x - half - rule("M1.c1"), y - half, x + half + rule("M1.c1"), y + half),
                              net, line)
                 self.add("GatPoly", (left, min(ys), left + length, max(ys)), net, line)
-                for kind in kinds:
-                    self.gates.append((found[kind][2][0], kind, net, index))
 
     def _wires(self):
         widths = {"metal1": self.rule("M1.a"), "metal2": self.rule("Mn.a")}
@@ -533,9 +530,7 @@ class Converter:
                     self.moves.append(router)
                 return
             except RouteError as error:
-                failed = next(m for m in order if f"for {m.net}" in str(error))
-                if self.debug:
-                    print("route order", [m.net for m in order], "failed", failed.net)
+                failed = next(m for m in order if m.net == error.net)
                 order.remove(failed)
                 order.insert(0, failed)
                 last = error
@@ -637,7 +632,6 @@ class Converter:
                 self.stick.fail(line, f"label {net} lies on no Metal1 of its net")
 
     def build(self):
-        self.gates = []
         self._plan_rows()
         self._plan_slots()
         self._template()
