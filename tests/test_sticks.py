@@ -25,7 +25,7 @@ def test_converts(limits):
     assert converter.width == 10 * 480
 
 
-# Each rule below is binding in the case: the converter must draw it exactly at its value.
+# Where a test asserts equality, the rule is binding in the case and the converter must draw it exactly.
 def test_contact_to_gate(limits, rules):
     _, _, r = limits
     on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])

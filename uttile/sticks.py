@@ -100,13 +100,13 @@ def stick_hash(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def parse(path):
+def parse(path, wires=True):
     path = Path(path)
     if not path.is_file():
         raise StickError(f"{path}: stick file is missing")
     stick = Stick(path=path)
     _read(stick, path, path.read_text())
-    if stick.routes and stick.wires_path.is_file():
+    if wires and stick.routes and stick.wires_path.is_file():
         text = stick.wires_path.read_text()
         first = text.splitlines()[0] if text else ""
         if f"stick {stick_hash(path)}" not in first:
@@ -689,18 +689,10 @@ def convert(stick_path, gds_path=None, rules=None, template=None):
 def write_wires(stick_path, rules=None, template=None):
     """Routes the stick's nets afresh and writes them to NAME.wires beside it."""
     from uttile.route import wire_lines
-    stick = parse(stick_path)
-    if stick.routed:
-        stick = parse_without_wires(stick_path)
+    stick = parse(stick_path, wires=False)
     converter = Converter(stick, rules, template).build()
     lines = [f"# {stick.wires_path.name}: written by uttile.route for stick {stick_hash(stick_path)} of {stick.path.name}"]
     for router in converter.moves:
         lines += wire_lines(router)
     stick.wires_path.write_text("\n".join(lines) + "\n")
     return stick.wires_path
-
-
-def parse_without_wires(path):
-    stick = Stick(path=Path(path))
-    _read(stick, stick.path, stick.path.read_text())
-    return stick
