@@ -30,7 +30,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## The isolated-DICE latch
 
-uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is high. Its four-node ring w4, q1, w3, q3 and its isolation pairs follow the architecture's device table. It makes its inverted clock inside, in two inverters: TP14/TN14 drive clkb1 for the q1 half and TP15/TN15 drive clkb3 for the q3 half. With one inverted clock, a strike on it in hold opened both writers and flipped the bit at 23 to 48 fC in a schematic run of the clock-strike bench, under a third of the 10x limit. With two, one struck clock node writes one half, and the ring restores it. The row clock_strike_hold_ratio of signoff/uttile.toml holds the extracted latch to the 10x limit at the typical and slow corners.
+uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is high. Its four-node ring w4, q1, w3, q3 and its isolation pairs follow the architecture's device table. It makes its inverted clock inside, in two inverters: TP14/TN14 drive clkb1 for the q1 half and TP15/TN15 drive clkb3 for the q3 half. With one inverted clock, a strike on it in hold opened both writers and flipped the bit at 23 to 48 fC in a schematic run of the clock-strike bench on a variant netlist that is not kept, under a third of the 10x limit. tests/test_clock_strike.py builds two such variants and checks that the bench catches them. With two, one struck clock node writes one half, and the ring restores it. The row clock_strike_hold_ratio of signoff/uttile.toml holds the extracted latch to the 10x limit at the typical and slow corners.
 
 | pin | direction | function |
 | --- | --- | --- |
@@ -54,7 +54,7 @@ The ring nodes w4, q1, w3, q3, the stack nodes u1, d1, u3, d3 and the inverted c
 
 ## How a cell is drawn
 
-Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, in Metal1 and Metal2, keeping each space rule to the other nets. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can remove one of them.
+Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, in Metal1 and Metal2, keeping each space rule to the other nets. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
 
 ## Row template
 
