@@ -40,10 +40,11 @@ istrike_zero_qint_b xreference_zero_qint_b.qint_b 0 exp(0 {charge_zero_qint_b * 
 
 .control
 * All eight searches run side by side in each transient, since their circuits share only ideal sources.
-* Charges are in fC. The first step tries the bound, and ten halvings on a log scale then bring 0.1 to 500 fC within 1 %.
+* Charges are in fC. The first step tries the bound, and ten halvings on a log scale then narrow the bracket from 0.1 to 500 fC to within 1 %.
 compose stored values 1 0 1 0 1 0 1 0
+let floor = 0.1
 let bound = 500
-let low = vector(8) * 0 + 0.1
+let low = vector(8) * 0 + floor
 let high = vector(8) * 0 + bound
 let trial = high
 let step = 0
@@ -102,5 +103,25 @@ let clock_charge_fc = vecmin(charge[0,3])
 let clock_at_bound = clock_charge_fc ge bound
 let reference_charge_fc = vecmin(charge[4,7])
 let hold_ratio = clock_charge_fc / reference_charge_fc
-print clkb1_charge_fc clkb3_charge_fc clock_charge_fc clock_at_bound reference_charge_fc hold_ratio
+
+* searches at the floor
+* A search that lost the bit at every trial still has the floor as the low end of its bracket, and its charge measures nothing.
+* Leave out the charges of that side and the hold ratio. The echo in their place has no "=", so that no reader takes it for a figure.
+let at_floor = low le floor
+let clock_at_floor = vecmax(at_floor[0,3])
+let reference_at_floor = vecmax(at_floor[4,7])
+print clock_at_bound clock_at_floor reference_at_floor
+if clock_at_floor eq 0
+  print clkb1_charge_fc clkb3_charge_fc clock_charge_fc
+else
+  echo a clock search ended at its floor of $&floor fC so the clock charges and the hold ratio are void
+end
+if reference_at_floor eq 0
+  print reference_charge_fc
+else
+  echo a reference search ended at its floor of $&floor fC so the reference charge and the hold ratio are void
+end
+if clock_at_floor + reference_at_floor eq 0
+  print hold_ratio
+end
 .endc

@@ -60,4 +60,4 @@ Two gates in one column that share a net share one poly line. Two gates of diffe
 Routing
 -------
 
-``python -m uttile route NAME`` joins the nets of the ``route`` line with a maze router on the grid of slot centres and tracks, in Metal1 and Metal2, and keeps every space rule to the other nets. It writes cells/NAME/NAME.wires, whose first line names the stick it was made for. A build reads the wires from that file and refuses one made for another version of the stick. A net that the router cannot join stops the build with the line of its ``route``.
+``python -m uttile route NAME`` joins the nets of the ``route`` line with a maze router on the grid of slot centres and tracks, in Metal1 and Metal2, and keeps every space rule to the other nets. It writes cells/NAME/NAME.wires, whose first line names the stick it was made for. A build reads the wires from that file. It stops when the file is missing or was made for another version of the stick, and names the file. A net that the router cannot join stops the build with the line of its ``route``.

@@ -11,7 +11,8 @@ from uttile.rules import kit_root
 
 ROOT = Path(__file__).parent.parent
 DECK = ROOT / "benches" / "clock_strike.sp"
-FIGURES = ("clkb1_charge_fc", "clkb3_charge_fc", "clock_charge_fc", "clock_at_bound", "reference_charge_fc", "hold_ratio")
+FIGURES = ("clkb1_charge_fc", "clkb3_charge_fc", "clock_charge_fc", "clock_at_bound", "clock_at_floor",
+           "reference_charge_fc", "reference_at_floor", "hold_ratio")
 
 
 def variant(moved):
@@ -23,6 +24,20 @@ def variant(moved):
         getattr(circuit, device.kind)(device.name, d=device.drain, g=gate, s=device.source,
                                       w=device.width, l=device.length)
     return circuit
+
+
+def swap_data(deck, prefix):
+    """The deck with D of the instances named prefix* fed the complement of the bit that the bench expects."""
+    lines = deck.split("\n")
+    swapped = []
+    for line in lines:
+        if line.startswith(prefix):
+            words = line.split(" ")
+            line = " ".join({"d_one": "d_zero", "d_zero": "d_one"}.get(word, word) for word in words)
+        swapped.append(line)
+    changed = sum(old != new for old, new in zip(lines, swapped))
+    assert changed == 4, f"{changed} lines of {prefix}* changed, not 4"
+    return "\n".join(swapped)
 
 
 def start(folder, circuit, deck_text):
@@ -60,12 +75,18 @@ def figures(folder):
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("clock_strike")
     deck = DECK.read_text()
+    latch = load(ROOT / "cells" / "uttile_idice_lat")
     cases = {
-        "clkb1_weak": variant({"TP4": "clkb1", "TN11": "clkb1"}),
-        "clkb3_weak": variant({"TP2": "clkb3", "TN5": "clkb3"}),
-        "no_latch": None,
+        "clkb1_weak": (variant({"TP4": "clkb1", "TN11": "clkb1"}), deck),
+        "clkb3_weak": (variant({"TP2": "clkb3", "TN5": "clkb3"}), deck),
+        "no_latch": (None, deck),
+        "at_bound": (latch, deck),
+        "latch_at_floor": (latch, swap_data(deck, "xlatch_")),
+        "reference_at_floor": (latch, swap_data(deck, "xreference_")),
     }
-    processes = {name: start(base / name, circuit, deck) for name, circuit in cases.items()}
+
+    # Start all runs before waiting on any, so that the module takes about as long as one run.
+    processes = {name: start(base / name, circuit, text) for name, (circuit, text) in cases.items()}
     for process in processes.values():
         process.wait(timeout=600)
     return {name: (processes[name].returncode, figures(base / name), base / name) for name in cases}
@@ -86,6 +107,37 @@ def test_a_missing_latch_gives_no_figure(runs):
     returncode, found, folder = runs["no_latch"]
     assert "hold_ratio" not in found
     assert "uttile_idice_lat" in (folder / "run.log").read_text()
+
+
+def test_a_latch_that_keeps_its_bit_at_the_bound(runs):
+    returncode, found, _ = runs["at_bound"]
+    assert returncode == 0
+    assert found["clock_at_bound"] == 1 and found["clock_charge_fc"] == pytest.approx(500)
+    assert found["clock_at_floor"] == 0 and found["reference_at_floor"] == 0
+    assert 0.1 < found["reference_charge_fc"] < 500
+    assert found["hold_ratio"] == pytest.approx(500 / found["reference_charge_fc"])
+
+
+def test_a_reference_search_at_its_floor_voids_the_ratio(runs):
+    returncode, found, folder = runs["reference_at_floor"]
+    text = (folder / "run.log").read_text()
+    assert "hold_ratio" not in found and not re.search(r"hold_ratio\s*=", text)
+    assert "reference_charge_fc" not in found
+    assert found["reference_at_floor"] == 1 and found["clock_at_floor"] == 0
+    assert returncode == 0
+    assert "a reference search ended at its floor" in text
+    assert found["clock_charge_fc"] == pytest.approx(500)
+
+
+def test_a_clock_search_at_its_floor_voids_the_ratio(runs):
+    returncode, found, folder = runs["latch_at_floor"]
+    text = (folder / "run.log").read_text()
+    assert "hold_ratio" not in found and not re.search(r"hold_ratio\s*=", text)
+    assert "clock_charge_fc" not in found
+    assert found["clock_at_floor"] == 1 and found["reference_at_floor"] == 0
+    assert returncode == 0
+    assert "a clock search ended at its floor" in text
+    assert found["reference_charge_fc"] == runs["at_bound"][1]["reference_charge_fc"]
 
 
 def test_strike_charge_against_the_hand_calculation(tmp_path):

@@ -23,20 +23,22 @@ def test_directions():
 
 def test_inverter_abstract(tmp_path, cases, rules, template):
     gds = tmp_path / "inverter.gds"
-    convert(cases / "sticks" / "inverter.stk", gds, rules, template)
+    convert(cases / "sticks" / "inverter.stk", gds, rules, template, route=True)
     text = write_lef(gds, inverter(), rules=rules)
-    assert "SIZE 1.920 BY 3.780 ;" in text
+    # the stick is 4 sites wide, and the VDD rail is centred on the top edge
+    width, height, rail = 4 * template.site_width, template.height, template.rail_width
+    assert f"SIZE {width:.3f} BY {height:.3f} ;" in text
     assert "SITE CoreSite ;" in text
     vdd = text[text.index("PIN VDD"):text.index("END VDD")]
     assert "USE POWER" in vdd and "SHAPE ABUTMENT" in vdd
-    assert "RECT 0.000 3.560 1.920 4.000 ;" in vdd
+    assert f"RECT 0.000 {height - rail / 2:.3f} {width:.3f} {height + rail / 2:.3f} ;" in vdd
     y = text[text.index("PIN Y"):text.index("END Y")]
     assert "DIRECTION OUTPUT" in y and re.search(r"RECT [\d.]+ [\d.]+ [\d.]+ [\d.]+ ;", y)
 
 
 def test_unlabelled_port_fails(tmp_path, cases, rules, template):
     gds = tmp_path / "inverter.gds"
-    convert(cases / "sticks" / "inverter.stk", gds, rules, template)
+    convert(cases / "sticks" / "inverter.stk", gds, rules, template, route=True)
     circuit = inverter()
     circuit.ports.append("B")
     circuit.nmos("TN1", d="B", g="A", s="VSS", w=0.5)
@@ -46,6 +48,6 @@ def test_unlabelled_port_fails(tmp_path, cases, rules, template):
 
 def test_missing_cell(tmp_path, cases, rules, template):
     gds = tmp_path / "inverter.gds"
-    convert(cases / "sticks" / "inverter.stk", gds, rules, template)
+    convert(cases / "sticks" / "inverter.stk", gds, rules, template, route=True)
     with pytest.raises(LefError, match="has no cell uttile_case"):
         write_lef(gds, Circuit("uttile_case", ["A"]), rules=rules)

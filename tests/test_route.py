@@ -25,7 +25,7 @@ def test_stale_wires_are_refused(tmp_path):
 
 
 def test_routed_inverter_joins_its_output(cases, rules, template):
-    converter, _ = convert(cases / "sticks" / "inverter.stk", None, rules, template)
+    converter, _ = convert(cases / "sticks" / "inverter.stk", None, rules, template, route=True)
     output = converter.net_region("Metal1", "Y").merged()
     assert output.count() == 1
 
@@ -38,4 +38,4 @@ def test_a_net_with_no_way_names_its_line(tmp_path, rules, template):
     path = tmp_path / "case.stk"
     path.write_text(text)
     with pytest.raises(StickError, match=rf"{path}:10: no route found for Y"):
-        convert(path, None, rules, template)
+        convert(path, None, rules, template, route=True)

@@ -1,7 +1,7 @@
 import pytest
 import klayout.db as db
 
-from tests.geometry import enclosure, region, space, width
+from tests.geometry import devices, enclosure, region, space, width
 from uttile.sticks import Converter, StickError, convert, parse
 
 
@@ -9,50 +9,54 @@ from uttile.sticks import Converter, StickError, convert, parse
 def limits(rules, template):
     from pathlib import Path
     case = Path(__file__).parent / "cases" / "sticks" / "limits.stk"
-    converter, layout = convert(case, None, rules, template)
+    converter, layout = convert(case, None, rules, template, route=True)
     layers = {name: region(layout, rules, name) for name in
               ("Activ", "GatPoly", "Cont", "Metal1", "Metal2", "Via1", "pSD", "NWell")}
     return converter, layout, layers
 
 
-def um(rules, name):
+def in_dbu(rules, name):
     return rules.dbu(name)
 
 
-def test_converts(limits):
-    converter, layout, _ = limits
+def test_converts(limits, rules, template):
+    _, layout, _ = limits
     assert layout.top_cell().name == "uttile_case_limits"
-    assert converter.width == 10 * 480
+    boundary = region(layout, rules, "prBoundary.boundary").bbox()
+    # 10 sites of the measured template, from the origin
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert boundary.width() * layout.dbu == pytest.approx(10 * template.site_width)
+    assert boundary.height() * layout.dbu == pytest.approx(template.height)
 
 
 # Where a test asserts equality, the rule is binding in the case and the converter must draw it exactly.
 def test_contact_to_gate(limits, rules):
     _, _, r = limits
     on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])
-    assert space(on_activ, r["GatPoly"]) == um(rules, "Cnt.f")
+    assert space(on_activ, r["GatPoly"]) == in_dbu(rules, "Cnt.f")
 
 
 def test_contact_on_poly_to_activ(limits, rules):
     _, _, r = limits
     on_poly = r["Cont"] & r["GatPoly"]
-    assert space(on_poly, r["Activ"]) == um(rules, "Cnt.e")
+    assert space(on_poly, r["Activ"]) == in_dbu(rules, "Cnt.e")
 
 
 def test_poly_pad_to_activ(limits, rules):
     _, _, r = limits
-    assert space(r["GatPoly"], r["Activ"]) == um(rules, "Gat.d")
+    assert space(r["GatPoly"], r["Activ"]) == in_dbu(rules, "Gat.d")
 
 
 def test_poly_space_across_a_bare_slot(limits, rules):
     _, _, r = limits
-    assert space(r["GatPoly"]) == um(rules, "Gat.b")
+    assert space(r["GatPoly"]) == in_dbu(rules, "Gat.b")
 
 
 def test_gate_end_cap(limits, rules):
     _, _, r = limits
     gates = r["GatPoly"] & r["Activ"]
     ends = r["GatPoly"] - r["Activ"]
-    assert least_extension(gates, ends) == um(rules, "Gat.c")
+    assert least_extension(gates, ends) == in_dbu(rules, "Gat.c")
 
 
 def least_extension(gates, ends):
@@ -71,23 +75,23 @@ def least_extension(gates, ends):
 
 def test_activ_space_at_a_break(limits, rules):
     _, _, r = limits
-    assert space(r["Activ"]) == um(rules, "Act.b")
+    assert space(r["Activ"]) == in_dbu(rules, "Act.b")
 
 
 def test_contact_enclosures(limits, rules):
     _, _, r = limits
     on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])
     on_poly = r["Cont"] & r["GatPoly"]
-    assert enclosure(r["Activ"], on_activ) == um(rules, "Cnt.c")
-    assert enclosure(r["GatPoly"], on_poly) == um(rules, "Cnt.d")
-    assert width(r["Cont"]) == um(rules, "Cnt.a")
-    assert space(r["Cont"]) == um(rules, "Cnt.b")
+    assert enclosure(r["Activ"], on_activ) == in_dbu(rules, "Cnt.c")
+    assert enclosure(r["GatPoly"], on_poly) == in_dbu(rules, "Cnt.d")
+    assert width(r["Cont"]) == in_dbu(rules, "Cnt.a")
+    assert space(r["Cont"]) == in_dbu(rules, "Cnt.b")
 
 
 def test_metal1(limits, rules):
     _, _, r = limits
-    assert width(r["Metal1"]) == um(rules, "M1.a")
-    assert space(r["Metal1"]) >= um(rules, "M1.b")
+    assert width(r["Metal1"]) == in_dbu(rules, "M1.a")
+    assert space(r["Metal1"]) >= in_dbu(rules, "M1.b")
     assert min(p.area() for p in r["Metal1"].each()) * 1e-6 >= rules["M1.d"]
 
 
@@ -95,22 +99,22 @@ def test_metal1_beside_a_wide_slot(limits, rules):
     converter, _, r = limits
     strap = converter.net_region("Metal1", "x").merged()
     others = r["Metal1"] - strap
-    assert space(strap, others) >= um(rules, "M1.b")
+    assert space(strap, others) >= in_dbu(rules, "M1.b")
 
 
 def test_moved_poly_contact_in_a_wide_slot(cases, rules, template):
-    _, layout = convert(cases / "sticks" / "shifted.stk", None, rules, template)
+    _, layout = convert(cases / "sticks" / "shifted.stk", None, rules, template, route=True)
     poly = region(layout, rules, "GatPoly")
-    assert space(poly) == um(rules, "Gat.b")
+    assert space(poly) == in_dbu(rules, "Gat.b")
 
 
 def test_implants(limits, rules, template):
     _, _, r = limits
     nfets = (r["GatPoly"] & r["Activ"]) - r["NWell"]
     pfets = (r["GatPoly"] & r["Activ"]) & r["NWell"]
-    assert space(nfets, r["pSD"]) == um(rules, "pSD.j")
-    assert enclosure(r["pSD"], pfets) == um(rules, "pSD.i")
-    assert enclosure(r["NWell"], r["Activ"] & r["pSD"] & r["NWell"]) >= um(rules, "NW.c")
+    assert space(nfets, r["pSD"]) == in_dbu(rules, "pSD.j")
+    assert enclosure(r["pSD"], pfets) == in_dbu(rules, "pSD.i")
+    assert enclosure(r["NWell"], r["Activ"] & r["pSD"] & r["NWell"]) >= in_dbu(rules, "NW.c")
 
 
 def test_latch_vias(rules, template):
@@ -119,18 +123,18 @@ def test_latch_vias(rules, template):
     _, layout = convert(case, None, rules, template)
     vias = region(layout, rules, "Via1")
     metal1, metal2 = region(layout, rules, "Metal1"), region(layout, rules, "Metal2")
-    assert width(vias) == um(rules, "V1.a")
-    assert space(vias) >= um(rules, "V1.b")
-    assert enclosure(metal1, vias) >= um(rules, "V1.c")
-    assert enclosure(metal2, vias) >= um(rules, "Mn.c")
-    assert width(metal2) >= um(rules, "Mn.a")
-    assert space(metal2) >= um(rules, "Mn.b")
+    assert width(vias) == in_dbu(rules, "V1.a")
+    assert space(vias) >= in_dbu(rules, "V1.b")
+    assert enclosure(metal1, vias) >= in_dbu(rules, "V1.c")
+    assert enclosure(metal2, vias) >= in_dbu(rules, "Mn.c")
+    assert width(metal2) >= in_dbu(rules, "Mn.a")
+    assert space(metal2) >= in_dbu(rules, "Mn.b")
 
 
 def test_measurement_sees_a_shrink(rules):
     a = db.Region(db.Box(0, 0, 160, 160))
-    b = db.Region(db.Box(160 + um(rules, "M1.b") - 5, 0, 500, 160))
-    assert space(a, b) == um(rules, "M1.b") - 5
+    b = db.Region(db.Box(160 + in_dbu(rules, "M1.b") - 5, 0, 500, 160))
+    assert space(a, b) == in_dbu(rules, "M1.b") - 5
     with pytest.raises(AssertionError):
         space(a, db.Region(db.Box(5000, 0, 5200, 160)))
 
@@ -146,8 +150,9 @@ BODY = "place n VSS TN0:A@m2< Y\nplace p VDD TP0:A Y\nroute Y\npin A\npin Y\n"
 
 
 def test_the_inverter_case_builds(cases, rules, template):
-    converter, _ = convert(cases / "sticks" / "inverter.stk", None, rules, template)
-    assert {"A", "Y"} <= converter.nets
+    _, layout = convert(cases / "sticks" / "inverter.stk", None, rules, template, route=True)
+    assert devices(layout, rules) == [("n", frozenset({"VSS", "Y"}), "A", 0.5, 0.13),
+                                      ("p", frozenset({"VDD", "Y"}), "A", 0.75, 0.13)]
 
 
 @pytest.mark.parametrize("text, line, message", [
@@ -165,7 +170,7 @@ def test_the_inverter_case_builds(cases, rules, template):
 def test_garbled_sticks_stop_at_their_line(tmp_path, rules, template, text, line, message):
     path = write(tmp_path, text)
     with pytest.raises(StickError) as caught:
-        convert(path, None, rules, template)
+        convert(path, None, rules, template, route=True)
     assert f"{path}:{line}:" in str(caught.value)
     assert message in str(caught.value)
 
@@ -178,10 +183,10 @@ def test_missing_stick_file(tmp_path):
 def test_too_many_slots_for_the_sites(tmp_path, rules, template):
     text = HEAD.replace("sites 4", "sites 1") + BODY
     with pytest.raises(StickError, match="more than 1 sites hold"):
-        convert(write(tmp_path, text), None, rules, template)
+        convert(write(tmp_path, text), None, rules, template, route=True)
 
 
 def test_a_short_between_wires_names_both_lines(tmp_path, rules, template):
     text = HEAD + BODY.replace("route Y\n", "wire Y metal1 2.n 2.p\n") + "wire A metal1 0.m2 2.m2\n"
     with pytest.raises(StickError, match=r"M1.b: A \(lines \[.*10.*\]\) and Y"):
-        convert(write(tmp_path, text), None, rules, template)
+        convert(write(tmp_path, text), None, rules, template, route=True)

@@ -86,7 +86,10 @@ def load(cell_dir):
         raise CircuitError(f"{path} is missing")
     spec = importlib.util.spec_from_file_location(f"uttile_cell_{path.parent.name}", path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    try:
+        spec.loader.exec_module(module)
+    except SyntaxError as error:
+        raise CircuitError(f"{path}:{error.lineno}: {error.msg}") from None
     if not hasattr(module, "circuit"):
         raise CircuitError(f"{path} has no function circuit()")
     circuit = module.circuit()

@@ -1,36 +1,56 @@
 """Command line of the generator."""
 
 import argparse
+import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
-from uttile.circuits import load, write_spice
-from uttile.lef import write_lef
-from uttile.rules import Rules
+from uttile.circuits import CircuitError, load, write_spice
+from uttile.lef import LefError, write_lef
+from uttile.rules import RuleError, Rules
 from uttile.sticks import StickError, convert, write_wires
 from uttile.template import measure
+
+ERRORS = (CircuitError, LefError, RuleError, StickError)
+VIEWS = {"schematic": "spice", "gds": "gds", "lef": "lef"}
 
 
 def cells(root):
     return sorted(path.name for path in (Path(root) / "cells").iterdir() if (path / "circuit.py").is_file())
 
 
+def build_cell(root, name, out, rules, template):
+    cell_dir = Path(root) / "cells" / name
+    if not cell_dir.is_dir():
+        raise CircuitError(f"{cell_dir}: no such cell")
+    circuit = load(cell_dir)
+
+    # Every view is written aside first and moved in only when all are whole, so a failure keeps the old build.
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
+    try:
+        written = {view: staging / f"{name}.{suffix}" for view, suffix in VIEWS.items()}
+        written["schematic"].write_text(write_spice(circuit))
+        convert(cell_dir / f"{name}.stk", written["gds"], rules, template)
+        written["lef"].write_text(write_lef(written["gds"], circuit, rules=rules))
+        placed = []
+        for view, path in written.items():
+            target = out / view / path.name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(path, target)
+            placed.append(str(target))
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    print(f"built {name}: {', '.join(placed)}")
+
+
 def build(root, names, out):
     rules = Rules()
     template = measure(rules=rules)
-    out = Path(out)
     for name in names:
-        cell_dir = Path(root) / "cells" / name
-        circuit = load(cell_dir)
-        schematic = out / "schematic" / f"{name}.spice"
-        schematic.parent.mkdir(parents=True, exist_ok=True)
-        schematic.write_text(write_spice(circuit))
-        gds = out / "gds" / f"{name}.gds"
-        convert(cell_dir / f"{name}.stk", gds, rules, template)
-        lef = out / "lef" / f"{name}.lef"
-        lef.parent.mkdir(parents=True, exist_ok=True)
-        lef.write_text(write_lef(gds, circuit, rules=rules))
-        print(f"built {name}: {gds}, {schematic}, {lef}")
+        build_cell(root, name, Path(out), rules, template)
 
 
 def main(argv=None):
@@ -42,20 +62,18 @@ def main(argv=None):
     route_parser = commands.add_parser("route", help="route a cell's nets into cells/NAME/NAME.wires")
     route_parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
-    if args.command == "route":
-        for name in args.cells:
-            try:
+    try:
+        if args.command == "route":
+            for name in args.cells:
                 print(f"wrote {write_wires(Path('cells') / name / f'{name}.stk')}")
-            except StickError as error:
-                print(f"uttile: {error}", file=sys.stderr)
-                return 1
-        return 0
-    if args.command == "build":
-        try:
+        else:
             build(".", args.cells or cells("."), args.out)
-        except StickError as error:
-            print(f"uttile: {error}", file=sys.stderr)
-            return 1
+    except ERRORS as error:
+        print(f"uttile: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"uttile: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 

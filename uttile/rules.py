@@ -15,10 +15,14 @@ class RuleError(Exception):
 
 
 def kit_root(kit=KIT, pdk_root=None):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk") / kit
-    if not root.is_dir():
-        raise RuleError(f"process kit {kit} is not installed under {root.parent}")
-    return root
+    parent = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
+    root = parent / kit
+    if root.is_dir():
+        return root
+    if parent.name == kit or (parent / "libs.tech").is_dir():
+        raise RuleError(f"{parent} is the folder of {kit} itself; PDK_ROOT must name the folder "
+                        f"that holds it, {parent.parent}")
+    raise RuleError(f"process kit {kit} is not installed under {parent}")
 
 
 class Rules:

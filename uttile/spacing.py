@@ -9,8 +9,6 @@ import klayout.db as db
 
 from uttile.rules import Rules
 
-RING = ("w4", "q1", "w3", "q3")
-
 # In hold the stack nodes act as their q node, and a clock inverter's NMOS drain, pulled low, writes its half.
 GROUPS = {
     ("p", "q1"): [("p", "q1"), ("p", "u1"), ("n", "clkb1")],
@@ -84,22 +82,34 @@ def drains(gds, cell_name, rules=None, prefix=""):
         raise SpacingError(f"{gds}: no circuit was extracted for {cell_name}")
     found = {}
     for net in circuit.each_net():
-        name = net.name
-        if not name or not name.startswith(prefix):
-            continue
-        node = name[len(prefix):]
+        # KLayout names a net that carries several labels by joining them with commas.
+        # Give the net's diffusion to each label, so that shorted nodes measure 0 apart.
+        nodes = [name[len(prefix):] for name in (net.name or "").split(",") if name and name.startswith(prefix)]
         for kind, region in (("p", pmos_diffusion), ("n", nmos_diffusion)):
             shapes = extractor.shapes_of_net(net, region, True)
-            if not shapes.is_empty():
+            if shapes.is_empty():
+                continue
+            for node in nodes:
                 found[(kind, node)] = found.get((kind, node), db.Region()) + shapes
     return found, layout.dbu
 
 
+def members():
+    """Each (kind, node) whose diffusion the figures read, group members included."""
+    measured = [(kind, node) for pair in PAIRS for node in pair for kind in ("p", "n")]
+    measured += [key for pmos_node, nmos_node in FORWARD for key in (("p", pmos_node), ("n", nmos_node))]
+    found = []
+    for key in measured:
+        for member in GROUPS.get(key, [key]):
+            if member not in found:
+                found.append(member)
+    return found
+
+
 def _group(regions, kind, node):
-    members = GROUPS.get((kind, node), [(kind, node)])
     region = db.Region()
-    for member in members:
-        region += regions.get(member, db.Region())
+    for member in GROUPS.get((kind, node), [(kind, node)]):
+        region += regions[member]
     return region
 
 
@@ -125,9 +135,10 @@ def distance(first, second, dbu):
 
 def figures(regions, dbu):
     """(least pair distance, its pair), (least forward cross distance, its pair)."""
-    missing = [node for node in RING if ("p", node) not in regions or ("n", node) not in regions]
+    types = {"p": "PMOS", "n": "NMOS"}
+    missing = [f"{types[kind]} {node}" for kind, node in members() if (kind, node) not in regions]
     if missing:
-        raise SpacingError(f"no labelled drain diffusion of both types for {', '.join(missing)}")
+        raise SpacingError(f"no labelled drain diffusion for {', '.join(missing)}")
     pairs = []
     for first, second in PAIRS:
         for kind_a in ("p", "n"):

@@ -100,14 +100,27 @@ def stick_hash(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
+def _text(path):
+    data = path.read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise StickError(f"{path}:{line}: not a text file (byte {data[error.start]:#04x} "
+                         f"at offset {error.start})") from None
+
+
 def parse(path, wires=True):
+    """The stick at path, with its committed wires unless wires is False (the router's own use)."""
     path = Path(path)
     if not path.is_file():
         raise StickError(f"{path}: stick file is missing")
     stick = Stick(path=path)
-    _read(stick, path, path.read_text())
-    if wires and stick.routes and stick.wires_path.is_file():
-        text = stick.wires_path.read_text()
+    _read(stick, path, _text(path))
+    if wires and stick.routes:
+        if not stick.wires_path.is_file():
+            raise StickError(f"{stick.wires_path}: wires file is missing; run python -m uttile route {stick.name}")
+        text = _text(stick.wires_path)
         first = text.splitlines()[0] if text else ""
         if f"stick {stick_hash(path)}" not in first:
             raise StickError(f"{stick.wires_path}:1: written for another version of {path.name}; "
@@ -676,8 +689,9 @@ class Converter:
         return db.Region([box for shape_layer, box, owner, _ in self.shapes if shape_layer == layer and owner == net])
 
 
-def convert(stick_path, gds_path=None, rules=None, template=None):
-    stick = parse(stick_path)
+def convert(stick_path, gds_path=None, rules=None, template=None, route=False):
+    """Draws the stick, with its committed wires, or routed afresh where route is True."""
+    stick = parse(stick_path, wires=not route)
     converter = Converter(stick, rules, template).build()
     layout = converter.layout()
     if gds_path:

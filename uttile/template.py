@@ -1,5 +1,6 @@
 """The kit's row template, measured from its standard-cell GDS and LEF."""
 
+import argparse
 import re
 import sys
 from dataclasses import dataclass, asdict
@@ -119,7 +120,8 @@ def measure(kit="ihp-sg13g2", pdk_root=None, rules=None, gds=None, lef=None):
             raise RuleError(f"{name} is not in {gds}")
         found.append(_measure_cell(layout, cell, rules))
     first = {k: v for k, v in found[0].items() if k != "contact_lefts"}
-    # Overhangs past the cell edge vary by a few nm from cell to cell, so take the largest.
+    # The kit's overhangs past the cell edge differ by 5 to 10 nm from cell to cell (NWell 0.24, 0.24 and
+    # 0.25 um, pSD 0.07, 0.065 and 0.07 um), so take the largest, which reaches as far as any of the three.
     for key in ("nwell_overhang", "psd_overhang"):
         first[key] = max(other[key] for other in found)
     for other, name in zip(found[1:], MEASURED_CELLS[1:]):
@@ -127,16 +129,26 @@ def measure(kit="ihp-sg13g2", pdk_root=None, rules=None, gds=None, lef=None):
             if not key.endswith("overhang") and abs(other[key] - value) > 1e-6:
                 raise RuleError(f"{name} differs from {MEASURED_CELLS[0]} in {key}")
     if abs(first["height"] - site_height) > 1e-6:
-        raise RuleError("cell height differs from the CoreSite height")
+        raise RuleError(f"{MEASURED_CELLS[0]} is {first['height']:.3f} um tall, "
+                        f"unlike the CoreSite height of {site_height:.3f} um in {lef}")
     contact_offset = round(min(x % site_width for x in found[0]["contact_lefts"]), 3)
     return Template(site_width=site_width, tap_contact_offset=contact_offset, **first)
 
 
-def main():
-    template = measure()
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uttile.template",
+                                     description="Measures the row template from the kit's cells under PDK_ROOT "
+                                                 "and prints it.")
+    parser.parse_args(argv)
+    try:
+        template = measure()
+    except RuleError as error:
+        print(f"template: {error}", file=sys.stderr)
+        return 1
     print(f"measured from {', '.join(MEASURED_CELLS)} and SITE CoreSite")
     for key, value in asdict(template).items():
         print(f"{key:20s} {value:8.3f} um")
+    return 0
 
 
 if __name__ == "__main__":

@@ -13,7 +13,18 @@ In a fresh clone:
 | `make` | sets up the Python environment in build/venv and builds the layouts, schematics and LEF of all row cells under build/ |
 | `make test` | runs everything that CI runs: the unit tests and `signoff run signoff/uttile.toml` on what was just built |
 
-`python -m uttile route NAME` routes a cell afresh and rewrites cells/NAME/NAME.wires.
+`python -m uttile route NAME` routes a cell afresh and rewrites cells/NAME/NAME.wires. A build stops with one line that names the bad file, and its line where there is one, when a cell, a stick, a wires file or the kit is missing or unreadable. It writes the views of a cell aside and moves them in only when all of them are whole, so a failed build leaves the previous views of that cell as they were.
+
+PDK_ROOT names the folder that holds the kit, /opt/pdk when it is not set, so the kit itself is $PDK_ROOT/ihp-sg13g2.
+
+`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its ngspice runs side by side, one thread each. `signoff run` then starts its tools side by side on the machine's cores. Its reports land in build/signoff/uttile/.
+
+| report | holds |
+| --- | --- |
+| build/signoff/uttile/report.json | the verdict, the figures and every check with its items |
+| build/signoff/uttile/spec/table.md | the specification table, each row with its worst value, corner and status |
+| build/signoff/uttile/spec/values.csv | every figure of the specification rows at every corner |
+| build/signoff/uttile/drc/, abutment/, spec/ and the other folders | each tool's script, command line and log |
 
 ## Tools
 
@@ -58,7 +69,7 @@ Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick dia
 
 ## Row template
 
-The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dlhq_1, which agree) and the SITE of the kit's cell LEF, by `python -m uttile.template`. The values below are from its run of 2026-12-19.
+The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dlhq_1) and the SITE of the kit's cell LEF, by `python -m uttile.template`. The three cells agree in every value of the table but the overhangs of NWell and pSD past the cell edge. NWell overhangs by 0.24, 0.24 and 0.25 um and pSD by 0.07, 0.065 and 0.07 um, and the template takes the largest of each. A cell height unlike the CoreSite height, or any other value on which the three differ, stops the measurement. The values below are from its run of 2026-12-20.
 
 | item | value |
 | --- | --- |
