@@ -17,7 +17,7 @@ In a fresh clone:
 
 PDK_ROOT names the folder that holds the kit, /opt/pdk when it is not set, so the kit itself is $PDK_ROOT/ihp-sg13g2.
 
-`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its ngspice runs side by side, one thread each. `signoff run` then starts its tools side by side on the machine's cores. Its reports land in build/signoff/uttile/.
+`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its six ngspice runs side by side, one thread each. `signoff run` then starts its tools side by side. In the .ci/run of 2026-12-20 on 8 cores, a count of the ngspice, KLayout, Magic and Netgen processes once a second saw six at once for about 20 s of the unit tests and at most four during `signoff run`. The reports of `signoff run` land in build/signoff/uttile/.
 
 | report | holds |
 | --- | --- |
@@ -52,14 +52,14 @@ uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is 
 
 All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 32 sites wide (15.36 um, 58.06 um2). From left to right it holds the first clock inverter, the q1 half, a filler, the w4 zone (TP8 and TN9), the guard gate, the w3 zone (TP9 and TN8), a filler, the q3 half and the second clock inverter. Each ring node has a zone of its own, with its PMOS and NMOS drains in one column, and the fillers and the guard gate keep the zones apart.
 
-The spacing bench (`python -m uttile.spacing GDS CELL`, bench spacing of signoff/uttile.toml) extracts the drain diffusion of each labelled net from the GDS and measures two figures. The stack nodes u1, d1, u3 and d3 count with their q node, and the NMOS drains of the two clock inverters with the q node that they write.
+The spacing bench (`python -m uttile.spacing GDS CELL`, bench spacing of signoff/uttile.toml) extracts the drain diffusion of each labelled net from the GDS and measures two figures. The stack nodes u1, d1, u3 and d3 count with their q node, and the NMOS drains of the two clock inverters with the q node that they write. The bench stops with an error when any node that a figure counts has no labelled drain diffusion in the GDS. Two labelled nodes shorted into one net measure 0 um apart.
 
 | figure | pairs | limit | measured |
 | --- | --- | --- | --- |
 | idice_pair_min_um | w3 with w4 and q1 with q3, any type of diffusion | at least 2.5 um | 3.24 um |
 | idice_cross_pair_min_um | PMOS drain of w4, q1, w3, q3 with the NMOS drain of q1, w3, q3, w4 | at least 2.5 um | 2.94 um |
 
-The figures are from `signoff run signoff/uttile.toml` of 2026-12-19. The zones cost area. The latch is over the goal of 55 um2, which stands on the pending list.
+The figures are from `signoff run signoff/uttile.toml` in the .ci/run of 2026-12-20 (3.240 and 2.944 um). The zones cost area. The latch is over the goal of 55 um2, which stands on the pending list.
 
 The ring nodes w4, q1, w3, q3, the stack nodes u1, d1, u3, d3 and the inverted clocks clkb1, clkb3 are labelled on Metal1 in the top cell.
 
@@ -81,15 +81,15 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from a run of .ci/run in a fresh clone on 2026-12-19, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from a run of .ci/run in a fresh clone on 2026-12-20, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
 
 | step | measured | budget |
 | --- | --- | --- |
 | environment set-up (install) | 14 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
 | layouts, schematics and LEF | under 1 s | in the line above |
-| unit tests | 26 s | 3 core-minutes |
-| `signoff run` with three faults | 70 s | 90 core-minutes, with both configurations |
-| whole .ci/run | 110 s | 60 minutes of wall time |
+| unit tests | 31 s wall, about 2.9 core-minutes (timed by `time` on pytest the same day) | 3 core-minutes |
+| `signoff run` with three faults | 60 s | 90 core-minutes, with both configurations |
+| whole .ci/run | 105 s | 60 minutes of wall time |
 | characterisation | not built yet | 20 core-minutes |
 | routed block and reference register | not built yet | 10 core-minutes |
 
