@@ -118,26 +118,17 @@ def test_a_latch_that_keeps_its_bit_at_the_bound(runs):
     assert found["hold_ratio"] == pytest.approx(500 / found["reference_charge_fc"])
 
 
-def test_a_reference_search_at_its_floor_voids_the_ratio(runs):
-    returncode, found, folder = runs["reference_at_floor"]
+@pytest.mark.parametrize("case, side, other", [("reference_at_floor", "reference", "clock"),
+                                                ("latch_at_floor", "clock", "reference")])
+def test_a_search_at_its_floor_voids_the_ratio(runs, case, side, other):
+    returncode, found, folder = runs[case]
     text = (folder / "run.log").read_text()
-    assert "hold_ratio" not in found and not re.search(r"hold_ratio\s*=", text)
-    assert "reference_charge_fc" not in found
-    assert found["reference_at_floor"] == 1 and found["clock_at_floor"] == 0
     assert returncode == 0
-    assert "a reference search ended at its floor" in text
-    assert found["clock_charge_fc"] == pytest.approx(500)
-
-
-def test_a_clock_search_at_its_floor_voids_the_ratio(runs):
-    returncode, found, folder = runs["latch_at_floor"]
-    text = (folder / "run.log").read_text()
     assert "hold_ratio" not in found and not re.search(r"hold_ratio\s*=", text)
-    assert "clock_charge_fc" not in found
-    assert found["clock_at_floor"] == 1 and found["reference_at_floor"] == 0
-    assert returncode == 0
-    assert "a clock search ended at its floor" in text
-    assert found["reference_charge_fc"] == runs["at_bound"][1]["reference_charge_fc"]
+    assert f"{side}_charge_fc" not in found
+    assert found[f"{side}_at_floor"] == 1 and found[f"{other}_at_floor"] == 0
+    assert f"a {side} search ended at its floor" in text
+    assert found[f"{other}_charge_fc"] == runs["at_bound"][1][f"{other}_charge_fc"]
 
 
 def test_strike_charge_against_the_hand_calculation(tmp_path):
