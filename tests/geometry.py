@@ -36,15 +36,11 @@ def devices(layout, rules):
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def make(name, kind):
-        index = layout.find_layer(*rules.layer(name))
-        if index is None:
-            index = layout.layer(*rules.layer(name))
-        return extractor.make_layer(index, kind)
+        return extractor.make_layer(layout.layer(*rules.layer(name)), kind)
 
     activ, poly, psd = make("Activ", "activ"), make("GatPoly", "poly"), make("pSD", "psd")
     contact, metal1 = make("Cont", "contact"), make("Metal1", "metal1")
-    index = layout.find_layer(*rules.layer("Metal1.text"))
-    labels = extractor.make_text_layer(index, "labels")
+    labels = extractor.make_text_layer(layout.layer(*rules.layer("Metal1.text")), "labels")
     gate = activ & poly
     diffusion = activ - poly
     pmos_diffusion, nmos_diffusion = diffusion & psd, diffusion - psd

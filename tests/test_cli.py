@@ -46,41 +46,39 @@ def stick(project):
 def unknown_keyword(project):
     path = stick(project)
     path.write_text(path.read_text() + "frobnicate w3\n")
-    return [], f"{path.relative_to(project)}:25: unknown keyword 'frobnicate'"
+    return CELL, None, f"{path.relative_to(project)}:25: unknown keyword 'frobnicate'"
 
 
 def binary_stick(project):
     stick(project).write_bytes(b"cell uttile_idice_lat\nsites 32\n\xff\xfe\x00\x01\n")
-    return [], f"{stick(project).relative_to(project)}:3: not a text file"
+    return CELL, None, f"{stick(project).relative_to(project)}:3: not a text file"
 
 
 def missing_wires(project):
     wires = stick(project).with_suffix(".wires")
     wires.unlink()
-    return [], f"{wires.relative_to(project)}: wires file is missing; run python -m uttile route {CELL}"
+    return CELL, None, f"{wires.relative_to(project)}: wires file is missing; run python -m uttile route {CELL}"
 
 
 def no_such_cell(project):
-    return ["nosuch"], "cells/nosuch: no such cell"
+    return "nosuch", None, "cells/nosuch: no such cell"
 
 
 def no_kit(project):
-    return ["PDK_ROOT=nokit"], "process kit ihp-sg13g2 is not installed under nokit"
+    return CELL, "nokit", "process kit ihp-sg13g2 is not installed under nokit"
 
 
 def the_kit_folder(project):
     folder = kit_root()
-    return [f"PDK_ROOT={folder}"], f"{folder} is the folder of ihp-sg13g2 itself; PDK_ROOT must name the folder that holds it, {folder.parent}"
+    return CELL, str(folder), (f"{folder} is the folder of ihp-sg13g2 itself; "
+                               f"PDK_ROOT must name the folder that holds it, {folder.parent}")
 
 
 @pytest.mark.parametrize("damage", [unknown_keyword, binary_stick, missing_wires, no_such_cell, no_kit, the_kit_folder])
 def test_a_bad_input_names_itself_and_keeps_the_build(project, damage):
     before = snapshot(project / "build")
-    words, message = damage(project)
-    settings = [word for word in words if word.startswith("PDK_ROOT=")]
-    names = [word for word in words if word not in settings] or [CELL]
-    pdk_root = settings[0].split("=", 1)[1] if settings else None
-    done = run(project, "build", *names, pdk_root=pdk_root)
+    name, pdk_root, message = damage(project)
+    done = run(project, "build", name, pdk_root=pdk_root)
     assert done.returncode == 1
     lines = done.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"uttile: {message}"), done.stderr

@@ -23,12 +23,6 @@ def test_kit_not_installed():
         Rules(kit="nokit")
 
 
-def test_the_kit_folder_as_root_names_its_parent():
-    folder = kit_root()
-    with pytest.raises(RuleError, match=f"PDK_ROOT must name the folder that holds it, {folder.parent}$"):
-        kit_root(pdk_root=folder)
-
-
 def test_missing_table(tmp_path, rules):
     with pytest.raises(RuleError, match="missing"):
         Rules(rule_table=tmp_path / "none.json", layer_table=rules.layer_path)

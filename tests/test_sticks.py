@@ -15,10 +15,6 @@ def limits(rules, template):
     return converter, layout, layers
 
 
-def in_dbu(rules, name):
-    return rules.dbu(name)
-
-
 def test_converts(limits, rules, template):
     _, layout, _ = limits
     assert layout.top_cell().name == "uttile_case_limits"
@@ -33,30 +29,30 @@ def test_converts(limits, rules, template):
 def test_contact_to_gate(limits, rules):
     _, _, r = limits
     on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])
-    assert space(on_activ, r["GatPoly"]) == in_dbu(rules, "Cnt.f")
+    assert space(on_activ, r["GatPoly"]) == rules.dbu("Cnt.f")
 
 
 def test_contact_on_poly_to_activ(limits, rules):
     _, _, r = limits
     on_poly = r["Cont"] & r["GatPoly"]
-    assert space(on_poly, r["Activ"]) == in_dbu(rules, "Cnt.e")
+    assert space(on_poly, r["Activ"]) == rules.dbu("Cnt.e")
 
 
 def test_poly_pad_to_activ(limits, rules):
     _, _, r = limits
-    assert space(r["GatPoly"], r["Activ"]) == in_dbu(rules, "Gat.d")
+    assert space(r["GatPoly"], r["Activ"]) == rules.dbu("Gat.d")
 
 
 def test_poly_space_across_a_bare_slot(limits, rules):
     _, _, r = limits
-    assert space(r["GatPoly"]) == in_dbu(rules, "Gat.b")
+    assert space(r["GatPoly"]) == rules.dbu("Gat.b")
 
 
 def test_gate_end_cap(limits, rules):
     _, _, r = limits
     gates = r["GatPoly"] & r["Activ"]
     ends = r["GatPoly"] - r["Activ"]
-    assert least_extension(gates, ends) == in_dbu(rules, "Gat.c")
+    assert least_extension(gates, ends) == rules.dbu("Gat.c")
 
 
 def least_extension(gates, ends):
@@ -75,23 +71,23 @@ def least_extension(gates, ends):
 
 def test_activ_space_at_a_break(limits, rules):
     _, _, r = limits
-    assert space(r["Activ"]) == in_dbu(rules, "Act.b")
+    assert space(r["Activ"]) == rules.dbu("Act.b")
 
 
 def test_contact_enclosures(limits, rules):
     _, _, r = limits
     on_activ = r["Cont"] - r["Cont"].interacting(r["GatPoly"])
     on_poly = r["Cont"] & r["GatPoly"]
-    assert enclosure(r["Activ"], on_activ) == in_dbu(rules, "Cnt.c")
-    assert enclosure(r["GatPoly"], on_poly) == in_dbu(rules, "Cnt.d")
-    assert width(r["Cont"]) == in_dbu(rules, "Cnt.a")
-    assert space(r["Cont"]) == in_dbu(rules, "Cnt.b")
+    assert enclosure(r["Activ"], on_activ) == rules.dbu("Cnt.c")
+    assert enclosure(r["GatPoly"], on_poly) == rules.dbu("Cnt.d")
+    assert width(r["Cont"]) == rules.dbu("Cnt.a")
+    assert space(r["Cont"]) == rules.dbu("Cnt.b")
 
 
 def test_metal1(limits, rules):
     _, _, r = limits
-    assert width(r["Metal1"]) == in_dbu(rules, "M1.a")
-    assert space(r["Metal1"]) >= in_dbu(rules, "M1.b")
+    assert width(r["Metal1"]) == rules.dbu("M1.a")
+    assert space(r["Metal1"]) >= rules.dbu("M1.b")
     assert min(p.area() for p in r["Metal1"].each()) * 1e-6 >= rules["M1.d"]
 
 
@@ -99,22 +95,22 @@ def test_metal1_beside_a_wide_slot(limits, rules):
     converter, _, r = limits
     strap = converter.net_region("Metal1", "x").merged()
     others = r["Metal1"] - strap
-    assert space(strap, others) >= in_dbu(rules, "M1.b")
+    assert space(strap, others) >= rules.dbu("M1.b")
 
 
 def test_moved_poly_contact_in_a_wide_slot(cases, rules, template):
     _, layout = convert(cases / "sticks" / "shifted.stk", None, rules, template, route=True)
     poly = region(layout, rules, "GatPoly")
-    assert space(poly) == in_dbu(rules, "Gat.b")
+    assert space(poly) == rules.dbu("Gat.b")
 
 
 def test_implants(limits, rules, template):
     _, _, r = limits
     nfets = (r["GatPoly"] & r["Activ"]) - r["NWell"]
     pfets = (r["GatPoly"] & r["Activ"]) & r["NWell"]
-    assert space(nfets, r["pSD"]) == in_dbu(rules, "pSD.j")
-    assert enclosure(r["pSD"], pfets) == in_dbu(rules, "pSD.i")
-    assert enclosure(r["NWell"], r["Activ"] & r["pSD"] & r["NWell"]) >= in_dbu(rules, "NW.c")
+    assert space(nfets, r["pSD"]) == rules.dbu("pSD.j")
+    assert enclosure(r["pSD"], pfets) == rules.dbu("pSD.i")
+    assert enclosure(r["NWell"], r["Activ"] & r["pSD"] & r["NWell"]) >= rules.dbu("NW.c")
 
 
 def test_latch_vias(rules, template):
@@ -123,18 +119,18 @@ def test_latch_vias(rules, template):
     _, layout = convert(case, None, rules, template)
     vias = region(layout, rules, "Via1")
     metal1, metal2 = region(layout, rules, "Metal1"), region(layout, rules, "Metal2")
-    assert width(vias) == in_dbu(rules, "V1.a")
-    assert space(vias) >= in_dbu(rules, "V1.b")
-    assert enclosure(metal1, vias) >= in_dbu(rules, "V1.c")
-    assert enclosure(metal2, vias) >= in_dbu(rules, "Mn.c")
-    assert width(metal2) >= in_dbu(rules, "Mn.a")
-    assert space(metal2) >= in_dbu(rules, "Mn.b")
+    assert width(vias) == rules.dbu("V1.a")
+    assert space(vias) >= rules.dbu("V1.b")
+    assert enclosure(metal1, vias) >= rules.dbu("V1.c")
+    assert enclosure(metal2, vias) >= rules.dbu("Mn.c")
+    assert width(metal2) >= rules.dbu("Mn.a")
+    assert space(metal2) >= rules.dbu("Mn.b")
 
 
 def test_measurement_sees_a_shrink(rules):
     a = db.Region(db.Box(0, 0, 160, 160))
-    b = db.Region(db.Box(160 + in_dbu(rules, "M1.b") - 5, 0, 500, 160))
-    assert space(a, b) == in_dbu(rules, "M1.b") - 5
+    b = db.Region(db.Box(160 + rules.dbu("M1.b") - 5, 0, 500, 160))
+    assert space(a, b) == rules.dbu("M1.b") - 5
     with pytest.raises(AssertionError):
         space(a, db.Region(db.Box(5000, 0, 5200, 160)))
 

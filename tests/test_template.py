@@ -108,21 +108,19 @@ def test_cells_that_disagree_fail(tmp_path, rules, bottoms, odd):
         measure(rules=rules, gds=gds, lef=kit_root() / CELL_LEF)
 
 
-def lef_with(tmp_path, site_line):
+def lef_with(tmp_path, site, height):
     path = tmp_path / "cells.lef"
-    path.write_text(f"VERSION 5.7 ;\n{site_line}\n  CLASS CORE ;\n  SIZE 0.48 BY {{height}} ;\nEND site\n")
+    path.write_text(f"VERSION 5.7 ;\nSITE {site}\n  CLASS CORE ;\n  SIZE 0.48 BY {height} ;\nEND {site}\n")
     return path
 
 
 def test_a_cell_height_unlike_the_site_fails(tmp_path, rules):
     from uttile.rules import RuleError
     from uttile.template import measure
-    lef = lef_with(tmp_path, "SITE CoreSite")
-    lef.write_text(lef.read_text().replace("{height}", "3.79"))
+    gds = kit_like(tmp_path, rules, (70, 70, 70))
     with pytest.raises(RuleError, match="3.780 um tall, unlike the CoreSite height of 3.790 um"):
-        measure(rules=rules, gds=kit_like(tmp_path, rules, (70, 70, 70)), lef=lef)
-    lef.write_text(lef.read_text().replace("3.79", "3.78"))
-    assert measure(rules=rules, gds=kit_like(tmp_path, rules, (70, 70, 70)), lef=lef).height == pytest.approx(3.78)
+        measure(rules=rules, gds=gds, lef=lef_with(tmp_path, "CoreSite", 3.79))
+    assert measure(rules=rules, gds=gds, lef=lef_with(tmp_path, "CoreSite", 3.78)).height == pytest.approx(3.78)
 
 
 def test_missing_lef_or_one_without_coresite(tmp_path, rules):
@@ -131,7 +129,5 @@ def test_missing_lef_or_one_without_coresite(tmp_path, rules):
     gds = kit_like(tmp_path, rules, (70, 70, 70))
     with pytest.raises(RuleError, match="none.lef is missing"):
         measure(rules=rules, gds=gds, lef=tmp_path / "none.lef")
-    lef = lef_with(tmp_path, "SITE unithd")
-    lef.write_text(lef.read_text().replace("{height}", "3.78"))
     with pytest.raises(RuleError, match="has no SIZE for SITE CoreSite"):
-        measure(rules=rules, gds=gds, lef=lef)
+        measure(rules=rules, gds=gds, lef=lef_with(tmp_path, "unithd", 3.78))

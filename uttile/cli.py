@@ -72,7 +72,8 @@ def main(argv=None):
         print(f"uttile: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"uttile: {error.filename}: {error.strerror}", file=sys.stderr)
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"uttile: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 
