@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 TIMED := tools/timed
 
-.PHONY: all venv layouts unit signoff test clean
+.PHONY: all venv layouts block unit signoff test clean
 
 all: layouts
 
@@ -17,10 +17,13 @@ $(VENV)/ready:
 layouts: venv
 	@$(TIMED) layouts $(PY) -m uttile build
 
+block: layouts
+	@$(MAKE) --no-print-directory -f flow/block/Makefile PY=$(PY)
+
 unit: venv
 	@$(TIMED) unit $(PY) -m pytest -q tests
 
-signoff: layouts
+signoff: layouts block
 	@$(TIMED) signoff signoff run signoff/uttile.toml
 
 test: unit signoff

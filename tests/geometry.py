@@ -47,11 +47,14 @@ def devices(layout, rules):
     for name, source_drain, gates in (("pmos", pmos_diffusion, gate & psd), ("nmos", nmos_diffusion, gate - psd)):
         extractor.extract_devices(db.DeviceExtractorMOS3Transistor(name),
                                   {"SD": source_drain, "G": gates, "P": poly})
-    for layer in (pmos_diffusion, nmos_diffusion, poly, contact, metal1):
+    upper = [make(name, name.lower()) for name in ("Via1", "Metal2", "Via2", "Metal3")]
+    for layer in [pmos_diffusion, nmos_diffusion, poly, contact, metal1] + upper:
         extractor.connect(layer)
     for layer in (pmos_diffusion, nmos_diffusion, poly):
         extractor.connect(layer, contact)
     extractor.connect(contact, metal1)
+    for lower, higher in zip([metal1] + upper, upper):
+        extractor.connect(lower, higher)
     extractor.connect(metal1, labels)
     extractor.extract_netlist()
     circuit = extractor.netlist().circuit_by_name(top.name)

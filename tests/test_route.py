@@ -33,9 +33,9 @@ def test_routed_inverter_joins_its_output(cases, rules, template):
 def test_a_net_with_no_way_names_its_line(tmp_path, rules, template):
     text = ("cell uttile_case\nsites 4\nrow n nmos w=0.50 l=0.13\nrow p pmos w=0.75 l=0.13\n"
             "place n VSS TN0:A@m2< Y\nplace p VDD TP0:A Y\n"
-            "wire VSS metal1 2.m0 2.m12\nwire VSS metal2 0.m0 2.m0\nwire VSS metal2 0.m6 2.m6\n"
+            "wire VSS metal1 0.m4 2.m4\n" + "".join(f"wire VSS metal2 {slot}.vss {slot}.vdd\n" for slot in range(3)) +
             "route Y\npin A\npin Y\n")
     path = tmp_path / "case.stk"
     path.write_text(text)
-    with pytest.raises(StickError, match=rf"{path}:10: no route found for Y"):
+    with pytest.raises(StickError, match=rf"{path}:11: no route found for Y"):
         convert(path, None, rules, template, route=True)

@@ -186,3 +186,56 @@ def test_a_short_between_wires_names_both_lines(tmp_path, rules, template):
     text = HEAD + BODY.replace("route Y\n", "wire Y metal1 2.n 2.p\n") + "wire A metal1 0.m2 2.m2\n"
     with pytest.raises(StickError, match=r"M1.b: A \(lines \[.*10.*\]\) and Y"):
         convert(write(tmp_path, text), None, rules, template, route=True)
+
+
+@pytest.mark.parametrize("wire, message", [
+    ("wire Y metal2 0.m0 2.m0\n", "metal2 runs only vertically in a row cell"),
+    ("wire Y metal3 2.m0 2.m3\n", "metal3 runs only horizontally in a row cell"),
+])
+def test_wires_keep_the_platform_directions(tmp_path, rules, template, wire, message):
+    path = write(tmp_path, HEAD + BODY + wire)
+    with pytest.raises(StickError, match=rf"{path}:10: {message}"):
+        convert(path, None, rules, template, route=True)
+
+
+def access_case(rules, template, tmp_path, extra=""):
+    path = write(tmp_path, HEAD + BODY.replace("pin A\n", "pin A 0.m2\n") + extra)
+    return Converter(parse(path, wires=False), rules, template)
+
+
+@pytest.mark.parametrize("shift, found", [(0, True), (5, False)])
+def test_access_at_the_metal2_space(tmp_path, rules, template, shift, found):
+    converter = access_case(rules, template, tmp_path).build()
+    x, y = converter.point(0, (0, "m2"))
+    # an upright Via1 has a Metal2 pad half as wide as Metal2, so another net may start Mn.b past it
+    left = x + rules.dbu("Mn.a") // 2 + rules.dbu("Mn.b") - shift
+    converter.add("Metal2", (left, 0, left + rules.dbu("Mn.a"), converter.height), "X", 0)
+    point, conflicts = converter.access("A")
+    assert (point is not None) == found
+    if not found:
+        assert conflicts and conflicts[0][0] == "Metal2"
+
+
+def test_metal2_over_a_pin_is_refused(tmp_path, rules, template):
+    path = write(tmp_path, HEAD + BODY.replace("pin A\n", "pin A 0.m2\n") + "wire Y metal2 0.m0 0.m6\n")
+    with pytest.raises(StickError, match=rf"{path}:8: pin A has no room for a Via1 .* Metal2 at"):
+        convert(path, None, rules, template, route=True)
+
+
+def test_latch_keeps_metal2_vertical_and_metal3_horizontal(rules, template):
+    from pathlib import Path
+    case = Path(__file__).parent.parent / "cells" / "uttile_idice_lat" / "uttile_idice_lat.stk"
+    _, layout = convert(case, None, rules, template)
+    metal2, metal3 = region(layout, rules, "Metal2"), region(layout, rules, "Metal3")
+    assert metal2.count() and metal3.count()
+    assert all(p.bbox().height() > p.bbox().width() for p in metal2.each())
+    assert all(p.bbox().width() > p.bbox().height() for p in metal3.each())
+    via2 = region(layout, rules, "Via2")
+    assert width(via2) == rules.dbu("Vn.a")
+    assert space(via2) >= rules.dbu("Vn.b")
+    assert enclosure(metal2, via2) >= rules.dbu("Vn.c")
+    assert enclosure(metal3, via2) >= rules.dbu("Vn.c")
+    assert space(metal3) >= rules.dbu("Mn.b")
+    least = rules["Mn.d"] / 1e-6
+    assert min(p.area() for p in metal2.each()) >= least
+    assert min(p.area() for p in metal3.each()) >= least

@@ -5,7 +5,8 @@ import klayout.db as db
 from uttile.rules import Rules
 
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
+CUTS = ("Cont", "Via1", "Via2")
 
 
 class LefError(Exception):
@@ -36,6 +37,46 @@ def _rects(region, dbu):
     return sorted(lines)
 
 
+class _Nets:
+    """The cell's nets through poly, contacts, metals and vias, found from their Metal1 labels."""
+
+    def __init__(self, layout, cell, rules):
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layers = {}
+        for name in ("GatPoly",) + CUTS + METALS:
+            self.layers[name] = self.extractor.make_layer(layout.layer(*rules.layer(name)), name)
+        text = self.extractor.make_text_layer(layout.layer(*rules.layer("Metal1.text")), "labels")
+        chain = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+        for name in chain:
+            self.extractor.connect(self.layers[name])
+        for lower, upper in zip(chain, chain[1:]):
+            self.extractor.connect(self.layers[lower], self.layers[upper])
+        self.extractor.connect(self.layers["Metal1"], text)
+        self.extractor.extract_netlist()
+        self.circuit = self.extractor.netlist().circuit_by_name(cell.name)
+        self.labels = set()
+        index = layout.find_layer(*rules.layer("Metal1.text"))
+        if index is not None:
+            self.labels = {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
+
+    def metal(self, name):
+        """Metal of every net that carries the label, by layer, or None where the label lies on no Metal1."""
+        found = [net for net in self.circuit.each_net() if net.name == name]
+        if not found:
+            return None
+        shapes = {}
+        for metal in METALS:
+            shapes[metal] = db.Region()
+            for net in found:
+                shapes[metal] += self.extractor.shapes_of_net(net, self.layers[metal], True)
+            shapes[metal].merge()
+        return shapes
+
+
+def _nets(layout, cell, rules):
+    return _Nets(layout, cell, rules)
+
+
 def write_lef(gds_path, circuit, site="CoreSite", rules=None):
     rules = rules or Rules()
     layout = db.Layout()
@@ -52,13 +93,7 @@ def write_lef(gds_path, circuit, site="CoreSite", rules=None):
     boundary = region("prBoundary.boundary").bbox()
     if boundary.empty():
         raise LefError(f"{gds_path}: {circuit.name} has no prBoundary")
-    pin_metal = region("Metal1.pin").merged()
-    texts = {}
-    index = layout.find_layer(*rules.layer("Metal1.text"))
-    if index is not None:
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                texts.setdefault(shape.text_string, []).append(shape.text_pos)
+    nets = _nets(layout, cell, rules)
 
     lines = [
         f"# {circuit.name}: abstract written by uttile.lef from the cell's GDS",
@@ -74,24 +109,25 @@ def write_lef(gds_path, circuit, site="CoreSite", rules=None):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
-    used = db.Region()
+    used = {metal: db.Region() for metal in METALS}
     for port, direction in directions(circuit).items():
-        if port not in texts:
+        if port not in nets.labels:
             raise LefError(f"{gds_path}: port {port} has no Metal1 label")
-        shapes = db.Region()
-        for point in texts[port]:
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            shapes += pin_metal.interacting(probe)
-        if shapes.is_empty():
-            raise LefError(f"{gds_path}: the label of port {port} lies on no Metal1 pin shape")
-        used += shapes
+        shapes = nets.metal(port)
+        if shapes is None:
+            raise LefError(f"{gds_path}: the label of port {port} lies on no Metal1")
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {SUPPLY_USE.get(port, 'SIGNAL')} ;"]
         if port in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;", *_rects(shapes, dbu), "    END", f"  END {port}"]
+        lines.append("    PORT")
+        for metal in METALS:
+            if not shapes[metal].is_empty():
+                used[metal] += shapes[metal]
+                lines += [f"      LAYER {metal} ;", *_rects(shapes[metal], dbu)]
+        lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
     for metal in METALS:
-        rest = region(metal) - used if metal == "Metal1" else region(metal)
+        rest = region(metal) - used[metal]
         if not rest.is_empty():
             lines += [f"      LAYER {metal} ;", *_rects(rest, dbu)]
     lines += ["  END", f"END {circuit.name}", "", "END LIBRARY", ""]

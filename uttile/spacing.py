@@ -55,10 +55,10 @@ def drains(gds, cell_name, rules=None, prefix=""):
     metal1 = extractor.make_layer(index("Metal1"), "metal1")
     labels = extractor.make_text_layer(index("Metal1.text"), "labels")
     layers = [metal1]
-    if layout.find_layer(*rules.layer("Via1")) is not None:
-        via1 = extractor.make_layer(index("Via1"), "via1")
-        metal2 = extractor.make_layer(index("Metal2"), "metal2")
-        layers += [via1, metal2]
+    for cut, metal in (("Via1", "Metal2"), ("Via2", "Metal3")):
+        if layout.find_layer(*rules.layer(cut)) is None:
+            break
+        layers += [extractor.make_layer(index(cut), cut.lower()), extractor.make_layer(index(metal), metal.lower())]
     diffusion = activ - poly
     extractor.register(diffusion, "diffusion")
     pmos_diffusion = diffusion & psd

@@ -14,7 +14,9 @@ DBU = 0.001
 GRID = 5
 SUPPLIES = ("VDD", "VSS")
 KINDS = {"nmos": "n", "pmos": "p"}
-LAYERS = ("metal1", "metal2")
+LAYERS = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3"}
+# Metal2 runs only vertically and Metal3 only horizontally, in the platform's directions.
+DIRECTIONS = {"metal2": "vertical", "metal3": "horizontal"}
 
 
 class StickError(Exception):
@@ -51,6 +53,7 @@ class Mark:
     point: tuple
     line: int
     path: Path = None
+    cut: str = "Via1"
 
 
 @dataclass
@@ -168,9 +171,10 @@ def _read(stick, path, text):
                 stick.fail(number, f"unknown layer {words[2]!r}")
             points = [_point(stick, number, word) for word in words[3:]]
             stick.wires.append(Wire(words[1], words[2], points, number))
-        elif keyword == "via":
-            _fields(stick, number, words, 3, "via NET POINT")
-            stick.vias.append(Mark(words[1], _point(stick, number, words[2]), number))
+        elif keyword in ("via", "via2"):
+            _fields(stick, number, words, 3, f"{keyword} NET POINT")
+            cut = "Via1" if keyword == "via" else "Via2"
+            stick.vias.append(Mark(words[1], _point(stick, number, words[2]), number, cut=cut))
         elif keyword in ("pin", "label"):
             _fields(stick, number, words, 2, f"{keyword} NET [POINT]")
             point = _point(stick, number, words[2]) if len(words) > 2 else None
@@ -208,6 +212,7 @@ class Converter:
         self.rules = rules or Rules()
         self.template = template or measure(rules=self.rules)
         self.shapes = []
+        self.keepouts = []
         self.nets = set(SUPPLIES)
         self._rows_by_kind = {row.kind: row for row in stick.rows.values()}
 
@@ -496,8 +501,8 @@ class Converter:
                 self.add("GatPoly", (left, min(ys), left + length, max(ys)), net, line)
 
     def _wires(self):
-        widths = {"metal1": self.rule("M1.a"), "metal2": self.rule("Mn.a")}
-        layers = {"metal1": "Metal1", "metal2": "Metal2"}
+        from uttile.route import via_shapes
+        widths = {"metal1": self.rule("M1.a"), "metal2": self.rule("Mn.a"), "metal3": self.rule("Mn.a")}
         for wire in self.stick.wires:
             self._known(wire.net, wire.line, wire.path)
             half = widths[wire.layer] // 2
@@ -505,24 +510,23 @@ class Converter:
             for (x1, y1), (x2, y2) in zip(points, points[1:]):
                 if x1 != x2 and y1 != y2:
                     self.stick.fail(wire.line, "a wire segment must be horizontal or vertical", wire.path)
+                direction = "vertical" if x1 == x2 else "horizontal"
+                if DIRECTIONS.get(wire.layer, direction) != direction:
+                    self.stick.fail(wire.line, f"{wire.layer} runs only {DIRECTIONS[wire.layer]}ly in a row cell, "
+                                               "in the platform's direction", wire.path)
                 box = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-                self.add(layers[wire.layer], box, wire.net, wire.line)
-        h = self.rule("V1.a") // 2
-        side, cap = self.rule("V1.c"), self.rule("V1.c1")
-        # The deck's table has no Mn.c1, so the Metal2 end cap takes V1.c1, equal in the layout rules.
-        metal2_side = max(self.rule("Mn.c"), (self.rule("Mn.a") - 2 * h + 1) // 2)
+                self.add(LAYERS[wire.layer], box, wire.net, wire.line)
         for via in self.stick.vias:
             self._known(via.net, via.line, via.path)
-            x, y = self.point(via.line, via.point, via.path)
-            self.add("Via1", (x - h, y - h, x + h, y + h), via.net, via.line)
-            self.add("Metal1", (x - h - side, y - h - cap, x + h + side, y + h + cap), via.net, via.line)
-            self.add("Metal2", (x - h - cap, y - h - metal2_side, x + h + cap, y + h + metal2_side), via.net, via.line)
+            point = self.point(via.line, via.point, via.path)
+            for layer, box in via_shapes(self, via.cut, point):
+                self.add(layer, (box.left, box.bottom, box.right, box.top), via.net, via.line)
 
     def _known(self, net, line, path=None):
         if net not in self.nets:
             self.stick.fail(line, f"unknown net {net!r}", path)
 
-    ROUTE_TRIES = 20
+    ROUTE_TRIES = 60
 
     def _routes(self):
         from uttile.route import Router, RouteError
@@ -549,7 +553,7 @@ class Converter:
                 last = error
         raise StickError(f"{last} in {self.ROUTE_TRIES} orders of the nets")
 
-    AREA = {"Metal1": ("M1.d", "M1.b"), "Metal2": ("Mn.d", "Mn.b")}
+    AREA = {"Metal1": ("M1.d", "M1.b"), "Metal2": ("Mn.d", "Mn.b"), "Metal3": ("Mn.d", "Mn.b")}
 
     def _finish_metal(self, only=None):
         """Fills same-net notches narrower than the space rule and grows pieces under the least area."""
@@ -577,11 +581,17 @@ class Converter:
         taller = GRID * -(-(least // width - height) // GRID) + GRID
         wider = GRID * -(-((least // height - width) // 2) // GRID) + GRID
         half = _snap_up(taller / 2 * DBU)
-        candidates = [db.Box(box.left, box.bottom - taller, box.right, box.top),
-                      db.Box(box.left, box.bottom, box.right, box.top + taller),
-                      db.Box(box.left - wider, box.bottom, box.right + wider, box.top),
-                      db.Box(box.left, box.bottom - half, box.right, box.top + half)]
-        others = [other for shape_layer, other, owner, _ in self.shapes if shape_layer == layer and owner != net]
+        one_side = 2 * wider
+        vertical = [db.Box(box.left, box.bottom - taller, box.right, box.top),
+                    db.Box(box.left, box.bottom, box.right, box.top + taller),
+                    db.Box(box.left, box.bottom - half, box.right, box.top + half)]
+        horizontal = [db.Box(box.left - wider, box.bottom, box.right + wider, box.top),
+                      db.Box(box.left - one_side, box.bottom, box.right, box.top),
+                      db.Box(box.left, box.bottom, box.right + one_side, box.top)]
+        candidates = {"Metal2": vertical, "Metal3": horizontal}.get(layer, vertical[:2] + horizontal[:1] + vertical[2:]
+                                                                      + horizontal[1:])
+        others = [other for shape_layer, other, owner, _ in self.shapes + self.keepouts
+                  if shape_layer == layer and owner != net]
         for candidate in candidates:
             probe = candidate.enlarged(space - 1, space - 1)
             if not any(probe.overlaps(other) for other in others):
@@ -608,7 +618,7 @@ class Converter:
         box = max(boxes, key=lambda b: (b.area(), -b.left, -b.bottom))
         return box.center().x, box.center().y
 
-    SPACING = {"Metal1": "M1.b", "Metal2": "Mn.b", "GatPoly": "Gat.b"}
+    SPACING = {"Metal1": "M1.b", "Metal2": "Mn.b", "Metal3": "Mn.b", "GatPoly": "Gat.b"}
 
     def violations(self):
         """Pairs of different nets that touch or sit closer than their layer's space rule."""
@@ -651,6 +661,7 @@ class Converter:
         self._diffusion()
         self._gates()
         self._wires()
+        self._pin_pads()
         # Nets that carry only a label grow to their least area before the router claims the room.
         routed = {m.net for m in self.stick.wires + self.stick.vias + self.stick.routes}
         self.moves = []
@@ -659,7 +670,76 @@ class Converter:
         self._finish_metal()
         self._marks()
         self._check_spacing()
+        self._check_access()
         return self
+
+    def _access_vias(self, point):
+        """Via1 as the block's router drops it on a pin, in either orientation: cut, Metal1 pad, Metal2 pad."""
+        from uttile.route import via_shapes
+        upright = via_shapes(self, "Via1", point)
+        turned = []
+        for layer, box in upright:
+            centre = box.center()
+            half_x, half_y = box.width() // 2, box.height() // 2
+            turned.append((layer, db.Box(centre.x - half_y, centre.y - half_x, centre.x + half_y, centre.y + half_x)))
+        return upright, turned
+
+    def _pin_pads(self):
+        """A square Metal1 pad at a signal pin's point, and a Metal2 column over it that other nets keep out of."""
+        for mark in self.stick.pins:
+            if mark.net in SUPPLIES or mark.point is None:
+                continue
+            self._known(mark.net, mark.line)
+            x, y = self.point(mark.line, mark.point)
+            upright, turned = self._access_vias((x, y))
+            pad = upright[1][1] + turned[1][1]
+            self.add("Metal1", (pad.left, pad.bottom, pad.right, pad.top), mark.net, mark.line)
+            column = upright[2][1] + turned[2][1]
+            self.keepouts.append(("Metal2", db.Box(column.left, 0, column.right, self.height), mark.net, mark.line))
+
+    def access(self, net):
+        """A point where the block's router can drop a Via1 on the net and leave on Metal2, or None and the conflicts."""
+        space = {"Metal1": self.rule("M1.b"), "Metal2": self.rule("Mn.b"), "Via1": self.rule("V1.b")}
+        others = {layer: db.Region([box for shape_layer, box, owner, _ in self.shapes
+                                    if shape_layer == layer and owner != net]) for layer in space}
+        cuts = db.Region([box for layer, box, _, _ in self.shapes if layer == "Via1"])
+        own = self.net_region("Metal1", net).merged()
+        half = self.rule("Mn.a") // 2
+        points = sorted({(x, y) for x in (self.x_centre(i) for i in range(len(self.slot_left)))
+                         for y in self.tracks.values() if own.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count()})
+        marks = [m for m in self.stick.pins if m.net == net and m.point is not None]
+        if marks:
+            points = [self.point(marks[0].line, marks[0].point)]
+        conflicts = set()
+        for x, y in points:
+            for shapes in self._access_vias((x, y)):
+                found = []
+                for layer, box in shapes:
+                    probe = db.Region(box.enlarged(space[layer] - 1, space[layer] - 1))
+                    against = cuts - db.Region(box) if layer == "Via1" else others[layer]
+                    for hit in against.interacting(probe).each():
+                        found.append((layer, hit.bbox()))
+                # The route leaves the pin on Metal2, up or down to the cell's edge.
+                exits = [db.Box(x - half, y, x + half, self.height), db.Box(x - half, 0, x + half, y)]
+                blocked = [others["Metal2"].interacting(db.Region(exit.enlarged(space["Metal2"] - 1, 0))).count()
+                           for exit in exits]
+                if not found and min(blocked) == 0:
+                    return (x, y), []
+                conflicts.update(found)
+                if min(blocked):
+                    conflicts.add(("Metal2", db.Box(x - half, 0, x + half, self.height)))
+        return None, sorted(conflicts, key=lambda item: (item[0], item[1].left, item[1].bottom))
+
+    def _check_access(self):
+        for mark in self.stick.pins:
+            if mark.net in SUPPLIES or any(m.net == mark.net for m in self.stick.pins[:self.stick.pins.index(mark)]):
+                continue
+            point, conflicts = self.access(mark.net)
+            if point is None:
+                named = ", ".join(f"{layer} at ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}, "
+                                  f"{box.right * DBU:.3f}, {box.top * DBU:.3f})" for layer, box in conflicts[:4])
+                self.stick.fail(mark.line, f"pin {mark.net} has no room for a Via1 and a Metal2 way out "
+                                           f"(the block router's access); in the way: {named or 'no Metal1 of the net'}")
 
     def layout(self):
         layout = db.Layout()

@@ -2,7 +2,7 @@
 
 uttile generates upset-tolerant trim-register cells and macros for IHP SG13G2. A detector read-out team uses them for the bias DACs that sit beside its charge amplifiers, where a register must keep its value under ion strikes and put small clock spikes on its own supply. The design is set out in the project's architecture and its design review. doc/design_review.rst keeps the project's table of the review findings.
 
-This release holds one cell, uttile_idice_lat, drawn and checked. Its timing views, the other cells and the macros are on the pending list (signoff/pending).
+This release holds one cell, uttile_idice_lat, drawn and checked, and a small block in which OpenROAD places and routes it beside the kit's cells. Its timing views, the other cells and the macros are on the pending list (signoff/pending).
 
 ## Quick start
 
@@ -11,7 +11,8 @@ In a fresh clone:
 | command | what it does |
 | --- | --- |
 | `make` | sets up the Python environment in build/venv and builds the layouts, schematics and LEF of all row cells under build/ |
-| `make test` | runs everything that CI runs: the unit tests and `signoff run signoff/uttile.toml` on what was just built |
+| `make block` | places and routes the block of flow/block with the row cells as just built |
+| `make test` | runs everything that CI runs: the unit tests, the block and `signoff run signoff/uttile.toml` on what was just built |
 
 `python -m uttile route NAME` routes a cell afresh and rewrites cells/NAME/NAME.wires. A build stops with one line that names the bad file, and its line where there is one, when a cell, a stick, a wires file or the kit is missing or unreadable. It writes the views of a cell aside and moves them in only when all of them are whole, so a failed build leaves the previous views of that cell as they were.
 
@@ -34,6 +35,7 @@ The project needs these on the machine, where they are installed:
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and the specification rows |
 | KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow when it is not set) | the routed block and its tests |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, layer numbers, the row template, device models |
 | Python 3.11 with `klayout` and `pytest` from PyPI | the generator and its tests, installed into build/venv by `make` |
 
@@ -50,7 +52,7 @@ uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is 
 | Q | output | guard gate of q1 and q3 |
 | VDD, VSS | supply | rails of the kit's row template |
 
-All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 32 sites wide (15.36 um, 58.06 um2). From left to right it holds the first clock inverter, the q1 half, a filler, the w4 zone (TP8 and TN9), the guard gate, the w3 zone (TP9 and TN8), a filler, the q3 half and the second clock inverter. Each ring node has a zone of its own, with its PMOS and NMOS drains in one column, and the fillers and the guard gate keep the zones apart.
+All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 32 sites wide (15.36 um, 58.06 um2). It is wired in Metal1, with vertical Metal2 jumpers and horizontal Metal3 for the nets that the channel between the rows cannot hold (see How a cell is drawn). From left to right it holds the first clock inverter, the q1 half, a filler, the w4 zone (TP8 and TN9), the guard gate, the w3 zone (TP9 and TN8), a filler, the q3 half and the second clock inverter. Each ring node has a zone of its own, with its PMOS and NMOS drains in one column, and the fillers and the guard gate keep the zones apart.
 
 The spacing bench (`python -m uttile.spacing GDS CELL`, bench spacing of signoff/uttile.toml) extracts the drain diffusion of each labelled net from the GDS and measures two figures. The stack nodes u1, d1, u3 and d3 count with their q node, and the NMOS drains of the two clock inverters with the q node that they write. The bench stops with an error when any node that a figure counts has no labelled drain diffusion in the GDS. Two labelled nodes shorted into one net measure 0 um apart.
 
@@ -63,9 +65,34 @@ The figures are from `signoff run signoff/uttile.toml` in the .ci/run of 2026-12
 
 The ring nodes w4, q1, w3, q3, the stack nodes u1, d1, u3, d3 and the inverted clocks clkb1, clkb3 are labelled on Metal1 in the top cell.
 
+## The routed block
+
+`make block` places and routes uttile_block (flow/block/) on the ihp-sg13g2 platform of OpenROAD-flow-scripts, with the platform's tracks and global-routing set-up and routing on Metal2 to Metal5. It holds eight latches chained through kit gates. Latch i+1 takes inv(nand(Q of latch i, enable)), and each latch has its own sg13g2_buf_1 on the clock. `signoff`'s routed check runs DRC and LVS on its GDS.
+
+| port | direction | function |
+| --- | --- | --- |
+| clock | input | clock of every latch, each through its own buffer |
+| enable | input | second input of every NAND gate |
+| data_in | input | D of the first latch |
+| data_out | output | the stage after the eighth latch |
+| VDD, VSS | supply | TopMetal1 straps over the Metal1 rails |
+
+The power grid is the block's own, Metal1 rails joined by TopMetal1 straps on a 20 um pitch, because the kit's grid needs a core of 100 um. The flow fills with sg13g2_fill_1 and sg13g2_fill_2 only, since the kit's decap cells break rule M1.b. It leaves out repair_design, repair_timing and clock tree synthesis, because the row cells have no Liberty yet. Global and detailed routing take seed 1, and placement draws no random number.
+
+A run fails with one line on any OpenROAD error (DRT-0073, no access point, among them), on a net left unrouted, and on any violation in the detailed router's report. A missing or unreadable report fails too, and a missing input fails with its name before OpenROAD starts. The merged GDS is written only when the run passes.
+
+| file | holds |
+| --- | --- |
+| build/block/block.log | OpenROAD's log |
+| build/block/5_route_drc.rpt | the detailed router's violations, empty when there are none |
+| build/block/6_final.odb, 6_final.def | the routed block |
+| build/block/6_final.gds | the routed block with the kit's and our cells' GDS merged in |
+
+The abstract of the latch as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/. tests/test_block.py runs it through the flow, and it fails with DRT-0073. The planted fault pin_metal_obstruction writes a pin's own Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073 on CLK.
+
 ## How a cell is drawn
 
-Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, in Metal1 and Metal2, keeping each space rule to the other nets. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
+Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, keeping each space rule to the other nets. It runs Metal1 both ways, Metal2 only vertically and Metal3 only horizontally, the platform's directions, so the block router keeps its vertical Metal2 tracks over the cell. A build checks that each signal pin takes a Via1 and a Metal2 way out, as the block router needs. The LEF puts every shape of a pin's net, on Metal1 to Metal3, in the pin's PORT, and only other nets' metal in OBS. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
 
 ## Row template
 
@@ -91,13 +118,15 @@ CI prints the wall time of each step. The times below are from a run of .ci/run 
 | `signoff run` with three faults | 60 s | 90 core-minutes, with both configurations |
 | whole .ci/run | 105 s | 60 minutes of wall time |
 | characterisation | not built yet | 20 core-minutes |
-| routed block and reference register | not built yet | 10 core-minutes |
+| routed block (`make block`) | 19 s wall on 2 threads, on 2026-12-20 | 10 core-minutes, with the reference register |
+| reference register | not built yet | in the line above |
 
 ## Repository
 
 | path | holds |
 | --- | --- |
 | uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, cli |
+| flow/block/ | the routed block: netlist, OpenROAD script, driver, verdict and GDS merge |
 | cells/NAME/ | circuit description, stick diagram, routed wires and plain Verilog model of each leaf cell |
 | signoff/ | the configuration, the locked limits and the pending list |
 | benches/ | SPICE decks of the project's own studies |
