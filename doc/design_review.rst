@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of uttile went through three design reviews. The first, before any design work, gave findings R1 to R10. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. Each finding below names the run or test that covers it, or the later work that will.
+The plan of uttile went through four design reviews. The first, before any design work, gave findings R1 to R10, and R11 came after the first landing. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. Each finding below names the run or test that covers it, or the later work that will.
 
 First review of the architecture
 --------------------------------
@@ -65,6 +65,11 @@ First review of the architecture
      - minor
      - views/1v20 and views/0v80, each named in its own configuration.
      - Not built yet. The Verilog with delays comes with the characteriser.
+   * - R11
+     - The first uttile_idice_lat ran horizontal Metal2 bars over every pin, and its LEF listed the pins' own Metal2 as obstructions. In a block of 8 latches on the kit's platform, OpenROAD found no access point on D, CLK or Q (DRT-0073), while the same block with sg13g2_dlhq_1 routed clean.
+     - serious
+     - A pin's PORT holds every shape of its net on Metal1 to Metal3. Row cells run Metal2 only vertically and never over another net's pin, and carry long nets on horizontal Metal3. A build checks that each signal pin takes a Via1 and a Metal2 way out. A block of 8 latches with kit logic is placed and routed in CI.
+     - `make block` routed the block with no violation and no DRT-0073 in the .ci/run of 2026-12-20, and `signoff`'s routed check passed DRC and LVS on it. tests/test_block.py runs the first abstract (tests/cases/block/) and requires DRT-0073. The fault pin_metal_obstruction, which writes a pin's own Metal2 and Metal3 as obstructions, makes `make block` fail with DRT-0073.
 
 Second review of the plan
 -------------------------
@@ -135,3 +140,40 @@ The reviewer ran the schematic netlist at ss 1.08 V, tt 1.20 V and ss 0.72 V. Th
      - The pending row of uttile_clkdrv carries the rule until the driver is built.
 
 The third review also found that the schematic has no drain areas while the kit's cells do. The clock-strike row therefore runs on the extracted netlist in `signoff run`. Start-up at ss 0.72 V -40 C settles to the rails within 2 us, so a start-up bench at that corner must wait that long or load the register first.
+
+Fourth review, of the wiring for R11
+------------------------------------
+
+The plan put the latch's long nets on horizontal Metal3 lanes at y = 0.73, 1.20, 1.71, 2.22, 2.73 and 3.24 um, with vertical Metal2 only as jumpers and as the pads of Via1 and Via2 stacks. The reviewer built the candidate wiring, ran it through the kit's DRC, LVS and abutment, and routed two OpenROAD blocks with it, one with the latches placed freely and one with all eight in one row. Both routed with no violation and no DRT-0073. The reviewer counted the block's tracks that stay free over the cell at seven offsets of the cell to the track grid, because the rows sit at any offset to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The candidate put Metal2 in 21 columns, which left 3 to 5 of the 37 vertical Metal2 tracks over the latch free, and the Metal2 of w4, w3, clkb1 and q1 crossed the Metal1 of pin D in six places.
+     - serious
+     - No net's Metal2 may cover the Metal1 of another net's pin, in the router and in a check of every build. CLK and D cross the cell on Metal3 with their stacks on their own gate contacts. The router adds a cost for each new Metal2 column. The project's budget is that a row cell leaves half of the block's tracks over it free at every offset.
+     - tests/test_sticks.py refuses Metal2 over a pin, and the latch builds under that check. tests/test_tracks.py measures the latch at 7 of 36 free Metal2 tracks at its worst offset, under the budget. That test is kept as the listed miss miss:latch_metal2_tracks.
+   * - W2
+     - The six Metal3 lanes left 2 of the 8 horizontal Metal3 tracks over the latch free.
+     - minor
+     - Only the lanes that the cuts need. With three or four lanes the router found no wiring, so the latch keeps five of the six.
+     - tests/test_tracks.py measures 2 of 8 free Metal3 tracks, under the budget of half. That test is kept as the listed miss miss:latch_metal3_tracks.
+   * - W3
+     - The plan's count of the channel put the gate contacts on the wrong lanes. Seven contacts sit on track m3 (1.71 um) and close x = 6.0 to 6.8 um to Metal1 altogether. The conclusion holds. At slot 22 the straps of Q leave four lanes, and six nets cross there.
+     - minor
+     - The count is corrected here. The contacts stay where they are, since the reviewer's runs of the router with the contact of slot 19 on m0, m2 or m4 found no wiring either.
+     - The reviewer's router runs only. No test covers the count.
+   * - W4
+     - Cell Metal2 spans y = 0.37 to 3.09 um, so a slice's horizontal Metal2 clock spine fits only over the rails.
+     - minor
+     - The slices reserve two spine heights that the flop's Metal2 keeps clear.
+     - Not built yet. The pending rows of the three slices carry the rule.
+
+The reviewer found no fault in these cases. DRT found Metal1 or Metal2 access for all 24 latch pins. The power stacks at the rails kept 0.225 um from a Via2 pad (Mn.b is 0.21 um). Via cuts stood at least 0.32 um apart, beyond the 0.311 um of Vn.b1, and the smallest Metal2 piece was exactly 0.144 um2. Flipped beside itself, the latch keeps 0.77 um on Metal3 and 0.86 um on Metal2. The extracted wiring of w3, w4 and q3 fell by 0.7 to 0.8 fF, of q1, clkb1 and clkb3 rose by 0.05 to 0.11 fF, and the clock-strike row stayed at 44.57x. These figures are the reviewer's, on the candidate wiring. The wiring that was built moved CLK and D onto their own Metal3 for W1, and its own figures are in the README.

@@ -64,9 +64,9 @@ Metal2 and Metal3 keep the platform's directions, Metal2 vertical and Metal3 hor
 Pins
 ----
 
-The block router reaches a pin with a Via1 from Metal2. A build checks that every signal pin has a point on its Metal1 where a Via1 fits in either orientation, with its pads clear of other nets by M1.b, Mn.b and V1.b, and where a Metal2 wire can leave up or down to the cell's edge clear of other nets' Metal2. A pin that fails stops the build at its line and names the shapes in the way. A ``pin`` line with a point on a signal net draws a square Metal1 pad there, large enough for the Via1 in either orientation, and keeps the Metal2 of other nets out of the column over it.
+The block router reaches a pin with a Via1 from Metal2, and a pin's PORT holds all of its net's metal, so no other net's Metal2 may pass over the Metal1 of a pin. The router keeps to that, and a build that breaks it stops at the pin's line and names the net and the place. A build also checks that every signal pin has a point on its Metal1 where a Via1 fits in either orientation, with its pads clear of other nets by M1.b, Mn.b and V1.b, and where a Metal2 wire can leave up or down to the cell's edge clear of other nets' Metal2. A pin that fails stops the build at its line and names the shapes in the way. A ``pin`` line with a point on a signal net draws a square Metal1 pad there, large enough for the Via1 in either orientation, and keeps the Metal2 of other nets out of the column over it.
 
 Routing
 -------
 
-``python -m uttile route NAME`` joins the nets of the ``route`` line with a maze router on the grid of slot centres and tracks, and keeps every space rule to the other nets. Metal1 runs both ways, Metal2 only vertically and Metal3 only horizontally on every third track (n, m0, m3, m6 and upwards). A Metal3 step costs more than a Metal1 step, so Metal3 carries only what the channel between the rows cannot. The router tries up to 60 orders of the nets, each time putting the net that failed first. It writes cells/NAME/NAME.wires, whose first line names the stick it was made for. A build reads the wires from that file. It stops when the file is missing or was made for another version of the stick, and names the file. A net that the router cannot join stops the build with the line of its ``route``.
+``python -m uttile route NAME`` joins the nets of the ``route`` line with a maze router on the grid of slot centres and tracks, and keeps every space rule to the other nets. Metal1 runs both ways, Metal2 only vertically and Metal3 only horizontally on every third track (n, m0, m3, m6 and upwards). A Metal3 step costs more than a Metal1 step, so Metal3 carries only what the channel between the rows cannot. Metal2 in a column that has none yet costs more again, so that stacks share columns and the block keeps its vertical tracks. The router tries up to 60 orders of the nets, each time putting the net that failed first. It writes cells/NAME/NAME.wires, whose first line names the stick it was made for. A build reads the wires from that file. It stops when the file is missing or was made for another version of the stick, and names the file. A net that the router cannot join stops the build with the line of its ``route``.

@@ -45,8 +45,9 @@ def stick(project):
 
 def unknown_keyword(project):
     path = stick(project)
+    line = len(path.read_text().splitlines()) + 1
     path.write_text(path.read_text() + "frobnicate w3\n")
-    return CELL, None, f"{path.relative_to(project)}:25: unknown keyword 'frobnicate'"
+    return CELL, None, f"{path.relative_to(project)}:{line}: unknown keyword 'frobnicate'"
 
 
 def binary_stick(project):

@@ -74,11 +74,13 @@ def test_a_pin_port_holds_all_metal_of_its_net(tmp_path, rules, template):
     gds = tmp_path / "latch.gds"
     convert(LATCH / "uttile_idice_lat.stk", gds, rules, template)
     text = write_lef(gds, load(LATCH), rules=rules)
-    for layer in ("Metal2", "Metal3"):
+    for layer in ("Via1", "Metal2", "Via2", "Metal3"):
         port = rects(text, "PIN D", "END D", layer)
         obstruction = rects(text, "  OBS", "  END\n", layer)
         assert port, f"D has no {layer} in its PORT"
         assert not any(a.overlaps(b) for a in port for b in obstruction)
+    # the cuts of other nets are obstructions, so that the block router keeps its cuts clear of them
+    assert rects(text, "  OBS", "  END\n", "Via2")
     # the latch's D reaches its four gates through Metal3 and Metal2 jumpers
     d_metal = sum(r.area() for r in rects(text, "PIN D", "END D", "Metal3"))
     assert d_metal > 1.0

@@ -217,8 +217,9 @@ def test_access_at_the_metal2_space(tmp_path, rules, template, shift, found):
 
 
 def test_metal2_over_a_pin_is_refused(tmp_path, rules, template):
+    # Y's Metal2 crosses the pad of pin A on track m2
     path = write(tmp_path, HEAD + BODY.replace("pin A\n", "pin A 0.m2\n") + "wire Y metal2 0.m0 0.m6\n")
-    with pytest.raises(StickError, match=rf"{path}:8: pin A has no room for a Via1 .* Metal2 at"):
+    with pytest.raises(StickError, match=rf"{path}:8: Metal2 of Y passes over pin A at \(0\.\d+, 1\.\d+\)"):
         convert(path, None, rules, template, route=True)
 
 

@@ -7,6 +7,8 @@ from uttile.rules import Rules
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ("Metal1", "Metal2", "Metal3")
 CUTS = ("Cont", "Via1", "Via2")
+# The block router must see the cell's via cuts too, or it drops a cut that merges with one of ours.
+ABSTRACT = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
 class LefError(Exception):
@@ -60,16 +62,16 @@ class _Nets:
             self.labels = {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
 
     def metal(self, name):
-        """Metal of every net that carries the label, by layer, or None where the label lies on no Metal1."""
+        """Metal and via cuts of every net that carries the label, by layer, or None where the label lies on no Metal1."""
         found = [net for net in self.circuit.each_net() if net.name == name]
         if not found:
             return None
         shapes = {}
-        for metal in METALS:
-            shapes[metal] = db.Region()
+        for layer in ABSTRACT:
+            shapes[layer] = db.Region()
             for net in found:
-                shapes[metal] += self.extractor.shapes_of_net(net, self.layers[metal], True)
-            shapes[metal].merge()
+                shapes[layer] += self.extractor.shapes_of_net(net, self.layers[layer], True)
+            shapes[layer].merge()
         return shapes
 
 
@@ -109,7 +111,7 @@ def write_lef(gds_path, circuit, site="CoreSite", rules=None):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
-    used = {metal: db.Region() for metal in METALS}
+    used = {layer: db.Region() for layer in ABSTRACT}
     for port, direction in directions(circuit).items():
         if port not in nets.labels:
             raise LefError(f"{gds_path}: port {port} has no Metal1 label")
@@ -120,15 +122,15 @@ def write_lef(gds_path, circuit, site="CoreSite", rules=None):
         if port in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for metal in METALS:
-            if not shapes[metal].is_empty():
-                used[metal] += shapes[metal]
-                lines += [f"      LAYER {metal} ;", *_rects(shapes[metal], dbu)]
+        for layer in ABSTRACT:
+            if not shapes[layer].is_empty():
+                used[layer] += shapes[layer]
+                lines += [f"      LAYER {layer} ;", *_rects(shapes[layer], dbu)]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for metal in METALS:
-        rest = region(metal) - used[metal]
+    for layer in ABSTRACT:
+        rest = region(layer) - used[layer]
         if not rest.is_empty():
-            lines += [f"      LAYER {metal} ;", *_rects(rest, dbu)]
+            lines += [f"      LAYER {layer} ;", *_rects(rest, dbu)]
     lines += ["  END", f"END {circuit.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

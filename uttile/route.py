@@ -7,6 +7,8 @@ import klayout.db as db
 # Metal1 runs both ways, Metal2 only vertically and Metal3 only horizontally, as the platform's tracks do.
 COST = {"Metal1": 2, "Metal1_vertical": 1, "Metal2_vertical": 1, "Metal3": 3, "Via1": 3, "Via2": 3}
 LANE_FACTOR = 2
+# Metal2 in a column that has none yet takes this on top, so that stacks share columns and the block keeps its tracks.
+NEW_COLUMN = 8
 BAND_FACTOR = 2
 LAYERS = ("Metal1", "Metal2", "Metal3")
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal1"): "Via1",
@@ -63,6 +65,8 @@ class Router:
         self.lane = {"Metal3": {j for j, name in enumerate(names) if name == "n" or int(name[1:]) % 3 == 0},
                      "Metal1": {j for j, name in enumerate(names) if name == "n" or int(name[1:]) % 2 == 0}}
         self.bands = (converter.band["n"][1], converter.band["p"][0])
+        self.pins = converter.pin_nets()
+        self.columns = set()
 
     def _index(self):
         boxes = {layer: {} for layer in LAYERS + ("Via1", "Via2")}
@@ -86,7 +90,19 @@ class Router:
             for other in shapes:
                 if probe.overlaps(other) and other != box:
                     return False
+        # No net's Metal2 passes over the Metal1 of another net's pin.
+        if layer == "Metal2":
+            return not any(box.overlaps(other) for pin in self.pins if pin != net
+                           for other in boxes["Metal1"].get(pin, []))
+        if layer == "Metal1" and net in self.pins:
+            return not any(box.overlaps(other) for owner, shapes in boxes["Metal2"].items() if owner != net
+                           for other in shapes)
         return True
+
+    def _used_columns(self, boxes):
+        reserved = {box for layer, box, _, _ in self.c.keepouts if layer == "Metal2"}
+        return {i for i, x in enumerate(self.xs) for shapes in boxes["Metal2"].values()
+                for box in shapes if box.left < x < box.right and box not in reserved}
 
     def route(self, net, line):
         """Shapes that join every piece of the net, clear of all shapes now in the converter."""
@@ -94,6 +110,7 @@ class Router:
         nodes = [(layer, i, j) for layer in LAYERS for i in range(len(self.xs)) for j in range(len(self.ys))]
         point = {node: (self.xs[node[1]], self.ys[node[2]]) for node in nodes}
         terminals = self._terminals(boxes, net, line)
+        self.columns = self._used_columns(boxes)
         added = []
         if len(terminals) < 2:
             return added
@@ -109,6 +126,7 @@ class Router:
                 added.append((layer, box, net, line))
                 boxes[layer].setdefault(net, []).append(box)
             self.moves += [(net, move) for _, move in path]
+            self.columns = self._used_columns(boxes)
             tree |= target | {node for node, _ in path}
         return added
 
@@ -141,6 +159,8 @@ class Router:
             if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
                 continue
             cost = COST[layer + ("_vertical" if dj else "")]
+            if layer == "Metal2" and i not in self.columns:
+                cost += NEW_COLUMN
             if layer == "Metal1" and di:
                 if j not in self.lane["Metal1"]:
                     cost *= LANE_FACTOR
@@ -152,7 +172,8 @@ class Router:
             if other is None or ("Metal3" in (layer, other) and j not in self.lane["Metal3"]):
                 continue
             cut = VIAS[(layer, other)]
-            yield (other, i, j), COST[cut], (cut, node, (other, i, j))
+            cost = COST[cut] + (NEW_COLUMN if i not in self.columns else 0)
+            yield (other, i, j), cost, (cut, node, (other, i, j))
 
     def _legal(self, boxes, net, point, move):
         kind, a, b = move

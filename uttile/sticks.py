@@ -581,15 +581,15 @@ class Converter:
         taller = GRID * -(-(least // width - height) // GRID) + GRID
         wider = GRID * -(-((least // height - width) // 2) // GRID) + GRID
         half = _snap_up(taller / 2 * DBU)
-        one_side = 2 * wider
-        vertical = [db.Box(box.left, box.bottom - taller, box.right, box.top),
-                    db.Box(box.left, box.bottom, box.right, box.top + taller),
-                    db.Box(box.left, box.bottom - half, box.right, box.top + half)]
-        horizontal = [db.Box(box.left - wider, box.bottom, box.right + wider, box.top),
-                      db.Box(box.left - one_side, box.bottom, box.right, box.top),
-                      db.Box(box.left, box.bottom, box.right + one_side, box.top)]
-        candidates = {"Metal2": vertical, "Metal3": horizontal}.get(layer, vertical[:2] + horizontal[:1] + vertical[2:]
-                                                                      + horizontal[1:])
+        down = db.Box(box.left, box.bottom - taller, box.right, box.top)
+        up = db.Box(box.left, box.bottom, box.right, box.top + taller)
+        centred = db.Box(box.left, box.bottom - half, box.right, box.top + half)
+        sides = db.Box(box.left - wider, box.bottom, box.right + wider, box.top)
+        left = db.Box(box.left - 2 * wider, box.bottom, box.right, box.top)
+        right = db.Box(box.left, box.bottom, box.right + 2 * wider, box.top)
+        # Metal2 and Metal3 grow only along their own direction.
+        candidates = {"Metal2": [down, up, centred], "Metal3": [sides, left, right]}.get(
+            layer, [down, up, sides, centred, left, right])
         others = [other for shape_layer, other, owner, _ in self.shapes + self.keepouts
                   if shape_layer == layer and owner != net]
         for candidate in candidates:
@@ -705,11 +705,12 @@ class Converter:
         cuts = db.Region([box for layer, box, _, _ in self.shapes if layer == "Via1"])
         own = self.net_region("Metal1", net).merged()
         half = self.rule("Mn.a") // 2
-        points = sorted({(x, y) for x in (self.x_centre(i) for i in range(len(self.slot_left)))
-                         for y in self.tracks.values() if own.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count()})
         marks = [m for m in self.stick.pins if m.net == net and m.point is not None]
         if marks:
             points = [self.point(marks[0].line, marks[0].point)]
+        else:
+            grid = [(self.x_centre(i), y) for i in range(len(self.slot_left)) for y in sorted(self.tracks.values())]
+            points = [(x, y) for x, y in grid if not own.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()]
         conflicts = set()
         for x, y in points:
             for shapes in self._access_vias((x, y)):
@@ -730,16 +731,27 @@ class Converter:
                     conflicts.add(("Metal2", db.Box(x - half, 0, x + half, self.height)))
         return None, sorted(conflicts, key=lambda item: (item[0], item[1].left, item[1].bottom))
 
+    def pin_nets(self):
+        return {mark.net for mark in self.stick.pins if mark.net not in SUPPLIES}
+
     def _check_access(self):
-        for mark in self.stick.pins:
-            if mark.net in SUPPLIES or any(m.net == mark.net for m in self.stick.pins[:self.stick.pins.index(mark)]):
-                continue
-            point, conflicts = self.access(mark.net)
+        for net in sorted(self.pin_nets()):
+            pin = self.net_region("Metal1", net)
+            line = next(mark.line for mark in self.stick.pins if mark.net == net)
+            for layer, box, owner, _ in self.shapes:
+                if layer == "Metal2" and owner != net and not (pin & db.Region(box)).is_empty():
+                    where = (pin & db.Region(box)).bbox().center()
+                    self.stick.fail(line, f"Metal2 of {owner} passes over pin {net} at "
+                                          f"({where.x * DBU:.3f}, {where.y * DBU:.3f}); the block router "
+                                          "reaches a pin from Metal2, so no other net's Metal2 may cover it")
+        for net in sorted(self.pin_nets()):
+            point, conflicts = self.access(net)
             if point is None:
+                line = next(mark.line for mark in self.stick.pins if mark.net == net)
                 named = ", ".join(f"{layer} at ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}, "
                                   f"{box.right * DBU:.3f}, {box.top * DBU:.3f})" for layer, box in conflicts[:4])
-                self.stick.fail(mark.line, f"pin {mark.net} has no room for a Via1 and a Metal2 way out "
-                                           f"(the block router's access); in the way: {named or 'no Metal1 of the net'}")
+                self.stick.fail(line, f"pin {net} has no room for a Via1 and a Metal2 way out "
+                                      f"(the block router's access); in the way: {named or 'no Metal1 of the net'}")
 
     def layout(self):
         layout = db.Layout()

@@ -52,7 +52,7 @@ uttile_idice_lat is a row cell with pins D, CLK and Q, transparent while CLK is 
 | Q | output | guard gate of q1 and q3 |
 | VDD, VSS | supply | rails of the kit's row template |
 
-All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 32 sites wide (15.36 um, 58.06 um2). It is wired in Metal1, with vertical Metal2 jumpers and horizontal Metal3 for the nets that the channel between the rows cannot hold (see How a cell is drawn). From left to right it holds the first clock inverter, the q1 half, a filler, the w4 zone (TP8 and TN9), the guard gate, the w3 zone (TP9 and TN8), a filler, the q3 half and the second clock inverter. Each ring node has a zone of its own, with its PMOS and NMOS drains in one column, and the fillers and the guard gate keep the zones apart.
+All NMOS are 0.50 um wide and all PMOS 0.75 um, at L = 0.13 um. The layout is 32 sites wide (15.36 um, 58.06 um2). It is wired in Metal1, with vertical Metal2 jumpers and horizontal Metal3 for the nets that the channel between the rows cannot hold. Six nets cross the middle of the cell (CLK, D and the four ring nodes), and the channel holds four Metal1 lanes. CLK and D cross the cell on Metal3 with Via1 and Via2 stacks on their own gate contacts, so no other net's Metal2 covers a pin. From left to right it holds the first clock inverter, the q1 half, a filler, the w4 zone (TP8 and TN9), the guard gate, the w3 zone (TP9 and TN8), a filler, the q3 half and the second clock inverter. Each ring node has a zone of its own, with its PMOS and NMOS drains in one column, and the fillers and the guard gate keep the zones apart.
 
 The spacing bench (`python -m uttile.spacing GDS CELL`, bench spacing of signoff/uttile.toml) extracts the drain diffusion of each labelled net from the GDS and measures two figures. The stack nodes u1, d1, u3 and d3 count with their q node, and the NMOS drains of the two clock inverters with the q node that they write. The bench stops with an error when any node that a figure counts has no labelled drain diffusion in the GDS. Two labelled nodes shorted into one net measure 0 um apart.
 
@@ -64,6 +64,15 @@ The spacing bench (`python -m uttile.spacing GDS CELL`, bench spacing of signoff
 The figures are from `signoff run signoff/uttile.toml` in the .ci/run of 2026-12-20 (3.240 and 2.944 um). The zones cost area. The latch is over the goal of 55 um2, which stands on the pending list.
 
 The ring nodes w4, q1, w3, q3, the stack nodes u1, d1, u3, d3 and the inverted clocks clkb1, clkb3 are labelled on Metal1 in the top cell.
+
+The Metal2 and Metal3 of the latch take routing tracks from the block above it. `python -m uttile.tracks GDS CELL` counts the platform's tracks that stay free over the cell, at seven offsets of the cell to the track grid, since a row sits at any offset to it. The project's budget is half of the tracks at the worst offset. The latch misses it on both layers, and tests/test_tracks.py keeps the two cases as listed misses.
+
+| layer | platform tracks over the latch | free at the worst offset | sg13g2_dlhq_1 |
+| --- | --- | --- | --- |
+| Metal2, vertical, 0.42 um pitch | 36 | 7 | 20 of 20 |
+| Metal3, horizontal, 0.48 um pitch | 8 | 2 | 8 of 8 |
+
+These counts are from `python -m uttile.tracks` on the build of 2026-12-20.
 
 ## The routed block
 
@@ -88,7 +97,7 @@ A run fails with one line on any OpenROAD error (DRT-0073, no access point, amon
 | build/block/6_final.odb, 6_final.def | the routed block |
 | build/block/6_final.gds | the routed block with the kit's and our cells' GDS merged in |
 
-The abstract of the latch as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/. tests/test_block.py runs it through the flow, and it fails with DRT-0073. The planted fault pin_metal_obstruction writes a pin's own Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073 on CLK.
+The abstract of the latch as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/. tests/test_block.py runs it through the flow, and it fails with DRT-0073. The LEF lists the cell's Via1 and Via2 cuts too, in the PORT of their pin or as obstructions. Without them the block router dropped a Via2 onto a Via2 of the latch, which the routed check's DRC refused (V2.a and M3.c1). Two planted faults keep these in place. pin_metal_obstruction writes a pin's own vias, Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073. lef_without_cuts leaves the cuts out, and the routed check fails.
 
 ## How a cell is drawn
 
@@ -125,7 +134,7 @@ CI prints the wall time of each step. The times below are from a run of .ci/run 
 
 | path | holds |
 | --- | --- |
-| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, cli |
+| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, tracks, cli |
 | flow/block/ | the routed block: netlist, OpenROAD script, driver, verdict and GDS merge |
 | cells/NAME/ | circuit description, stick diagram, routed wires and plain Verilog model of each leaf cell |
 | signoff/ | the configuration, the locked limits and the pending list |
