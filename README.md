@@ -18,7 +18,7 @@ In a fresh clone:
 
 PDK_ROOT names the folder that holds the kit, /opt/pdk when it is not set, so the kit itself is $PDK_ROOT/ihp-sg13g2.
 
-`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its six ngspice runs side by side, one thread each. `signoff run` then starts its tools side by side. In the .ci/run of 2026-12-20 on 8 cores, a count of the ngspice, KLayout, Magic and Netgen processes once a second saw six at once for about 20 s of the unit tests and at most four during `signoff run`. The reports of `signoff run` land in build/signoff/uttile/.
+`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its six ngspice runs side by side, one thread each, and the block test, which starts one OpenROAD run on one thread. `make block` then runs OpenROAD on two threads, and `signoff run` starts its tools side by side. In a .ci/run of 2026-12-20 on 8 cores, before the block was added, a count of the ngspice, KLayout, Magic and Netgen processes once a second saw six at once for about 20 s of the unit tests and at most four during `signoff run`. The reports of `signoff run` land in build/signoff/uttile/.
 
 | report | holds |
 | --- | --- |
@@ -101,7 +101,7 @@ The abstract of the latch as first drawn, with horizontal Metal2 bars over its p
 
 ## How a cell is drawn
 
-Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, keeping each space rule to the other nets. It runs Metal1 both ways, Metal2 only vertically and Metal3 only horizontally, the platform's directions, so the block router keeps its vertical Metal2 tracks over the cell. A build checks that each signal pin takes a Via1 and a Metal2 way out, as the block router needs. The LEF puts every shape of a pin's net, on Metal1 to Metal3, in the pin's PORT, and only other nets' metal in OBS. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
+Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, keeping each space rule to the other nets. It runs Metal1 both ways, Metal2 only vertically and Metal3 only horizontally, the platform's directions, so the block router keeps its vertical Metal2 tracks over the cell. A build checks that each signal pin takes a Via1 and a Metal2 way out, as the block router needs. The LEF puts every shape of a pin's net, on Metal1 to Metal3 with its Via1 and Via2 cuts, in the pin's PORT, and only other nets' shapes in OBS. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
 
 ## Row template
 
@@ -117,17 +117,17 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from a run of .ci/run in a fresh clone on 2026-12-20, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from the last run of .ci/run in a fresh clone on 2026-12-20, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install) | 14 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| environment set-up (install) | 13 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
 | layouts, schematics and LEF | under 1 s | in the line above |
-| unit tests | 31 s wall, about 2.9 core-minutes (timed by `time` on pytest the same day) | 3 core-minutes |
-| `signoff run` with three faults | 60 s | 90 core-minutes, with both configurations |
-| whole .ci/run | 105 s | 60 minutes of wall time |
+| unit tests | 45 s wall, about 3.0 core-minutes (2 min 58 s of user and system time, by `time` on pytest the same day) | 3 core-minutes |
+| `signoff run` with five faults | 118 s | 90 core-minutes, with both configurations |
+| whole .ci/run | 198 s | 60 minutes of wall time |
 | characterisation | not built yet | 20 core-minutes |
-| routed block (`make block`) | 19 s wall on 2 threads, on 2026-12-20 | 10 core-minutes, with the reference register |
+| routed block (`make block`) | 21 s wall on 2 threads | 10 core-minutes, with the reference register |
 | reference register | not built yet | in the line above |
 
 ## Repository
