@@ -50,11 +50,11 @@ def test_a_missing_track_script_fails(tmp_path):
 
 
 def test_bad_layouts_fail(tmp_path, rules):
-    with pytest.raises(TrackError, match="no such GDS"):
+    with pytest.raises(TrackError, match="none.gds cannot be read"):
         measure(tmp_path / "none.gds", LATCH, "Metal2", rules)
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
-    with pytest.raises(TrackError, match="not a readable GDS"):
+    with pytest.raises(TrackError, match="cannot be read"):
         measure(garbled, LATCH, "Metal2", rules)
 
 

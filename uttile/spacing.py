@@ -7,6 +7,7 @@ import sys
 
 import klayout.db as db
 
+from uttile.layouts import read_cell
 from uttile.rules import Rules
 
 # In hold the stack nodes act as their q node, and a clock inverter's NMOS drain, pulled low, writes its half.
@@ -31,14 +32,7 @@ class SpacingError(Exception):
 def drains(gds, cell_name, rules=None, prefix=""):
     """Drain diffusion of each labelled net, by type: {("p", net): Region, ("n", net): Region}."""
     rules = rules or Rules()
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SpacingError(f"{gds} cannot be read: {str(error)[:120]}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise SpacingError(f"{gds} has no cell {cell_name}")
+    layout, cell = read_cell(gds, cell_name, SpacingError)
 
     def index(name):
         found = layout.find_layer(*rules.layer(name))

@@ -7,6 +7,7 @@ from dataclasses import dataclass, asdict
 
 import klayout.db as db
 
+from uttile.layouts import read_layout
 from uttile.rules import Rules, RuleError, kit_root
 
 STDCELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -108,11 +109,7 @@ def measure(kit="ihp-sg13g2", pdk_root=None, rules=None, gds=None, lef=None):
     if not gds.is_file():
         raise RuleError(f"{gds} is missing")
     site_width, site_height = _site(lef)
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RuleError(f"{gds} cannot be read: {str(error)[:120]}") from None
+    layout = read_layout(gds, RuleError)
     found = []
     for name in MEASURED_CELLS:
         cell = layout.cell(name)

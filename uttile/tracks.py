@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from uttile.layouts import read_cell
 from uttile.rules import Rules
 
 TRACK_SCRIPT = "platforms/ihp-sg13g2/make_tracks.tcl"
@@ -63,16 +64,7 @@ def least_free(shapes, length, pitch, wire, space, offsets=OFFSETS):
 def measure(gds, cell_name, layer, rules=None, track_script=None):
     rules = rules or Rules()
     path = Path(gds)
-    if not path.is_file():
-        raise TrackError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TrackError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise TrackError(f"{path} has no cell {cell_name}")
+    layout, cell = read_cell(path, cell_name, TrackError)
     boundary = layout.find_layer(*rules.layer("prBoundary.boundary"))
     if boundary is None or cell.bbox_per_layer(boundary).empty():
         raise TrackError(f"{path}: {cell_name} has no prBoundary")
