@@ -121,13 +121,13 @@ CI prints the wall time of each step. The times below are from the last run of .
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install) | 13 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| environment set-up (install) | 14 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
 | layouts, schematics and LEF | under 1 s | in the line above |
-| unit tests | 45 s wall, about 3.0 core-minutes (2 min 58 s of user and system time, by `time` on pytest the same day) | 3 core-minutes |
-| `signoff run` with five faults | 118 s | 90 core-minutes, with both configurations |
-| whole .ci/run | 198 s | 60 minutes of wall time |
+| unit tests | 43 s wall, about 3.0 core-minutes (2 min 58 s of user and system time, by `time` on pytest the same day) | 3 core-minutes |
+| `signoff run` with five faults | 100 s | 90 core-minutes, with both configurations |
+| whole .ci/run | 178 s | 60 minutes of wall time |
 | characterisation | not built yet | 20 core-minutes |
-| routed block (`make block`) | 21 s wall on 2 threads | 10 core-minutes, with the reference register |
+| routed block (`make block`) | 20 s wall on 2 threads | 10 core-minutes, with the reference register |
 | reference register | not built yet | in the line above |
 
 ## Repository
