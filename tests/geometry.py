@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from uttile.layouts import connect_wiring
+
 REACH = 2000
 
 
@@ -39,7 +41,8 @@ def devices(layout, rules):
         return extractor.make_layer(layout.layer(*rules.layer(name)), kind)
 
     activ, poly, psd = make("Activ", "activ"), make("GatPoly", "poly"), make("pSD", "psd")
-    contact, metal1 = make("Cont", "contact"), make("Metal1", "metal1")
+    contact = make("Cont", "contact")
+    metal1 = connect_wiring(extractor, layout, rules)["Metal1"]
     labels = extractor.make_text_layer(layout.layer(*rules.layer("Metal1.text")), "labels")
     gate = activ & poly
     diffusion = activ - poly
@@ -47,14 +50,11 @@ def devices(layout, rules):
     for name, source_drain, gates in (("pmos", pmos_diffusion, gate & psd), ("nmos", nmos_diffusion, gate - psd)):
         extractor.extract_devices(db.DeviceExtractorMOS3Transistor(name),
                                   {"SD": source_drain, "G": gates, "P": poly})
-    upper = [make(name, name.lower()) for name in ("Via1", "Metal2", "Via2", "Metal3")]
-    for layer in [pmos_diffusion, nmos_diffusion, poly, contact, metal1] + upper:
+    for layer in (pmos_diffusion, nmos_diffusion, poly, contact):
         extractor.connect(layer)
     for layer in (pmos_diffusion, nmos_diffusion, poly):
         extractor.connect(layer, contact)
     extractor.connect(contact, metal1)
-    for lower, higher in zip([metal1] + upper, upper):
-        extractor.connect(lower, higher)
     extractor.connect(metal1, labels)
     extractor.extract_netlist()
     circuit = extractor.netlist().circuit_by_name(top.name)

@@ -21,3 +21,17 @@ def read_cell(gds, cell_name, error):
     if cell is None:
         raise error(f"{gds} has no cell {cell_name}")
     return layout, cell
+
+
+WIRING = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+
+
+def connect_wiring(extractor, layout, rules):
+    """Metal1 up to Metal3 with their vias, each connected to itself and to the next, by layer name."""
+    layers = {}
+    for name in WIRING:
+        layers[name] = extractor.make_layer(layout.layer(*rules.layer(name)), name.lower())
+        extractor.connect(layers[name])
+    for lower, upper in zip(WIRING, WIRING[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    return layers

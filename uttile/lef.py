@@ -2,13 +2,13 @@
 
 import klayout.db as db
 
+from uttile.layouts import WIRING, connect_wiring
 from uttile.rules import Rules
 
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ("Metal1", "Metal2", "Metal3")
-CUTS = ("Cont", "Via1", "Via2")
 # The block router must see the cell's via cuts too, or it drops a cut that merges with one of ours.
-ABSTRACT = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+ABSTRACT = WIRING
 
 
 class LefError(Exception):
@@ -44,16 +44,13 @@ class _Nets:
 
     def __init__(self, layout, cell, rules):
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-        self.layers = {}
-        for name in ("GatPoly",) + CUTS + METALS:
-            self.layers[name] = self.extractor.make_layer(layout.layer(*rules.layer(name)), name)
+        self.layers = connect_wiring(self.extractor, layout, rules)
+        poly = self.extractor.make_layer(layout.layer(*rules.layer("GatPoly")), "poly")
+        contact = self.extractor.make_layer(layout.layer(*rules.layer("Cont")), "contact")
         text = self.extractor.make_text_layer(layout.layer(*rules.layer("Metal1.text")), "labels")
-        chain = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-        for name in chain:
-            self.extractor.connect(self.layers[name])
-        for lower, upper in zip(chain, chain[1:]):
-            self.extractor.connect(self.layers[lower], self.layers[upper])
-        self.extractor.connect(self.layers["Metal1"], text)
+        for lower, upper in ((poly, poly), (contact, contact), (poly, contact), (contact, self.layers["Metal1"]),
+                             (self.layers["Metal1"], text)):
+            self.extractor.connect(lower, upper)
         self.extractor.extract_netlist()
         self.circuit = self.extractor.netlist().circuit_by_name(cell.name)
         self.labels = set()

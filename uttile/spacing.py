@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from uttile.layouts import read_cell
+from uttile.layouts import connect_wiring, read_cell
 from uttile.rules import Rules
 
 # In hold the stack nodes act as their q node, and a clock inverter's NMOS drain, pulled low, writes its half.
@@ -46,13 +46,9 @@ def drains(gds, cell_name, rules=None, prefix=""):
     poly = extractor.make_layer(index("GatPoly"), "poly")
     psd = extractor.make_layer(index("pSD"), "psd")
     contact = extractor.make_layer(index("Cont"), "contact")
-    metal1 = extractor.make_layer(index("Metal1"), "metal1")
+    index("Metal1")
+    metal1 = connect_wiring(extractor, layout, rules)["Metal1"]
     labels = extractor.make_text_layer(index("Metal1.text"), "labels")
-    layers = [metal1]
-    for cut, metal in (("Via1", "Metal2"), ("Via2", "Metal3")):
-        if layout.find_layer(*rules.layer(cut)) is None:
-            break
-        layers += [extractor.make_layer(index(cut), cut.lower()), extractor.make_layer(index(metal), metal.lower())]
     diffusion = activ - poly
     extractor.register(diffusion, "diffusion")
     pmos_diffusion = diffusion & psd
@@ -66,10 +62,6 @@ def drains(gds, cell_name, rules=None, prefix=""):
     extractor.connect(poly, contact)
     extractor.connect(contact, metal1)
     extractor.connect(metal1, labels)
-    for lower, upper in zip(layers, layers[1:]):
-        extractor.connect(lower)
-        extractor.connect(lower, upper)
-    extractor.connect(layers[-1])
     extractor.extract_netlist()
     circuit = extractor.netlist().circuit_by_name(cell_name)
     if circuit is None:
