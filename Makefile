@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 TIMED := tools/timed
 
-.PHONY: all venv layouts block unit signoff test clean
+.PHONY: all venv layouts extract characterise views block unit signoff test clean
 
 all: layouts
 
@@ -17,13 +17,24 @@ $(VENV)/ready:
 layouts: venv
 	@$(TIMED) layouts $(PY) -m uttile build
 
+extract: layouts
+	@$(TIMED) extract signoff extract signoff/uttile.toml
+
+# Liberty and Verilog of every characterised cell at the 1.2 V corners, into build/views/1v20/
+characterise: extract
+	@$(TIMED) characterise $(PY) -m uttile.characterise
+
+# the same, copied over the committed views
+views: characterise
+	cp build/views/1v20/*.lib build/views/1v20/*.v views/1v20/
+
 block: layouts
 	@$(MAKE) --no-print-directory -f flow/block/Makefile PY=$(PY)
 
 unit: venv
 	@$(TIMED) unit $(PY) -m pytest -q tests
 
-signoff: layouts block
+signoff: layouts block characterise
 	@$(TIMED) signoff signoff run signoff/uttile.toml
 
 test: unit signoff

@@ -31,11 +31,21 @@ class Device:
         return MODELS[self.kind]
 
 
+@dataclass(frozen=True)
+class Latch:
+    """A latch that passes data to output while enable is high."""
+
+    data: str
+    enable: str
+    output: str
+
+
 @dataclass
 class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    function: object = None
 
     def _add(self, kind, name, drain, gate, source, width, length):
         if any(device.name == name for device in self.devices):

@@ -1,4 +1,4 @@
-from uttile.circuits import Circuit
+from uttile.circuits import Circuit, Latch
 
 NMOS = 0.50
 PMOS = 0.75
@@ -6,6 +6,7 @@ PMOS = 0.75
 
 def circuit():
     c = Circuit("uttile_idice_lat", ports=["D", "CLK", "Q", "VDD", "VSS"])
+    c.function = Latch(data="D", enable="CLK", output="Q")
 
     # ring w4, q1, w3, q3
     c.pmos("TP8", d="w4", g="q3", s="VDD", w=PMOS)
