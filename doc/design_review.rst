@@ -39,7 +39,7 @@ First review of the architecture
      - Characterisation came to about 70 core-minutes against 15 planned.
      - serious
      - Only leaf cells and slices are simulated, constraints use the kit's 4 by 4 grid, and each job has a transient budget.
-     - Not built yet. The characteriser's budget test comes with it.
+     - uttile/characterise.py gives each job a budget of transients per table point by size class, and stops when a job passes it. tests/test_characterise.py runs a job over its budget and requires the stop, and checks a log at the budget and one past it. Each build prints the transients and wall time of each corner. The whole characterisation is still over the 20 core-minutes of the architecture's budget, as the README's table of build steps shows.
    * - R6
      - `signoff run` came to 87 core-minutes against 25 planned.
      - serious
@@ -54,7 +54,7 @@ First review of the architecture
      - The kit's res and cap corners select resistor and MIM models, not wiring, so parasitic corners cannot be made.
      - minor
      - Every corner uses the nominal extraction, and the Liberty header says so.
-     - Not built yet. The Liberty writer comes with the characteriser.
+     - The header of every Liberty file that uttile/liberty.py writes says so, and the README's section on timing views repeats it.
    * - R9
      - TP9 and TN9 drove the wrong nodes, so the TP9 cut left the paper's feedback in place.
      - minor
@@ -64,7 +64,7 @@ First review of the architecture
      - One views folder held the Verilog of both supplies, so one supply's delays fell outside the other's tables.
      - minor
      - views/1v20 and views/0v80, each named in its own configuration.
-     - Not built yet. The Verilog with delays comes with the characteriser.
+     - The 1.2 V views are in views/1v20, which signoff/uttile.toml names for Liberty and Verilog. The `rebuilt` check compares them with a fresh build. views/0v80 comes with the 0.8 V characterisation.
    * - R11
      - The first uttile_idice_lat ran horizontal Metal2 bars over every pin, and its LEF listed the pins' own Metal2 as obstructions. In a block of 8 latches on the kit's platform, OpenROAD found no access point on D, CLK or Q (DRT-0073), while the same block with sg13g2_dlhq_1 routed clean.
      - serious

@@ -18,7 +18,8 @@ def run_block(out, *words):
 
 
 def test_metal2_bars_leave_no_access_point(tmp_path):
-    done = run_block(tmp_path, "--lef", str(CASES / "uttile_idice_lat_metal2_bars.lef"))
+    lefs = [str(CASES / "uttile_idice_lat_metal2_bars.lef"), str(CASES / "uttile_tg_lat.lef")]
+    done = run_block(tmp_path, "--lef", *lefs)
     assert done.returncode == 1, done.stdout + done.stderr
     assert done.stdout.startswith("block failed: [ERROR DRT-0073] No access point for latch")
     assert "[ERROR DRT-0073]" in (tmp_path / "block.log").read_text()

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -24,8 +25,8 @@ PASSIVE_LOAD = 0.001
 RAMP = 1 / 0.6
 
 # Searches stop within this many ns, and give the passing end.
-RESOLUTION = 0.001
-FIRST_WIDTH = 0.02
+RESOLUTION = 0.002
+FIRST_WIDTH = 0.016
 SEARCH_LIMIT = 6.0
 
 # Transients a job may run for each point of its table, by the cell's size class.
@@ -333,7 +334,7 @@ def _search(lines, points, columns, measure, passing, guess, lower, upper, budge
         "  if $passed > 0.5",
         "    set upper = $lower",
         "    let width = 2 * $width",
-        "    let lower = $lower - width",
+        f"    let lower = max($lower - width, {lower * 1e-9:.6g})",
         '    set width = "$&width"',
         '    set lower = "$&lower"',
         "  else",
@@ -346,17 +347,16 @@ def _search(lines, points, columns, measure, passing, guess, lower, upper, budge
         "  else",
         "    set lower = $upper",
         "    let width = 2 * $width",
-        "    let upper = $upper + width",
+        f"    let upper = min($upper + width, {upper * 1e-9:.6g})",
         '    set width = "$&width"',
         '    set upper = "$&upper"',
         "  end",
         "end",
-        f"if $lower < {lower * 1e-9:.6g}",
-        '  echo "search left its range at point $point: $lower"',
-        "  quit",
-        "end",
-        f"if $upper > {upper * 1e-9:.6g}",
-        '  echo "search left its range at point $point: $upper"',
+
+        # A pass at the lower end of the range, or a failure at its upper end, leaves the search undecided.
+        f"let outside = ($upper le {lower * 1e-9:.6g}) or ($lower ge {upper * 1e-9:.6g})",
+        "if outside",
+        '  echo "search left its range at point $point: $lower to $upper"',
         "  quit",
         "end",
         "if $phase = 0",
@@ -453,10 +453,11 @@ def latch_pulse(deck, latch, points, budget, rising):
     enable, data, out = latch.enable.lower(), latch.data.lower(), latch.output.lower()
 
     # A pulse shorter than its ramps never reaches the rail: it rises to vdd*sep/cramp and falls from there.
+    # The femtoseconds keep the corners in order when sep is 0 or equals the ramp.
     lines.append(pwl(f"v{enable}", enable, [
         (0, "vdd"), ("ta-cramp/2", "vdd"), ("ta+cramp/2", 0), ("tp-cramp/2", 0),
-        ("tp-cramp/2+min(sep,cramp)", "vdd*min(sep,cramp)/cramp"),
-        ("tp+cramp/2+max(sep-cramp,0)+1e-15", "vdd*min(sep,cramp)/cramp"), ("tp+sep+cramp/2", 0)]))
+        ("tp-cramp/2+min(sep,cramp)+1e-15", "vdd*min(sep,cramp)/cramp"),
+        ("tp+cramp/2+max(sep-cramp,0)+2e-15", "vdd*min(sep,cramp)/cramp"), ("tp+sep+cramp/2+3e-15", 0)]))
     before, after = (0, "vdd") if rising else ("vdd", 0)
     lines.append(pwl(f"v{data}", data, [(0, before), ("ta+cramp/2+0.3n", before), ("ta+cramp/2+0.3n+dramp", after)]))
     lines.append(f"cload {out} 0 {PASSIVE_LOAD}p")
@@ -841,23 +842,24 @@ def characterise(root, names, limits, out, views, kit, workers, ngspice="ngspice
         area = _area(root / "build" / "lef" / f"{name}.lef", name)
         plans.append((name, circuit, netlist, ports, area))
 
-    jobs = {}
-    for corner in corners(limits):
-        for name, circuit, netlist, ports, area in plans:
-            jobs[corner, name] = plan_latch(name, circuit.function, len(circuit.devices), corner, netlist, ports, kit)
-    every = [job for group in jobs.values() for job in group]
-    run_jobs(every, out, kit, workers, ngspice)
-
     views = Path(views)
     views.mkdir(parents=True, exist_ok=True)
     typical = None
+
+    # One corner at a time, so that each corner's wall time can be reported.
     for corner in corners(limits):
-        timings = [assemble_latch(name, circuit.function, corner, area, jobs[corner, name])
+        jobs = {name: plan_latch(name, circuit.function, len(circuit.devices), corner, netlist, ports, kit)
+                for name, circuit, netlist, ports, area in plans}
+        start = time.monotonic()
+        run_jobs([job for group in jobs.values() for job in group], out, kit, workers, ngspice)
+        wall = time.monotonic() - start
+        timings = [assemble_latch(name, circuit.function, corner, area, jobs[name])
                    for name, circuit, netlist, ports, area in plans]
         path = views / f"{library_name(corner)}.lib"
         path.write_text(write_library(corner, timings))
         count = sum(timing.transients for timing in timings)
-        print(f"characterised {', '.join(names)} at {corner.name}: {count} transients, wrote {path}")
+        print(f"characterised {', '.join(names)} at {corner.name}: {count} transients in {wall:.0f} s "
+              f"on {workers} workers, wrote {path}")
         if corner.process == "tt" and typical is None:
             typical = (corner, timings)
     if typical is None:

@@ -1,4 +1,4 @@
-// uttile_block: eight uttile_idice_lat latches chained through kit gates, to prove that the row cells route
+// uttile_block: eight uttile_idice_lat latches and one uttile_tg_lat chained through kit gates, to prove that the row cells route
 
 module uttile_block (clock, enable, data_in, data_out);
   input clock;
@@ -14,10 +14,11 @@ module uttile_block (clock, enable, data_in, data_out);
   wire latch_clock5, latch_out5, nand_out5;
   wire latch_clock6, latch_out6, nand_out6;
   wire latch_clock7, latch_out7, nand_out7;
-  wire latch_in1, latch_in2, latch_in3, latch_in4, latch_in5, latch_in6, latch_in7;
+  wire latch_clock8, latch_out8, nand_out8;
+  wire latch_in1, latch_in2, latch_in3, latch_in4, latch_in5, latch_in6, latch_in7, latch_in8;
 
   sg13g2_buf_1 clock_buffer0 (.A(clock), .X(latch_clock0));
-  uttile_idice_lat latch0 (.D(data_in), .CLK(latch_clock0), .Q(latch_out0));
+  uttile_tg_lat latch0 (.D(data_in), .CLK(latch_clock0), .Q(latch_out0));
   sg13g2_nand2_1 gate_nand0 (.A(latch_out0), .B(enable), .Y(nand_out0));
   sg13g2_inv_1 gate_inv0 (.A(nand_out0), .Y(latch_in1));
 
@@ -54,6 +55,11 @@ module uttile_block (clock, enable, data_in, data_out);
   sg13g2_buf_1 clock_buffer7 (.A(clock), .X(latch_clock7));
   uttile_idice_lat latch7 (.D(latch_in7), .CLK(latch_clock7), .Q(latch_out7));
   sg13g2_nand2_1 gate_nand7 (.A(latch_out7), .B(enable), .Y(nand_out7));
-  sg13g2_inv_1 gate_inv7 (.A(nand_out7), .Y(data_out));
+  sg13g2_inv_1 gate_inv7 (.A(nand_out7), .Y(latch_in8));
+
+  sg13g2_buf_1 clock_buffer8 (.A(clock), .X(latch_clock8));
+  uttile_idice_lat latch8 (.D(latch_in8), .CLK(latch_clock8), .Q(latch_out8));
+  sg13g2_nand2_1 gate_nand8 (.A(latch_out8), .B(enable), .Y(nand_out8));
+  sg13g2_inv_1 gate_inv8 (.A(nand_out8), .Y(data_out));
 
 endmodule

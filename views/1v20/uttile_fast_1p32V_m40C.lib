@@ -259,20 +259,20 @@ library (uttile_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.078125, 0.21125, 0.313175, 0.422266", \
-            "0.188066, 0.292868, 0.396859, 0.512607", \
-            "0.273217, 0.373669, 0.491387, 0.628419", \
-            "0.367555, 0.476063, 0.620742, 0.792215" \
+            "0.078, 0.212, 0.313547, 0.423028", \
+            "0.189002, 0.294074, 0.39753, 0.513691", \
+            "0.272732, 0.374779, 0.49277, 0.629197", \
+            "0.367551, 0.476504, 0.620278, 0.79227" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.070625, 0.05625, 0.066875, 0.086875", \
-            "0.165108, 0.125108, 0.125108, 0.14125", \
-            "0.231983, 0.178693, 0.166204, 0.174329", \
-            "0.298079, 0.233079, 0.203704, 0.201204" \
+            "0.071, 0.057, 0.066, 0.087", \
+            "0.165812, 0.125812, 0.125812, 0.141", \
+            "0.232062, 0.179269, 0.166071, 0.176071", \
+            "0.298071, 0.234071, 0.204071, 0.202071" \
           );
         }
       }
@@ -283,20 +283,20 @@ library (uttile_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0775, -0.20998, -0.312962, -0.421576", \
-            "-0.187013, -0.291527, -0.396041, -0.51237", \
-            "-0.27193, -0.373432, -0.490794, -0.628328", \
-            "-0.3672, -0.475235, -0.620035, -0.79165" \
+            "-0.076, -0.209875, -0.312373, -0.421277", \
+            "-0.186477, -0.291195, -0.395912, -0.511463", \
+            "-0.27156, -0.372598, -0.491003, -0.62791", \
+            "-0.367279, -0.47569, -0.620239, -0.791556" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.07, -0.055, -0.06625, -0.08625", \
-            "-0.164482, -0.124482, -0.124482, -0.140625", \
-            "-0.231357, -0.178065, -0.164742, -0.174117", \
-            "-0.297242, -0.232867, -0.202867, -0.200367" \
+            "-0.07, -0.055, -0.065, -0.085", \
+            "-0.163813, -0.124813, -0.122813, -0.14", \
+            "-0.230844, -0.17743, -0.164077, -0.174077", \
+            "-0.297077, -0.231077, -0.203077, -0.200077" \
           );
         }
       }
@@ -324,7 +324,7 @@ library (uttile_fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.083125, 0.4575, 1.07165, 2.1176");
+          values ("0.083, 0.457, 1.0725, 2.11781");
         }
       }
       internal_power () {
@@ -336,6 +336,284 @@ library (uttile_fast_1p32V_m40C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ("0.015399, 0.0158026, 0.0187068, 0.0331408, 0.0536139");
+        }
+      }
+    }
+  }
+  cell (uttile_tg_lat) {
+    area : 18.144;
+    cell_leakage_power : 326.874;
+    leakage_power () {
+      value : 310.823;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 258.891;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 337.215;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 394.641;
+      when : "CLK&D&Q";
+    }
+    leakage_power () {
+      value : 342.709;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 316.967;
+      when : "!CLK&!D&Q";
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "CLK";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0672841, 0.130576, 0.238734, 0.537344, 0.847621", \
+            "0.0963902, 0.160206, 0.268153, 0.563515, 0.87449", \
+            "0.149827, 0.216893, 0.325454, 0.627907, 0.938166", \
+            "0.252884, 0.335093, 0.445284, 0.744969, 1.05653", \
+            "0.330754, 0.431465, 0.547955, 0.851307, 1.16283" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0276025, 0.10859, 0.263492, 0.698618, 1.15323", \
+            "0.0280953, 0.108633, 0.263363, 0.699306, 1.15261", \
+            "0.0350988, 0.110839, 0.263898, 0.699307, 1.15291", \
+            "0.0587312, 0.12387, 0.268567, 0.700098, 1.15334", \
+            "0.0802856, 0.147439, 0.28094, 0.705889, 1.1571" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0753174, 0.13388, 0.22655, 0.481762, 0.746293", \
+            "0.102555, 0.161916, 0.254834, 0.507874, 0.776922", \
+            "0.150897, 0.214046, 0.308007, 0.565918, 0.830669", \
+            "0.2349, 0.312354, 0.409708, 0.665656, 0.932655", \
+            "0.288415, 0.382561, 0.487623, 0.748124, 1.01479" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0275716, 0.0926185, 0.216083, 0.571009, 0.940374", \
+            "0.0280333, 0.0928926, 0.216436, 0.570998, 0.941229", \
+            "0.0344392, 0.096138, 0.217719, 0.571113, 0.941409", \
+            "0.0555754, 0.111039, 0.224563, 0.573271, 0.94281", \
+            "0.0756299, 0.134035, 0.239102, 0.580567, 0.945992" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0584583, 0.122244, 0.230225, 0.528866, 0.839523", \
+            "0.0852772, 0.149475, 0.257498, 0.553674, 0.862818", \
+            "0.129307, 0.197628, 0.306564, 0.6061, 0.922279", \
+            "0.211389, 0.29731, 0.407835, 0.707938, 1.02067", \
+            "0.272505, 0.376234, 0.494419, 0.79974, 1.11309" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0271688, 0.108511, 0.26305, 0.698648, 1.15344", \
+            "0.0287788, 0.108846, 0.263584, 0.69839, 1.15242", \
+            "0.0389361, 0.112214, 0.264605, 0.698461, 1.15342", \
+            "0.0624304, 0.127934, 0.270406, 0.701261, 1.15443", \
+            "0.080134, 0.14966, 0.281737, 0.708469, 1.15896" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0795694, 0.137889, 0.230432, 0.485523, 0.750219", \
+            "0.109229, 0.168571, 0.261872, 0.521846, 0.782204", \
+            "0.154538, 0.213443, 0.30692, 0.565725, 0.83691", \
+            "0.237646, 0.298332, 0.392927, 0.651008, 0.921234", \
+            "0.302325, 0.365999, 0.462348, 0.726912, 0.999731" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0276306, 0.0928548, 0.215781, 0.571462, 0.941372", \
+            "0.0275752, 0.0925749, 0.21649, 0.571462, 0.941038", \
+            "0.0277477, 0.0919863, 0.215672, 0.571028, 0.941606", \
+            "0.0335071, 0.0947341, 0.217826, 0.571181, 0.940405", \
+            "0.0407819, 0.0993289, 0.222665, 0.578177, 0.945671" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00928006, 0.0102534, 0.0112927, 0.0143407, 0.0178232", \
+            "0.00933946, 0.0101131, 0.0111133, 0.0129771, 0.0181373", \
+            "0.010484, 0.0110778, 0.0123382, 0.0156566, 0.0160423", \
+            "0.0174672, 0.0176647, 0.0186059, 0.0212779, 0.0239037", \
+            "0.0278814, 0.0276841, 0.0285752, 0.0318584, 0.0345805" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0181103, 0.0189775, 0.0197907, 0.0224253, 0.0249156", \
+            "0.0182136, 0.0190469, 0.0195307, 0.0227505, 0.0253158", \
+            "0.0194823, 0.02017, 0.0212523, 0.0236999, 0.0277614", \
+            "0.0267942, 0.0267309, 0.0277052, 0.0301654, 0.0331145", \
+            "0.036851, 0.0373722, 0.0375748, 0.0401576, 0.0428746" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0087573, 0.00989709, 0.0114002, 0.0141757, 0.0176938", \
+            "0.00867362, 0.00944561, 0.0104087, 0.0122155, 0.0174839", \
+            "0.0111688, 0.0117618, 0.0129101, 0.0170413, 0.0173544", \
+            "0.0235534, 0.0243507, 0.0257708, 0.0290607, 0.0309354", \
+            "0.0396861, 0.0408225, 0.0426318, 0.0474938, 0.0516574" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0148796, 0.0157398, 0.0166341, 0.0190181, 0.0218844", \
+            "0.0154687, 0.0162346, 0.0167394, 0.0203063, 0.0214733", \
+            "0.0177475, 0.0185762, 0.0195703, 0.0216982, 0.0252791", \
+            "0.0288095, 0.029196, 0.0302454, 0.034052, 0.0371795", \
+            "0.0424463, 0.0441426, 0.0456268, 0.0492434, 0.0535688" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00229138;
+      rise_capacitance : 0.00229361;
+      fall_capacitance : 0.00228914;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.058, 0.122, 0.163, 0.209125", \
+            "0.168794, 0.231487, 0.284282, 0.344619", \
+            "0.245202, 0.310865, 0.38371, 0.467937", \
+            "0.323338, 0.400007, 0.498145, 0.61665" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.052, 0.048, 0.06, 0.084", \
+            "0.156875, 0.126875, 0.134875, 0.158", \
+            "0.218875, 0.184, 0.188359, 0.210359", \
+            "0.275984, 0.242984, 0.245984, 0.270359" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.056, -0.120593, -0.161973, -0.208526", \
+            "-0.167548, -0.228973, -0.283573, -0.343821", \
+            "-0.24241, -0.310254, -0.383399, -0.466831", \
+            "-0.320795, -0.398947, -0.497019, -0.615445" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.051, -0.0462656, -0.0592656, -0.0822657", \
+            "-0.153828, -0.125828, -0.133828, -0.157266", \
+            "-0.217828, -0.183828, -0.187016, -0.209016", \
+            "-0.274266, -0.242266, -0.245266, -0.267016" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000201877, 0.00044843, 0.00202314, 0.00952663, 0.0199563");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00371119, 0.00407564, 0.00571114, 0.0132613, 0.0237007");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00451879;
+      rise_capacitance : 0.00451889;
+      fall_capacitance : 0.0045187;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.056, 0.4465, 1.07191, 2.11753");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("-0.000125133, -1.02175e-05, 0.00137386, 0.00852671, 0.018741");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00713294, 0.00732588, 0.0087799, 0.0159949, 0.0262272");
         }
       }
     }

@@ -18,8 +18,8 @@ module uttile_idice_lat (D, CLK, Q);
   specify
     (D => Q) = (0.3872, 0.3725);
     (posedge CLK => (Q +: D)) = (0.3678, 0.3924);
-    $setuphold(negedge CLK, posedge D, 0.1125, -0.1119);
-    $setuphold(negedge CLK, negedge D, 0.1106, -0.1100);
+    $setuphold(negedge CLK, posedge D, 0.1130, -0.1120);
+    $setuphold(negedge CLK, negedge D, 0.1110, -0.1100);
     $width(posedge CLK, 0.1300);
   endspecify
 endmodule

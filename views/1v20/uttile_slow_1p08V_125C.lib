@@ -259,20 +259,20 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.1825, 0.364688, 0.566804, 0.789448", \
-            "0.370675, 0.523979, 0.707371, 0.920773", \
-            "0.560508, 0.68138, 0.855134, 1.06758", \
-            "0.773752, 0.866951, 1.03264, 1.25016" \
+            "0.184, 0.36511, 0.566029, 0.790494", \
+            "0.371519, 0.524389, 0.707264, 0.922017", \
+            "0.560219, 0.681105, 0.854879, 1.06803", \
+            "0.774384, 0.86804, 1.03226, 1.25122" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.173125, 0.113487, 0.107896, 0.112896", \
-            "0.339225, 0.2661, 0.2461, 0.250396", \
-            "0.499187, 0.410458, 0.370254, 0.358947", \
-            "0.664923, 0.562658, 0.507658, 0.476447" \
+            "0.174, 0.113938, 0.108307, 0.114307", \
+            "0.340057, 0.266057, 0.246057, 0.250307", \
+            "0.49962, 0.411113, 0.371009, 0.35973", \
+            "0.665309, 0.563809, 0.507809, 0.47673" \
           );
         }
       }
@@ -283,20 +283,20 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.181875, -0.363932, -0.566614, -0.78909", \
-            "-0.370031, -0.52287, -0.706563, -0.920315", \
-            "-0.559885, -0.680028, -0.854612, -1.0674", \
-            "-0.772856, -0.86609, -1.03184, -1.24944" \
+            "-0.182, -0.36325, -0.565741, -0.788799", \
+            "-0.369387, -0.522695, -0.706091, -0.919498", \
+            "-0.559825, -0.680337, -0.853573, -1.06742", \
+            "-0.772765, -0.865206, -1.03186, -1.24953" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.1725, -0.11253, -0.106908, -0.112533", \
-            "-0.338236, -0.265111, -0.245736, -0.250033", \
-            "-0.498769, -0.409724, -0.370072, -0.358197", \
-            "-0.664043, -0.561777, -0.506777, -0.476322" \
+            "-0.172, -0.111298, -0.107504, -0.111504", \
+            "-0.337192, -0.265192, -0.245192, -0.249504", \
+            "-0.498067, -0.410088, -0.368848, -0.358538", \
+            "-0.663555, -0.560617, -0.506617, -0.475538" \
           );
         }
       }
@@ -324,7 +324,7 @@ library (uttile_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.20625, 0.544179, 1.15487, 2.17767");
+          values ("0.208, 0.54525, 1.15511, 2.1783");
         }
       }
       internal_power () {
@@ -336,6 +336,284 @@ library (uttile_slow_1p08V_125C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ("0.0103032, 0.0100248, 0.0101428, 0.0115349, 0.0138629");
+        }
+      }
+    }
+  }
+  cell (uttile_tg_lat) {
+    area : 18.144;
+    cell_leakage_power : 1017.04;
+    leakage_power () {
+      value : 794.721;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 554.376;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1183.12;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1354.37;
+      when : "CLK&D&Q";
+    }
+    leakage_power () {
+      value : 1114.03;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 1101.62;
+      when : "!CLK&!D&Q";
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "CLK";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.16231, 0.316072, 0.581683, 1.32088, 2.08914", \
+            "0.197468, 0.351852, 0.617613, 1.35534, 2.11836", \
+            "0.293468, 0.448162, 0.714555, 1.45159, 2.22025", \
+            "0.528049, 0.697689, 0.96426, 1.70181, 2.46962", \
+            "0.71331, 0.907812, 1.17519, 1.91227, 2.67966" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0610398, 0.259858, 0.634176, 1.68573, 2.78163", \
+            "0.0611101, 0.259847, 0.63425, 1.68587, 2.78191", \
+            "0.0632429, 0.260044, 0.634208, 1.68552, 2.78189", \
+            "0.0940127, 0.269192, 0.63636, 1.68614, 2.78193", \
+            "0.129816, 0.287613, 0.640483, 1.68789, 2.78264" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.186952, 0.333731, 0.568096, 1.21577, 1.89051", \
+            "0.220663, 0.368217, 0.60299, 1.25103, 1.9216", \
+            "0.310408, 0.458519, 0.694086, 1.34239, 2.01696", \
+            "0.520984, 0.686018, 0.923726, 1.57203, 2.24667", \
+            "0.675741, 0.863594, 1.10476, 1.75308, 2.42732" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0646228, 0.224872, 0.529784, 1.40203, 2.31277", \
+            "0.0647053, 0.22482, 0.529927, 1.40209, 2.31295", \
+            "0.0663892, 0.225181, 0.529792, 1.40233, 2.31295", \
+            "0.0939237, 0.238862, 0.534605, 1.40286, 2.31238", \
+            "0.127171, 0.260245, 0.541944, 1.40574, 2.31482" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.139836, 0.294199, 0.559857, 1.29823, 2.06577", \
+            "0.171, 0.325817, 0.591554, 1.32709, 2.09072", \
+            "0.258876, 0.415071, 0.681481, 1.41921, 2.18905", \
+            "0.448308, 0.623963, 0.890619, 1.6283, 2.39617", \
+            "0.591003, 0.796204, 1.06273, 1.79978, 2.56752" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0602701, 0.259795, 0.634019, 1.68567, 2.78189", \
+            "0.0603392, 0.259762, 0.634231, 1.68554, 2.78196", \
+            "0.0668852, 0.260367, 0.634147, 1.6859, 2.78192", \
+            "0.108625, 0.273317, 0.638452, 1.68695, 2.78192", \
+            "0.147038, 0.296619, 0.643305, 1.68966, 2.78396" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.196776, 0.343474, 0.578428, 1.22465, 1.89913", \
+            "0.232877, 0.37991, 0.614536, 1.26064, 1.9307", \
+            "0.324581, 0.471925, 0.707587, 1.35751, 2.03196", \
+            "0.512034, 0.659257, 0.893348, 1.54189, 2.21821", \
+            "0.657444, 0.807488, 1.04261, 1.68992, 2.3651" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0648313, 0.224917, 0.529841, 1.402, 2.31266", \
+            "0.0648144, 0.224905, 0.529729, 1.40226, 2.31292", \
+            "0.0646604, 0.224968, 0.529939, 1.40214, 2.31288", \
+            "0.0675447, 0.223983, 0.5269, 1.40095, 2.31279", \
+            "0.0741488, 0.227008, 0.529149, 1.39876, 2.30979" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00643943, 0.00679037, 0.00710051, 0.00863701, 0.00923773", \
+            "0.00636105, 0.00669931, 0.00709087, 0.00810768, 0.00912744", \
+            "0.00632949, 0.00663379, 0.00698421, 0.00775737, 0.00905792", \
+            "0.00686174, 0.00712425, 0.00750631, 0.00850638, 0.0094149", \
+            "0.00802896, 0.0081529, 0.00851509, 0.00958536, 0.0106667" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0118702, 0.012235, 0.0123712, 0.0132695, 0.0138904", \
+            "0.0117928, 0.0121328, 0.0123496, 0.012874, 0.0140228", \
+            "0.011767, 0.0120996, 0.0123958, 0.0132825, 0.0139784", \
+            "0.0123059, 0.012556, 0.0128507, 0.0136865, 0.0147188", \
+            "0.0134259, 0.0135279, 0.0138278, 0.0146949, 0.0156333" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00631762, 0.0067516, 0.00711811, 0.00857869, 0.00922693", \
+            "0.00595219, 0.00632141, 0.006689, 0.00753528, 0.00864792", \
+            "0.00589302, 0.00623926, 0.00656279, 0.00735237, 0.00853628", \
+            "0.00719941, 0.00751521, 0.00785451, 0.00886062, 0.0100683", \
+            "0.00936921, 0.0097365, 0.0101127, 0.01112, 0.0122435" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00997098, 0.0103268, 0.0105024, 0.0113561, 0.0120153", \
+            "0.00997685, 0.0102585, 0.0105035, 0.0109234, 0.0115289", \
+            "0.0102711, 0.0105727, 0.0108594, 0.0116004, 0.0124186", \
+            "0.0115853, 0.0119082, 0.0122043, 0.0131075, 0.0142041", \
+            "0.0135, 0.0139191, 0.0142233, 0.0151528, 0.0162787" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00212298;
+      rise_capacitance : 0.00212164;
+      fall_capacitance : 0.00212432;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.134, 0.26, 0.350563, 0.439711", \
+            "0.328839, 0.437055, 0.524724, 0.615221", \
+            "0.501309, 0.591587, 0.680455, 0.781821", \
+            "0.687639, 0.767271, 0.856684, 0.973468" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.134, 0.099875, 0.0998748, 0.111875", \
+            "0.317157, 0.255157, 0.247157, 0.259875", \
+            "0.472157, 0.393446, 0.37008, 0.37408", \
+            "0.62719, 0.54119, 0.51119, 0.50408" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.132, -0.258547, -0.349503, -0.439038", \
+            "-0.327443, -0.435133, -0.522376, -0.613911", \
+            "-0.499075, -0.590255, -0.680011, -0.780987", \
+            "-0.68657, -0.764674, -0.855561, -0.971896" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.132, -0.097875, -0.0989409, -0.110941", \
+            "-0.313534, -0.253534, -0.245534, -0.256941", \
+            "-0.471034, -0.392284, -0.368906, -0.372906", \
+            "-0.626016, -0.540016, -0.510016, -0.502906" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000349951, 0.000246494, 0.000350506, 0.00118295, 0.0024785");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00248429, 0.00241891, 0.00252231, 0.00332452, 0.00459256");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00426559;
+      rise_capacitance : 0.00426384;
+      fall_capacitance : 0.00426733;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.144, 0.503, 1.1155, 2.15112");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000209466, 2.04205e-05, 6.87118e-05, 0.000802222, 0.00200952");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00475053, 0.00458276, 0.00463442, 0.00531911, 0.00647664");
         }
       }
     }

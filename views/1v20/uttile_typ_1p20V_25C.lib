@@ -259,20 +259,20 @@ library (uttile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.1125, 0.273633, 0.415884, 0.569805", \
-            "0.26435, 0.390278, 0.522945, 0.673222", \
-            "0.391262, 0.493387, 0.625831, 0.783626", \
-            "0.531542, 0.620285, 0.761393, 0.93341" \
+            "0.113, 0.274437, 0.416957, 0.570612", \
+            "0.264969, 0.390226, 0.523834, 0.673849", \
+            "0.392185, 0.49356, 0.626614, 0.783577", \
+            "0.531245, 0.620432, 0.76137, 0.933181" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.110625, 0.0765234, 0.0796484, 0.0921484", \
-            "0.242998, 0.187373, 0.178623, 0.188398", \
-            "0.349034, 0.279449, 0.253355, 0.25148", \
-            "0.457618, 0.378447, 0.336572, 0.320855" \
+            "0.111, 0.0766875, 0.0799043, 0.0919043", \
+            "0.244295, 0.188295, 0.178295, 0.188904", \
+            "0.349295, 0.280389, 0.253473, 0.251473", \
+            "0.457536, 0.378786, 0.336786, 0.321473" \
           );
         }
       }
@@ -283,20 +283,20 @@ library (uttile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.111875, -0.273118, -0.415466, -0.569491", \
-            "-0.263844, -0.389717, -0.522871, -0.672377", \
-            "-0.390702, -0.491793, -0.625266, -0.782724", \
-            "-0.530696, -0.619738, -0.760448, -0.932801" \
+            "-0.112, -0.272735, -0.414635, -0.56873", \
+            "-0.263445, -0.388998, -0.521815, -0.672263", \
+            "-0.39096, -0.490581, -0.624447, -0.782368", \
+            "-0.530696, -0.619575, -0.760025, -0.932887" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.11, -0.075625, -0.079375, -0.091875", \
-            "-0.242598, -0.186973, -0.177598, -0.188125", \
-            "-0.347766, -0.27875, -0.252869, -0.250994", \
-            "-0.457259, -0.377337, -0.336087, -0.320369" \
+            "-0.11, -0.075, -0.079375, -0.091375", \
+            "-0.240875, -0.186875, -0.176875, -0.187375", \
+            "-0.347187, -0.27742, -0.252348, -0.251348", \
+            "-0.457348, -0.377285, -0.335285, -0.319348" \
           );
         }
       }
@@ -324,7 +324,7 @@ library (uttile_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.13, 0.485625, 1.09585, 2.12532");
+          values ("0.13, 0.486, 1.09699, 2.12498");
         }
       }
       internal_power () {
@@ -336,6 +336,284 @@ library (uttile_typ_1p20V_25C) {
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ("0.0126658, 0.0124879, 0.0131606, 0.0173685, 0.0238082");
+        }
+      }
+    }
+  }
+  cell (uttile_tg_lat) {
+    area : 18.144;
+    cell_leakage_power : 179.277;
+    leakage_power () {
+      value : 166.308;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 135.85;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 216.695;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 199.352;
+      when : "CLK&D&Q";
+    }
+    leakage_power () {
+      value : 168.894;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 188.563;
+      when : "!CLK&!D&Q";
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "CLK";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.100097, 0.197988, 0.368344, 0.840022, 1.33047", \
+            "0.133406, 0.232113, 0.402345, 0.872906, 1.36058", \
+            "0.20952, 0.310035, 0.480689, 0.951883, 1.44111", \
+            "0.366741, 0.482355, 0.653007, 1.12477, 1.61535", \
+            "0.485732, 0.623406, 0.796193, 1.26767, 1.75802" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0396864, 0.168123, 0.41063, 1.09035, 1.79972", \
+            "0.0398313, 0.16805, 0.410379, 1.09067, 1.79998", \
+            "0.0453722, 0.169157, 0.410591, 1.09056, 1.80021", \
+            "0.072884, 0.179174, 0.413134, 1.09201, 1.80051", \
+            "0.101336, 0.199545, 0.418661, 1.09327, 1.80163" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.117124, 0.205894, 0.345183, 0.730337, 1.13071", \
+            "0.148486, 0.238248, 0.378362, 0.765017, 1.1631", \
+            "0.219404, 0.311775, 0.452462, 0.837184, 1.23909", \
+            "0.357125, 0.465657, 0.609043, 0.994775, 1.39511", \
+            "0.4521, 0.580759, 0.729614, 1.1153, 1.51571" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0406198, 0.136406, 0.318066, 0.839537, 1.38365", \
+            "0.0408076, 0.136511, 0.317965, 0.839276, 1.38356", \
+            "0.0458217, 0.13833, 0.318323, 0.839074, 1.384", \
+            "0.0706422, 0.153222, 0.324075, 0.841026, 1.38501", \
+            "0.0957438, 0.175082, 0.334394, 0.843052, 1.38652" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0864536, 0.184871, 0.355203, 0.826551, 1.31678", \
+            "0.117016, 0.215792, 0.38514, 0.851952, 1.33909", \
+            "0.18283, 0.285063, 0.45556, 0.927765, 1.41457", \
+            "0.305515, 0.425955, 0.596128, 1.06813, 1.55988", \
+            "0.396777, 0.541255, 0.714249, 1.18564, 1.67638" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0392146, 0.168075, 0.410222, 1.09095, 1.80019", \
+            "0.0394476, 0.167984, 0.410643, 1.09112, 1.8002", \
+            "0.0496663, 0.170333, 0.410876, 1.09105, 1.79986", \
+            "0.0824358, 0.183108, 0.414623, 1.09309, 1.80082", \
+            "0.10812, 0.206692, 0.421391, 1.09493, 1.80302" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.122481, 0.21123, 0.350231, 0.735212, 1.13513", \
+            "0.156714, 0.246224, 0.387198, 0.774058, 1.168", \
+            "0.224234, 0.312871, 0.453829, 0.843944, 1.25123", \
+            "0.348138, 0.438327, 0.578438, 0.964306, 1.36772", \
+            "0.443295, 0.537069, 0.678361, 1.06598, 1.46778" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0407875, 0.136592, 0.317945, 0.839347, 1.38407", \
+            "0.0407483, 0.13655, 0.3181, 0.838965, 1.38336", \
+            "0.0403571, 0.135738, 0.317929, 0.839303, 1.38376", \
+            "0.0443777, 0.136816, 0.316957, 0.837145, 1.38223", \
+            "0.0521583, 0.140448, 0.320118, 0.838858, 1.38125" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00776734, 0.00825372, 0.00910479, 0.0104788, 0.0121971", \
+            "0.00767564, 0.00817881, 0.00875593, 0.0100959, 0.0120062", \
+            "0.00781652, 0.00823238, 0.00871206, 0.00971786, 0.0114914", \
+            "0.00963613, 0.00992386, 0.0105105, 0.0125376, 0.0149687", \
+            "0.0126768, 0.012873, 0.0133681, 0.0150824, 0.0172255" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0147505, 0.0152076, 0.0156174, 0.0166553, 0.0182274", \
+            "0.0146702, 0.0151171, 0.0153701, 0.0167329, 0.0184235", \
+            "0.0148517, 0.015274, 0.0158876, 0.0173484, 0.0182958", \
+            "0.0166845, 0.0169997, 0.0174174, 0.0186486, 0.0200156", \
+            "0.0200192, 0.019952, 0.020331, 0.0217954, 0.0229164" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00749708, 0.0081228, 0.00909375, 0.0103696, 0.0120915", \
+            "0.00706958, 0.00761997, 0.00807349, 0.00929913, 0.0113606", \
+            "0.00751133, 0.00795062, 0.0085485, 0.00984866, 0.0108254", \
+            "0.0113139, 0.0117414, 0.012292, 0.0139944, 0.0158495", \
+            "0.0167978, 0.017454, 0.0181319, 0.0198812, 0.0216619" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0122831, 0.0127693, 0.0132181, 0.014481, 0.0159599", \
+            "0.0124111, 0.0128418, 0.0129775, 0.0146146, 0.0152728", \
+            "0.0131188, 0.0135588, 0.0141685, 0.0148883, 0.0167258", \
+            "0.0166454, 0.0169963, 0.0174823, 0.0183721, 0.0192192", \
+            "0.0211821, 0.0219043, 0.022583, 0.024106, 0.0250907" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00220367;
+      rise_capacitance : 0.00220276;
+      fall_capacitance : 0.00220458;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.082, 0.176, 0.233282, 0.294144", \
+            "0.237494, 0.314617, 0.376315, 0.444397", \
+            "0.350768, 0.421564, 0.491254, 0.5751", \
+            "0.471358, 0.542601, 0.622592, 0.727071" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.083, 0.0654687, 0.0714687, 0.0884687", \
+            "0.227282, 0.181282, 0.181282, 0.198469", \
+            "0.329345, 0.27353, 0.263066, 0.275066", \
+            "0.426816, 0.370816, 0.354816, 0.363066" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.08, -0.175469, -0.232153, -0.29238", \
+            "-0.235608, -0.312893, -0.374722, -0.442948", \
+            "-0.350329, -0.418445, -0.489755, -0.573322", \
+            "-0.470289, -0.540651, -0.621064, -0.726093" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.082, -0.0644688, -0.0704688, -0.0874688", \
+            "-0.225594, -0.179594, -0.178594, -0.195469", \
+            "-0.327657, -0.271842, -0.261378, -0.273378", \
+            "-0.425128, -0.367128, -0.353128, -0.361378" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000281004, 0.00023895, 0.000638612, 0.00293701, 0.00631129");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00304021, 0.00306162, 0.00348328, 0.00579626, 0.00917444");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00438985;
+      rise_capacitance : 0.00438913;
+      fall_capacitance : 0.00439058;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.088, 0.464, 1.08143, 2.1243");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("7.91268e-05, -7.60933e-05, 0.000237053, 0.00233272, 0.00555339");
+        }
+        fall_power (passive_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00586004, 0.00575043, 0.00608413, 0.00818361, 0.0114002");
         }
       }
     }

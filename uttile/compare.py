@@ -1,0 +1,183 @@
+"""Area, clock-to-output delay and energy per edge of latches, read from Liberty files."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SLEW = 0.0966
+LOAD = 0.0234
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+class CompareError(Exception):
+    pass
+
+
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.groups = []
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def _tokens(text, path):
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip() == "":
+                return
+            line = text.count("\n", 0, position) + 1
+            raise CompareError(f"{path}:{line}: cannot read '{text[position:position + 20].strip()}'")
+        position = match.end()
+        comment, string, symbol, _, word = match.groups()
+        if comment or match.group(4):
+            continue
+        if string is not None:
+            yield string[1:-1]
+        elif symbol is not None:
+            yield symbol
+        elif word is not None:
+            yield word
+
+
+def parse(path):
+    """The library group of a Liberty file."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CompareError(f"{path}: {error}") from None
+    tokens = list(_tokens(text, path))
+    position = 0
+
+    def expect(symbol):
+        nonlocal position
+        if position >= len(tokens) or tokens[position] != symbol:
+            found = tokens[position] if position < len(tokens) else "the end"
+            raise CompareError(f"{path}: expected '{symbol}', found '{found}'")
+        position += 1
+
+    def statement(parent):
+        nonlocal position
+        name = tokens[position]
+        position += 1
+        if position < len(tokens) and tokens[position] == ":":
+            position += 1
+            parent.attributes[name] = tokens[position]
+            position += 1
+            expect(";")
+            return
+        expect("(")
+        arguments = []
+        while position < len(tokens) and tokens[position] != ")":
+            if tokens[position] != ",":
+                arguments.append(tokens[position])
+            position += 1
+        expect(")")
+        if position < len(tokens) and tokens[position] == "{":
+            position += 1
+            group = Group(name, arguments)
+            while position < len(tokens) and tokens[position] != "}":
+                statement(group)
+            expect("}")
+            parent.groups.append(group)
+        else:
+            expect(";")
+            parent.attributes[name] = arguments
+
+    root = Group("file", [])
+    try:
+        while position < len(tokens):
+            statement(root)
+    except IndexError:
+        raise CompareError(f"{path}: ends inside a group") from None
+    libraries = root.children("library")
+    if len(libraries) != 1:
+        raise CompareError(f"{path} holds {len(libraries)} library groups, not one")
+    return libraries[0]
+
+
+def _numbers(text):
+    return [float(value) for value in text.replace("\\", " ").replace('"', " ").replace(",", " ").split()]
+
+
+def lookup(table, slew, load, where):
+    """The table's entry at one input slew and one load, which must be points of its grid."""
+    index_1 = _numbers(table.attributes["index_1"][0])
+    rows = [_numbers(row) for row in table.attributes["values"]]
+    try:
+        row = index_1.index(slew)
+    except ValueError:
+        raise CompareError(f"{where}: slew {slew} ns is not on its grid {index_1}") from None
+    if "index_2" not in table.attributes:
+        return rows[0][row]
+    index_2 = _numbers(table.attributes["index_2"][0])
+    try:
+        column = index_2.index(load)
+    except ValueError:
+        raise CompareError(f"{where}: load {load} pF is not on its grid {index_2}") from None
+    return rows[row][column]
+
+
+def latch_figures(library, cell_name, slew=SLEW, load=LOAD):
+    """Area, clock-to-output delay, energy of an edge that writes the output and of one that does not."""
+    cells = [cell for cell in library.children("cell") if cell.arguments == [cell_name]]
+    if not cells:
+        raise CompareError(f"library {library.arguments[0]} has no cell {cell_name}")
+    cell = cells[0]
+    latches = cell.children("latch")
+    if len(latches) != 1:
+        raise CompareError(f"{cell_name} is not a latch")
+    clock = latches[0].attributes["enable"]
+    output = next((pin for pin in cell.children("pin") if pin.attributes.get("direction") == "output"), None)
+    clock_pin = next((pin for pin in cell.children("pin") if pin.arguments == [clock]), None)
+    if output is None or clock_pin is None:
+        raise CompareError(f"{cell_name} lacks an output or its clock pin {clock}")
+    arcs = [arc for arc in output.children("timing")
+            if arc.attributes.get("related_pin") == clock and arc.attributes.get("timing_type") == "rising_edge"]
+    powers = [power for power in output.children("internal_power") if power.attributes.get("related_pin") == clock]
+    passive = clock_pin.children("internal_power")
+    if len(arcs) != 1 or len(powers) != 1 or not passive:
+        raise CompareError(f"{cell_name} lacks its one clock-to-output arc, its energy or its clock pin's energy")
+    where = f"{cell_name} {clock} to output"
+
+    def both(group, rise, fall):
+        return [lookup(group.children(kind)[0], slew, load, where) for kind in (rise, fall)]
+
+    delays = both(arcs[0], "cell_rise", "cell_fall")
+    writing = both(powers[0], "rise_power", "fall_power")
+    idle = both(passive[0], "rise_power", "fall_power")
+    return {
+        "area_um2": float(cell.attributes["area"]),
+        "clock_to_output_ns": sum(delays) / 2,
+        "writing_edge_fj": sum(writing) / 2 * 1000,
+        "clock_edge_fj": sum(idle) / 2 * 1000,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uttile.compare")
+    parser.add_argument("pairs", nargs="+", help="LIBERTY:CELL")
+    args = parser.parse_args(argv)
+    print(f"| cell | area (um2) | clock to Q (ns) | edge writing Q (fJ) | clock edge alone (fJ) |")
+    print("| --- | --- | --- | --- | --- |")
+    try:
+        for pair in args.pairs:
+            path, _, cell = pair.rpartition(":")
+            figures = latch_figures(parse(path), cell)
+            print(f"| {cell} | {figures['area_um2']:.2f} | {figures['clock_to_output_ns']:.3f} | "
+                  f"{figures['writing_edge_fj']:.2f} | {figures['clock_edge_fj']:.2f} |")
+    except CompareError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

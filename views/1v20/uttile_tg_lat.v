@@ -1,0 +1,25 @@
+// uttile_tg_lat: written by uttile.verilog from uttile_typ_1p20V_25C.lib. Do not edit.
+// Delays are the Liberty's at 0.0966 ns input slew and 0.0234 pF load. Setup and hold are at
+// 0.0186 ns on both pins, and the pulse width at 0.0186 ns.
+`timescale 1ns / 1ps
+
+module uttile_tg_lat (D, CLK, Q);
+  input D;
+  input CLK;
+  output Q;
+  reg state;
+
+  always @(D or CLK)
+    if (CLK)
+      state = D;
+
+  buf (Q, state);
+
+  specify
+    (D => Q) = (0.2321, 0.2382);
+    (posedge CLK => (Q +: D)) = (0.2158, 0.2462);
+    $setuphold(negedge CLK, posedge D, 0.0820, -0.0800);
+    $setuphold(negedge CLK, negedge D, 0.0830, -0.0820);
+    $width(posedge CLK, 0.0880);
+  endspecify
+endmodule
