@@ -208,6 +208,12 @@ def test_plan_gives_every_table_a_budget(netlist):
 
 # second simulations
 
+def plain_header(title, netlist):
+    kit = kit_root()
+    return [f"* {title}", f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt", f".include {netlist}",
+            ".temp 25", "xcell d clk q vdd vss uttile_idice_lat", "vvdd vdd 0 1.2", "vvss vss 0 0"]
+
+
 def plain_run(folder, text):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit(kit_root()))
@@ -224,14 +230,8 @@ def test_leakage_agrees_with_an_operating_point(tmp_path, netlist):
     power = leakage.results[0][f"power_{transparent}"]
 
     # With CLK and D high the latch is open, so its operating point is unique.
-    kit = kit_root()
-    figures = plain_run(tmp_path / "op", "\n".join([
-        "* operating point with CLK and D high",
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        f".include {netlist}",
-        ".temp 25",
-        "xcell d clk q vdd vss uttile_idice_lat",
-        "vvdd vdd 0 1.2", "vvss vss 0 0", "vclk clk 0 1.2", "vd d 0 1.2", "cload q 0 1f",
+    figures = plain_run(tmp_path / "op", "\n".join(plain_header("operating point with CLK and D high", netlist) + [
+        "vclk clk 0 1.2", "vd d 0 1.2", "cload q 0 1f",
         ".control", "op",
         "let power = -(1.2*i(vvdd) + 1.2*i(vclk) + 1.2*i(vd))",
         "print power", ".endc", ".end", ""]))
@@ -247,14 +247,8 @@ def test_energy_agrees_with_a_plain_transient(tmp_path, netlist):
 
     # The supply's energy over each edge, from a deck with its own times and no control loop.
     ramp = slew / 0.6
-    kit = kit_root()
-    plain = plain_run(tmp_path / "plain", "\n".join([
-        "* D rising then falling with the latch open",
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        f".include {netlist}",
-        ".temp 25",
-        "xcell d clk q vdd vss uttile_idice_lat",
-        "vvdd vdd 0 1.2", "vvss vss 0 0", "vclk clk 0 1.2",
+    plain = plain_run(tmp_path / "plain", "\n".join(plain_header("D rising then falling with the latch open", netlist) + [
+        "vclk clk 0 1.2",
         f"vd d 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.2 6n 1.2 {6 + ramp:.6g}n 0)",
         f"cload q 0 {load_pf}p",
         ".control", "tran 2p 11n",
@@ -272,3 +266,18 @@ def test_energy_agrees_with_a_plain_transient(tmp_path, netlist):
     assert rise == pytest.approx(rise_total - swing, rel=0.03)
     assert fall == pytest.approx(fall_total, rel=0.03)
     assert abs(rise - fall) > 0.1 * abs(fall)
+
+
+def test_search_past_its_range_stops(tmp_path, netlist, monkeypatch):
+    # The setup of the schematic latch is about 0.2 ns, beyond a range cut to 0.05 ns.
+    monkeypatch.setattr(characterise, "SEARCH_LIMIT", 0.05)
+    points = [(characterise.CONSTRAINT_SLEWS[0], characterise.CONSTRAINT_SLEWS[0])]
+    body = characterise.latch_setup(deck(netlist), LATCH, points, 14, rising=True)
+    search = Job("setup_rise", "uttile_idice_lat", TYPICAL, "search", points, body, 14)
+    with pytest.raises(CharacteriseError, match="left its range of 0.05 ns"):
+        run_job(search, tmp_path / "setup", kit_root())
+
+
+def test_garbled_corner_file_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match=r"run\.log: Expected"):
+        characterise.corners(write_log(tmp_path, "[[corner]\nname = \n"))

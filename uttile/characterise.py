@@ -1,7 +1,6 @@
 """ngspice characterisation of the row cells on the netlists that signoff extract writes."""
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -35,8 +34,6 @@ BUDGETS = {
     "leaf": {"sweep": 1, "search": 14},
     "slice": {"sweep": 1, "search": 10},
 }
-
-NGSPICE_TIMEOUT = 1800
 
 
 class CharacteriseError(Exception):
@@ -177,6 +174,21 @@ SWEEP_FIGURES = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_r
                  "level_high", "level_low"]
 
 
+def _output_measures(level, trigger, second_edge, out, rise_window, fall_window, high_at):
+    """Delay from the trigger's first rise and its second edge, slews, supply charge and settled levels of out."""
+    half, low, high = level["half"], level["low"], level["high"]
+    return [
+        f"meas tran delay_rise trig {trigger} val={half:g} rise=1 targ v({out}) val={half:g} rise=1",
+        f"meas tran delay_fall trig {trigger} val={half:g} {second_edge} targ v({out}) val={half:g} fall=1",
+        f"meas tran slew_rise trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1",
+        f"meas tran slew_fall trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1",
+        f"meas tran charge_rise integ i(vvdd) from=$&{rise_window[0]} to=$&{rise_window[1]}",
+        f"meas tran charge_fall integ i(vvdd) from=$&{fall_window[0]} to=$&{fall_window[1]}",
+        f"meas tran level_high find v({out}) at=$&{high_at}",
+        f"meas tran level_low find v({out}) at=$&probe",
+    ]
+
+
 def latch_sweep_data(deck, latch, points, budget):
     """D to Q with the latch open, Q rising then falling, at each (slew, load)."""
     level = deck.levels()
@@ -188,18 +200,8 @@ def latch_sweep_data(deck, latch, points, budget):
                      [(0, 0), ("t1", 0), ("t1+ramp", "vdd"), ("t2", "vdd"), ("t2+ramp", 0)]))
     lines.append(f"cload {latch.output.lower()} 0 {{load}}")
     data, out = latch.data.lower(), latch.output.lower()
-    measures = [
-        f"meas tran delay_rise trig v({data}) val={level['half']:g} rise=1 targ v({out}) val={level['half']:g} rise=1",
-        f"meas tran delay_fall trig v({data}) val={level['half']:g} fall=1 targ v({out}) val={level['half']:g} fall=1",
-        f"meas tran slew_rise trig v({out}) val={level['low']:g} rise=1 targ v({out}) val={level['high']:g} rise=1",
-        f"meas tran slew_fall trig v({out}) val={level['high']:g} fall=1 targ v({out}) val={level['low']:g} fall=1",
-        "meas tran charge_rise integ i(vvdd) from=$&t1 to=$&t2",
-        "meas tran charge_fall integ i(vvdd) from=$&t2 to=$&tend",
-        f"meas tran level_high find v({out}) at=$&t2",
-        f"meas tran level_low find v({out}) at=$&probe",
-    ]
-    names = SWEEP_FIGURES
-    return _sweep(lines, points, measures, names, _data_times, budget)
+    measures = _output_measures(level, f"v({data})", "fall=1", out, ("t1", "t2"), ("t2", "tend"), "t2")
+    return _sweep(lines, points, measures, SWEEP_FIGURES, _data_times, budget)
 
 
 def _data_times(ramp, settle):
@@ -224,18 +226,8 @@ def latch_sweep_enable(deck, latch, points, budget):
                      [(0, 0), ("t1+ramp+0.2n", 0), ("t1+ramp+0.2n+fast", "vdd"),
                       ("t3+ramp+0.2n", "vdd"), ("t3+ramp+0.2n+fast", 0)]))
     lines.append(f"cload {out} 0 {{load}}")
-    measures = [
-        f"meas tran delay_rise trig v({enable}) val={level['half']:g} rise=1 targ v({out}) val={level['half']:g} rise=1",
-        f"meas tran delay_fall trig v({enable}) val={level['half']:g} rise=2 targ v({out}) val={level['half']:g} fall=1",
-        f"meas tran slew_rise trig v({out}) val={level['low']:g} rise=1 targ v({out}) val={level['high']:g} rise=1",
-        f"meas tran slew_fall trig v({out}) val={level['high']:g} fall=1 targ v({out}) val={level['low']:g} fall=1",
-        "meas tran charge_rise integ i(vvdd) from=$&t2 to=$&t3",
-        "meas tran charge_fall integ i(vvdd) from=$&t4 to=$&tend",
-        f"meas tran level_high find v({out}) at=$&t3",
-        f"meas tran level_low find v({out}) at=$&probe",
-    ]
-    names = SWEEP_FIGURES
-    return _sweep(lines, points, measures, names, _enable_times, budget)
+    measures = _output_measures(level, f"v({enable})", "rise=2", out, ("t2", "t3"), ("t4", "tend"), "t3")
+    return _sweep(lines, points, measures, SWEEP_FIGURES, _enable_times, budget)
 
 
 def _enable_times(ramp, settle):

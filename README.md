@@ -129,7 +129,7 @@ The tables follow the kit's conventions. Delays run from 50 % to 50 % of the sup
 
 The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both pins and the pulse width at 0.0186 ns. Their first lines name the generator and the table entries.
 
-tests/test_characterise.py checks the characteriser itself. A job over its budget stops, a log at the budget passes and one past it fails, and a missing netlist or a failed ngspice run stops with its log's path. Points that come back out of order, a garbled figure, a missing point and a delay that falls as the load grows are refused. Two figures are held to a second simulation. The leakage of the open latch with CLK and D high agrees with an operating point within 2 %, and the energy of the D to Q edges at one point agrees within 3 % with a plain transient written by hand, rising and falling apart. `signoff`'s arcs check simulates every other kind of figure again.
+tests/test_characterise.py checks the characteriser itself. A job over its budget stops, a log at the budget passes and one past it fails, and a missing netlist or a failed ngspice run stops with its log's path. A setup search whose range is cut short of the result stops undecided. Points that come back out of order, a garbled figure, a missing point and a delay that falls as the load grows are refused. Two figures are held to a second simulation. The leakage of the open latch with CLK and D high agrees with an operating point within 2 %, and the energy of the D to Q edges at one point agrees within 3 % with a plain transient written by hand, rising and falling apart. `signoff`'s arcs check simulates every other kind of figure again.
 
 ### The latches beside the kit's latch
 
@@ -147,7 +147,7 @@ Each figure is from the Liberty of its corner, at 0.0966 ns input slew and 0.023
 | fast_1p32V_m40C | uttile_tg_lat | 18.14 | 0.159 | 12.84 | 3.66 |
 | fast_1p32V_m40C | sg13g2_dlhq_1 | 30.84 | 0.172 | 17.07 | 14.23 |
 
-At every corner the isolated-DICE latch is about 1.5 times slower from the clock than the kit's latch and takes about 1.7 times its energy on a writing edge. Its clock edges alone cost about half of the kit's.
+At every corner the isolated-DICE latch is about 1.5 times slower from the clock than the kit's latch and takes 1.6 to 1.9 times its energy on a writing edge. Its clock edges alone cost about half of the kit's.
 
 ## The routed block
 
@@ -192,18 +192,29 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from the last run of .ci/run in a fresh clone on 2026-12-20, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from the run of .ci/run in a fresh clone at the commit that added uttile_tg_lat and the characteriser, on 2026-12-20, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install) | 14 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| environment set-up (install) | 12 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
 | layouts, schematics and LEF | under 1 s | in the line above |
-| unit tests | 43 s wall, about 3.0 core-minutes (2 min 58 s of user and system time, by `time` on pytest the same day) | 3 core-minutes |
-| `signoff run` with five faults | 100 s | 90 core-minutes, with both configurations |
-| whole .ci/run | 178 s | 60 minutes of wall time |
-| characterisation | not built yet | 20 core-minutes |
-| routed block (`make block`) | 20 s wall on 2 threads | 10 core-minutes, with the reference register |
+| extraction (`signoff extract`) | 2 s | in the line above |
+| unit tests | 40 s wall, about 2.6 core-minutes (2 min 36 s of user and system time, by `time` on pytest the same day) | 3 core-minutes |
+| characterisation of both latches | 194 s wall on 8 workers, 19.7 core-minutes (19 min 41 s of user time, by `time make views` the same day) | 20 core-minutes, for every cell and slice at both supplies |
+| `signoff run` with six faults | 99 s | 90 core-minutes, with both configurations |
+| whole .ci/run | about 6 minutes (350 s for `make test`) | 60 minutes of wall time |
+| routed block (`make block`) | 15 s wall on 2 threads | 10 core-minutes, with the reference register |
 | reference register | not built yet | in the line above |
+
+The characteriser counts its cost in transients. Each corner runs both latches in one pool.
+
+| corner | transients | wall time |
+| --- | --- | --- |
+| typ_1p20V_25C | 1435 | 63 s |
+| slow_1p08V_125C | 1501 | 69 s |
+| fast_1p32V_m40C | 1391 | 61 s |
+
+The two latches at three corners already take nearly the whole characterisation budget, which was set for every cell and slice at both supplies, so the flop, the driver, the slices and the 0.8 V corners cannot fit in it. The budget stands on the pending list as miss:characterisation_budget.
 
 ## Repository
 
