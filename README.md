@@ -129,7 +129,7 @@ The tables follow the kit's conventions. Delays run from 50 % to 50 % of the sup
 
 The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both pins and the pulse width at 0.0186 ns. Their first lines name the generator and the table entries.
 
-tests/test_characterise.py checks the characteriser itself. A job over its budget stops, a log at the budget passes and one past it fails, and a missing netlist or a failed ngspice run stops with its log's path. A setup search whose range is cut short of the result stops undecided. Points that come back out of order, a garbled figure, a missing point and a delay that falls as the load grows are refused. Two figures are held to a second simulation. The leakage of the open latch with CLK and D high agrees with an operating point within 2 %, and the energy of the D to Q edges at one point agrees within 3 % with a plain transient written by hand, rising and falling apart. `signoff`'s arcs check simulates every other kind of figure again.
+tests/test_characterise.py holds the characteriser's own tests. A job over its budget stops, a log at the budget passes and one past it fails, and a missing netlist or a failed ngspice run stops with its log's path. A setup search whose range is cut short of the result stops undecided. Points that come back out of order, a garbled figure, a missing point and a delay that falls as the load grows are refused. Two figures are held to a second simulation. The leakage of the open latch with CLK and D high agrees with an operating point within 2 %, and the energy of the D to Q edges at one point agrees within 3 % with a plain transient written by hand, rising and falling apart. `signoff`'s arcs check simulates every other kind of figure again.
 
 ### The latches beside the kit's latch
 
