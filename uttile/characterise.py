@@ -384,13 +384,13 @@ def _snake(rows, columns):
     """Grid points in an order where each follows a neighbour."""
     order = []
     for row in range(rows):
-        cells = range(columns) if row % 2 == 0 else reversed(range(columns))
-        order += [(row, column) for column in cells]
+        along = range(columns) if row % 2 == 0 else reversed(range(columns))
+        order += [(row, column) for column in along]
     return order
 
 
 def _constraint_columns(points, settle=2.0):
-    """Ramps, time step and the stop time less the twice the separation, in ns."""
+    """Ramps, time step and the stop time before twice the separation is added, in ns."""
     columns = {"dramp": [], "cramp": [], "step": [], "stop": []}
     for data_slew, clock_slew in points:
         dramp, cramp = data_slew * RAMP, clock_slew * RAMP
@@ -681,8 +681,8 @@ def plan_latch(cell, latch, devices, corner, netlist, ports, kit):
     passive_points = [(slew, PASSIVE_LOAD) for slew in SLEWS]
 
     def job(name, kind, points, build, **options):
-        count = len(points) * budget[kind] if kind else 1
-        return Job(name, cell, corner, kind or "sweep", points, build(deck, latch, points, count, **options), count)
+        count = len(points) * budget[kind]
+        return Job(name, cell, corner, kind, points, build(deck, latch, points, count, **options), count)
 
     return [
         job("data", "sweep", grid, latch_sweep_data),
@@ -724,7 +724,7 @@ def assemble_latch(cell, latch, corner, area, jobs):
         return edge_energy(vdd, charge, window_ns, leak_watts, load_pf)
 
     arcs = {}
-    for name, times in (("data", _data_times), ("enable", _enable_times)):
+    for name in ("data", "enable"):
         job = by_name[name]
         tables = {key: [[0.0] * len(LOADS) for _ in SLEWS] for key in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
