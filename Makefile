@@ -3,7 +3,11 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 TIMED := tools/timed
 
-.PHONY: all venv layouts extract characterise views block unit signoff test clean
+# ngspice processes at once; empty means the CPUs that the characteriser may use
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
+
+.PHONY: all venv layouts extract characterise kit_reference cost views block unit signoff test clean
 
 all: layouts
 
@@ -22,7 +26,16 @@ extract: layouts
 
 # Liberty and Verilog of every characterised cell at the 1.2 V corners, into build/views/1v20/
 characterise: extract
-	@$(TIMED) characterise $(PY) -m uttile.characterise
+	@$(TIMED) characterise $(PY) -m uttile.characterise $(JOBS_FLAG)
+
+# the kit's reference cells by our characteriser, into build/views/kit_reference/
+kit_reference: venv
+	@$(TIMED) kit_reference $(PY) -m uttile.characterise --kit-cells --limits signoff/kit_reference.toml \
+		--out build/characterise/kit_reference --views build/views/kit_reference $(JOBS_FLAG)
+
+# projected characterisation cost of the planned library
+cost: characterise kit_reference
+	@$(PY) -m uttile.cost build/characterise/cost.tsv build/characterise/kit_reference/cost.tsv
 
 # the same, copied over the committed views
 views: characterise
@@ -34,8 +47,9 @@ block: layouts
 unit: venv
 	@$(TIMED) unit $(PY) -m pytest -q tests
 
-signoff: layouts block characterise
+signoff: layouts block characterise kit_reference cost
 	@$(TIMED) signoff signoff run signoff/uttile.toml
+	@$(TIMED) signoff_kit_reference signoff run signoff/kit_reference.toml
 
 test: unit signoff
 

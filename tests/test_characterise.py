@@ -1,18 +1,27 @@
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from uttile import characterise
-from uttile.characterise import (CharacteriseError, Corner, Deck, Job, LOADS, SLEWS, Table, assemble_latch,
-                                 latch_leakage, latch_sweep_data, parse_log, plan_latch, run_job, spiceinit)
-from uttile.circuits import Latch, load, write_spice
+from uttile import arcs, characterise
+from uttile.arcs import LOADS, SLEWS, Step
+from uttile.characterise import (Bench, CharacteriseError, Job, assemble, leakage_states, parse_log, run_job,
+                                 search, search_constraint, spiceinit, sweep_delay, sweep_leakage)
+from uttile.circuits import Combinational, Constant, Flop, Latch, Slice, load, write_spice
+from uttile.liberty import write_library
 from uttile.rules import kit_root
+from uttile.timing import Corner
 
 ROOT = Path(__file__).parent.parent
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 LATCH = Latch("D", "CLK", "Q")
+FLOP = Flop("D", "CLK", "Q", clear="RESET_B")
+DRIVER = Combinational("CK", (("CLK", "CK"), ("CLKB", "!CK")))
+SLICE = Slice(("SIA", "SIB"), "CLK", "CLKB", ("Q", "SOA", "SOB"), links=("SOA", "SOB"))
+TIE = Constant((("HI", 1),))
 
 
 @pytest.fixture
@@ -22,8 +31,8 @@ def netlist(tmp_path):
     return path
 
 
-def deck(netlist):
-    return Deck("uttile_idice_lat", ["D", "CLK", "Q", "VDD", "VSS"], TYPICAL, netlist, kit_root())
+def bench(netlist):
+    return Bench("uttile_idice_lat", LATCH, ["D", "CLK", "Q", "VDD", "VSS"], TYPICAL, netlist, kit_root())
 
 
 def job(points=((SLEWS[0], LOADS[0]),), budget=1, name="data"):
@@ -58,9 +67,12 @@ def test_log_out_of_order_is_refused(tmp_path):
         parse_log(job([(0, 0), (1, 1)], 2), log)
 
 
-def test_log_with_a_garbled_figure_fails(tmp_path):
+def test_log_with_a_garbled_figure_or_trial_fails(tmp_path):
     log = write_log(tmp_path, "result 0 a=1 b=\n")
     with pytest.raises(CharacteriseError, match=f"unreadable figure 'b='.*{re.escape(str(log))}"):
+        parse_log(job(), log)
+    log = write_log(tmp_path, "trial point 0 sep x upper 1 lower 0\nresult 0 a=1\n")
+    with pytest.raises(CharacteriseError, match="unreadable trial"):
         parse_log(job(), log)
 
 
@@ -85,85 +97,270 @@ def test_search_that_leaves_its_range_fails(tmp_path):
         parse_log(job(), write_log(tmp_path, "search left its range at point 0: 6.2e-09\nresult 0 sep=1\n"))
 
 
-# tables
+# the search, on a circuit that passes a trial by a rule of its own
 
-def test_delay_that_falls_with_load_is_refused():
-    Table((0.1,), (0.01, 0.02), [[0.5, 0.5]]).check_rising("equal")
-    with pytest.raises(CharacteriseError, match="falls from 0.5 to 0.499"):
-        Table((0.1,), (0.01, 0.02), [[0.5, 0.499]]).check_rising("table")
-
-
-def test_settled_level_at_ten_percent_passes_and_past_it_fails():
-    characterise._settled("edge", 1.08, 1.2, 1.2)
-    with pytest.raises(CharacteriseError, match="not within 10 %"):
-        characterise._settled("edge", 1.079, 1.2, 1.2)
-
-
-def fake_jobs(pulse_rise, pulse_fall, charge_closed, charge_open):
-    """Jobs with results made up so that the assembly's choices can be seen."""
-    jobs = {}
-    for name, points in (("data", [(s, l) for s in SLEWS for l in LOADS]),
-                         ("enable", [(s, l) for s in SLEWS for l in LOADS])):
-        results = {}
-        for index, (slew, load_pf) in enumerate(points):
-            delay = (0.1 + load_pf + slew / 10) * 1e-9
-            results[index] = {"delay_rise": delay, "delay_fall": delay, "slew_rise": delay, "slew_fall": delay,
-                              "charge_rise": -1e-14, "charge_fall": -1e-14, "level_high": 1.2, "level_low": 0.0}
-        jobs[name] = Job(name, "cell", TYPICAL, "sweep", points, "", 25, results)
-    constraint_points = [(a, b) for a in characterise.CONSTRAINT_SLEWS for b in characterise.CONSTRAINT_SLEWS]
-    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
-        jobs[name] = Job(name, "cell", TYPICAL, "search", constraint_points, "", 1,
-                         {index: {"sep": 1e-10} for index in range(16)})
-    for name, value in (("pulse_rise", pulse_rise), ("pulse_fall", pulse_fall)):
-        jobs[name] = Job(name, "cell", TYPICAL, "search", [(s,) for s in characterise.CONSTRAINT_SLEWS], "", 1,
-                         {index: {"sep": value} for index in range(4)})
-    passive = {}
-    for index in range(len(SLEWS)):
-        passive[index] = {"enable_fall": -1e-14, "enable_rise": 0.0, "data_rise": 0.0, "data_fall": 0.0,
-                          "enable_charge_fall": 1.2e-14, "enable_charge_rise": -1.2e-14,
-                          "data_charge_rise": -charge_closed, "data_charge_fall": charge_closed,
-                          "open_charge_rise": -charge_open, "open_charge_fall": charge_open,
-                          "level_closed": 0.0, "level_open": 1.2}
-    jobs["passive"] = Job("passive", "cell", TYPICAL, "sweep", [(s, 0.001) for s in SLEWS], "", 5, passive)
-    levels = {}
-    for index, (_, _, output) in enumerate(characterise.LEAKAGE_STATES):
-        levels[f"power_{index}"] = 1e-10
-        levels[f"level_{index}"] = 1.2 * output
-    jobs["leakage"] = Job("leakage", "cell", TYPICAL, "sweep", [()], "", 1, {0: levels})
-    return list(jobs.values())
+def fake_search(tmp_path, step, thresholds, two_sided=False, budget=40):
+    """Runs the search on a resistor, where a trial passes above the point's threshold (in ns) and, two-sided, keeps
+    the old state below the second threshold; between them it ends half way."""
+    def trial_lines(index):
+        upper, lower = thresholds[index]
+        return ["let stop = 1e-10", "tran 1e-11 $&stop",
+                f"let level = 1.2 * (s gt {upper * 1e-9:.6g}) + 0.6 * (s le {upper * 1e-9:.6g}) * "
+                f"(s ge {lower * 1e-9:.6g})"]
+    points = step.points
+    control = search(step, points, budget, trial_lines, ("level gt 1.08", "level lt 0.12"), two_sided,
+                     -characterise.SEARCH_LIMIT, characterise.SEARCH_LIMIT)
+    folder = tmp_path / step.name
+    folder.mkdir()
+    (folder / "deck.sp").write_text("\n".join(["* fake search", "r1 a 0 1k", "v1 a 0 1"] + control
+                                              + characterise._control_end()))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    found = Job(step.name, "fake", TYPICAL, "search", points, "", budget)
+    found.results, found.transients = parse_log(found, folder / "run.log")
+    return found
 
 
-@pytest.mark.parametrize("rise, fall", [(2e-10, 3e-10), (3e-10, 2e-10)])
-def test_pulse_width_is_the_longer_of_the_two_writes(rise, fall):
-    timing = assemble_latch("cell", LATCH, TYPICAL, 10.0, fake_jobs(rise, fall, 6e-15, 9e-15))
-    assert timing.pulse == pytest.approx([0.3] * 4)
+def replay(found, two_sided):
+    """Every trial lies strictly inside what its point knew so far; gives the trials of each point."""
+    counts = {}
+    known = {}
+    for index, trial, upper, lower in found.trials:
+        up, notup, low, notlow = known.get(index, (None, None, None, None))
+        assert up is None or trial < up, f"point {index} tried {trial} at or above a known pass {up}"
+        assert notup is None or not two_sided and trial > notup or two_sided, \
+            f"point {index} tried {trial} at or below a known failure {notup}"
+        assert notlow is None or trial < notlow or not two_sided or up is None or notup is None or \
+            up - notup > characterise.RESOLUTION_FLOOR * 1e-9
+        if upper:
+            up = trial if up is None else min(up, trial)
+        else:
+            notup = trial if notup is None else max(notup, trial)
+        if lower:
+            low = trial if low is None else max(low, trial)
+        else:
+            notlow = trial if notlow is None else min(notlow, trial)
+        known[index] = (up, notup, low, notlow)
+        counts[index] = counts.get(index, 0) + 1
+    for index in counts:
+        trials = [trial for number, trial, _, _ in found.trials if number == index]
+        assert len(trials) == len(set(trials)), f"point {index} simulated a trial twice: {trials}"
+    return counts
 
 
-@pytest.mark.parametrize("closed, open_", [(6e-15, 9e-15), (9e-15, 6e-15)])
-def test_data_capacitance_is_the_larger_of_open_and_closed(closed, open_):
-    timing = assemble_latch("cell", LATCH, TYPICAL, 10.0, fake_jobs(2e-10, 2e-10, closed, open_))
-    assert timing.capacitance["data"] == pytest.approx((9e-15 / 1.2 * 1e12, 9e-15 / 1.2 * 1e12))
+def resolution(value_ns):
+    return max(characterise.RESOLUTION_FLOOR, characterise.RESOLUTION_RELATIVE * abs(value_ns))
+
+
+def test_search_finds_each_threshold_within_its_resolution(tmp_path):
+    step = Step("pulse_high_rise", "pulse_high", (0.0186, 0.51636, 1.263))
+    thresholds = [(0.131, 0), (0.502, 0), (1.143, 0)]
+    found = fake_search(tmp_path, step, thresholds)
+    for index, (threshold, _) in enumerate(thresholds):
+        upper = found.results[index]["upper"] * 1e9
+        assert threshold < upper <= threshold + resolution(upper)
+    replay(found, False)
+
+
+def test_search_never_simulates_an_end_it_knows(tmp_path):
+    step = Step("constraint_rise", "constraint", (0.0186, 0.51636, 1.263), (0.0186, 0.51636))
+    thresholds = [(0.1 + 0.3 * row + 0.2 * column, 0.1 + 0.3 * row + 0.2 * column) for row, column in step.points]
+    found = fake_search(tmp_path, step, thresholds, two_sided=True)
+    counts = replay(found, True)
+    assert sum(counts.values()) == found.transients
+    assert found.transients < 6 * len(step.points)
+
+
+@pytest.mark.parametrize("guess", [0.6, -0.4])
+def test_a_guess_that_overshoots_or_undershoots_converges(tmp_path, monkeypatch, guess):
+    monkeypatch.setitem(characterise.FIRST_GUESS, "setup", guess)
+    step = Step("setup_rise", "setup", (0.0186,), (0.0186,))
+    found = fake_search(tmp_path, step, [(0.1234, 0)])
+    upper = found.results[0]["upper"] * 1e9
+    assert 0.1234 < upper <= 0.1234 + resolution(upper)
+    replay(found, False)
+    assert found.transients <= 14
+
+
+def test_two_sided_search_resolves_both_sides_of_a_middle_band(tmp_path):
+    step = Step("constraint_fall", "constraint", (0.0186,), (0.0186,))
+    found = fake_search(tmp_path, step, [(0.2, 0.12)], two_sided=True)
+    upper, lower = found.results[0]["upper"] * 1e9, found.results[0]["lower"] * 1e9
+    assert 0.2 < upper <= 0.2 + resolution(upper)
+    assert 0.12 - resolution(lower) <= lower < 0.12
+    replay(found, True)
+
+
+def test_search_past_the_range_stops(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "SEARCH_LIMIT", 0.5)
+    step = Step("setup_rise", "setup", (0.0186,), (0.0186,))
+    with pytest.raises(CharacteriseError, match="left its range"):
+        fake_search(tmp_path, step, [(0.7, 0)])
+
+
+def test_guess_follows_the_change_one_row_earlier():
+    step = Step("constraint_rise", "constraint", (0.1, 0.5), (0.2, 0.6))
+    points = step.points
+    assert points == [(0.1, 0.2), (0.1, 0.6), (0.5, 0.6), (0.5, 0.2)]
+    terms, constant, spread = characterise._guess_terms(step, 3, points)
+    assert sorted(terms) == [(0, 1.0), (1, -1.0), (2, 1.0)]
+    assert constant == 0.0 and spread == 0.0
+
+
+# plans
+
+def fake_figures(step, function, points):
+    """Results of every point of a plan's step, made up so that each table's entries differ."""
+    results = {}
+    for index, point in enumerate(points):
+        if step.measure in ("delay", "transparent", "clock"):
+            slew, load_pf = point
+            base = 0.1 + slew / 10 + load_pf
+            results[index] = {"delay_rise": base * 1e-9, "delay_fall": (base + 0.05) * 1e-9,
+                              "slew_rise": (base + 0.1) * 1e-9, "slew_fall": (base + 0.15) * 1e-9,
+                              "charge_rise": -2e-14, "charge_fall": -1e-14, "input_rise": -1.5e-15,
+                              "input_fall": 1.4e-15, "level_high": 1.2, "level_low": 0.0}
+        elif step.measure in ("constraint", "setup", "hold", "pulse_high", "pulse_low"):
+            value = 0.1 + 0.2 * index + (0.01 if step.edge == "rise" else 0.02)
+            if step.measure == "hold":
+                value += 0.005
+            results[index] = {"upper": value * 1e-9, "lower": -(value + 0.003) * 1e-9}
+        elif step.measure == "passive":
+            kind = arcs.plan(function).kind
+            _, windows = arcs.PASSIVE[kind]
+            figures = {}
+            for role, level, energy, charge in windows:
+                if role not in arcs.roles(function):
+                    continue
+                if energy:
+                    figures[energy] = -1e-15 * (index + 1)
+                    figures[f"level_{energy}"] = 0.0
+                if charge:
+                    figures[f"charge_{charge}"] = (1 if level == 0 else -1) * 2e-15 * (index + 1)
+            results[index] = figures
+    if step.measure == "leakage":
+        figures = {}
+        for index, _, expected in leakage_states(function):
+            figures[f"power_{index}"] = (100 + index) * 1e-12
+            for pin, level in expected.items():
+                figures[f"level_{index}_{pin.lower()}"] = 1.2 * level
+        results[0] = figures
+    return results
+
+
+def fake_jobs(function):
+    jobs = []
+    for step in arcs.plan(function).steps:
+        points = step.points
+        jobs.append(Job(step.name, "cell", TYPICAL, step.kind, points, "", 100, step.measure,
+                        fake_figures(step, function, points)))
+    return jobs
+
+
+def test_combinational_plan_gives_each_output_its_arc():
+    timing = assemble("cell", DRIVER, TYPICAL, 10.0, fake_jobs(DRIVER))
+    assert [(arc.output, arc.related, arc.sense) for arc in timing.arcs] == [
+        ("CLK", "CK", "positive_unate"), ("CLKB", "CK", "negative_unate")]
+    assert timing.arc("CK", "CLKB").tables["cell_fall"].at(1, 1) == pytest.approx(0.1 + 0.0966 / 10 + 0.0234 + 0.05)
+    assert timing.pin("CK").capacitance == pytest.approx((1.5e-15 / 1.2 * 1e12, 1.4e-15 / 1.2 * 1e12))
+    assert [when for when, _ in timing.leakage] == ["!CK", "CK"]
+    assert not timing.constraints and not timing.pulses
+
+
+def test_latch_plan_gives_setup_and_hold_from_one_search():
+    timing = assemble("cell", LATCH, TYPICAL, 10.0, fake_jobs(LATCH))
+    setup = timing.constraint("D", "setup_falling")
+    hold = timing.constraint("D", "hold_falling")
+    assert setup.rise.at(0, 0) == pytest.approx(0.11)
+    assert hold.rise.at(0, 0) == pytest.approx(0.113)
+    assert setup.fall.at(0, 0) == pytest.approx(0.12)
+    assert timing.pulse("CLK").low is None
+    assert len(timing.pulse("CLK").high.index_1) == len(arcs.ROW_CLOCK_SLEWS)
+    assert {arc.related for arc in timing.arcs} == {"D", "CLK"}
+    assert len(timing.leakage) == 6
+
+
+def test_flop_plan_gives_setup_hold_and_both_pulses():
+    timing = assemble("cell", FLOP, TYPICAL, 10.0, fake_jobs(FLOP))
+    assert timing.constraint("D", "setup_rising").rise.at(0, 0) == pytest.approx(0.11)
+    assert timing.constraint("D", "hold_rising").rise.at(0, 0) == pytest.approx(0.115)
+    pulse = timing.pulse("CLK")
+    assert pulse.high is not None and pulse.low is not None
+    assert timing.pin("RESET_B").capacitance is not None
+    assert [arc.timing_type for arc in timing.arcs] == ["rising_edge"]
+    assert len(timing.leakage) == 8
+
+
+def test_slice_plan_has_short_clock_axes_and_both_clock_pins():
+    timing = assemble("cell", SLICE, TYPICAL, 10.0, fake_jobs(SLICE))
+    assert [arc.output for arc in timing.arcs] == ["Q", "SOA", "SOB"]
+    assert timing.arcs[0].tables["cell_rise"].index_1 == arcs.SLICE_CLOCK_SLEWS
+    assert timing.arcs[0].tables["cell_rise"].index_2 == LOADS
+    assert timing.arcs[1].tables["cell_rise"].index_2 == arcs.SLICE_LINK_LOADS
+    assert timing.constraint("SIB", "setup_rising").rise.index_2 == arcs.SLICE_CLOCK_SLEWS
+    assert timing.pin("CLKB").clock
+    assert timing.pin("CLK").max_transition == arcs.SLICE_CLOCK_MAX_TRANSITION
+
+
+def test_plan_without_arcs_gives_leakage_only():
+    timing = assemble("cell", TIE, TYPICAL, 2.0, fake_jobs(TIE))
+    assert timing.arcs == [] and timing.constraints == []
+    assert timing.leakage == [("", pytest.approx(100.0))]
+    assert timing.pin("HI").function == "1"
+
+
+@pytest.mark.parametrize("first, last", [(3e-15, 2e-15), (2e-15, 3e-15)])
+def test_capacitance_takes_the_largest_charge_over_the_slews(first, last):
+    jobs = fake_jobs(LATCH)
+    passive = next(job for job in jobs if job.name == "passive")
+    for figures in passive.results.values():
+        figures["charge_clock_rise"], figures["charge_clock_fall"] = -1e-15, 0.5e-15
+    for index, charge in ((0, first), (len(passive.points) - 1, last)):
+        passive.results[index]["charge_clock_rise"] = -charge
+        passive.results[index]["charge_clock_fall"] = charge / 2
+    timing = assemble("cell", LATCH, TYPICAL, 10.0, jobs)
+    rise, fall = timing.pin("CLK").capacitance
+    assert rise == pytest.approx(3e-15 / 1.2 * 1e12)
+    assert fall == pytest.approx(1.5e-15 / 1.2 * 1e12)
+    liberty = write_library(TYPICAL, [timing])
+    block = liberty[liberty.index("pin (CLK)"):]
+    assert f"rise_capacitance : {rise:.6g};" in block
+    assert f"fall_capacitance : {fall:.6g};" in block
+    assert f"  capacitance : {(rise + fall) / 2:.6g};" in block
 
 
 def test_output_left_off_its_rail_fails():
-    jobs = fake_jobs(2e-10, 2e-10, 6e-15, 9e-15)
+    jobs = fake_jobs(LATCH)
     jobs[0].results[3]["level_high"] = 1.0
     with pytest.raises(CharacteriseError, match="data point 3: the output stood at 1"):
-        assemble_latch("cell", LATCH, TYPICAL, 10.0, jobs)
+        assemble("cell", LATCH, TYPICAL, 10.0, jobs)
+
+
+def test_delay_that_falls_with_load_is_refused():
+    jobs = fake_jobs(LATCH)
+    jobs[0].results[1]["delay_rise"] = jobs[0].results[0]["delay_rise"] - 1e-12
+    with pytest.raises(CharacteriseError, match="falls from"):
+        assemble("cell", LATCH, TYPICAL, 10.0, jobs)
+
+
+def test_ports_that_do_not_fit_the_function_fail(netlist):
+    with pytest.raises(CharacteriseError, match="unknown CK, missing D"):
+        Bench("cell", LATCH, ["CK", "CLK", "Q", "VDD", "VSS"], TYPICAL, netlist, kit_root())
 
 
 # runs
 
 def test_job_over_its_budget_stops(tmp_path, netlist):
     points = [(SLEWS[0], load_pf) for load_pf in LOADS]
-    over = Job("data", "uttile_idice_lat", TYPICAL, "sweep", points, latch_sweep_data(deck(netlist), LATCH, points, 2), 2)
+    step = Step("data", "transparent", SLEWS, LOADS, output="Q")
+    over = Job("data", "uttile_idice_lat", TYPICAL, "sweep", points, sweep_delay(bench(netlist), step, points, 2), 2)
     with pytest.raises(CharacteriseError, match="over its budget of 2 transients"):
         run_job(over, tmp_path / "data", kit_root())
     assert (tmp_path / "data" / "run.log").read_text().count("\ntransient ") == 2
 
 
 def test_missing_netlist_stops_with_the_log(tmp_path):
-    body = latch_leakage(deck(tmp_path / "nothing.spice"), LATCH, 1)
+    body = sweep_leakage(bench(tmp_path / "nothing.spice"), 1)
     missing = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], body, 1)
     with pytest.raises(CharacteriseError, match=re.escape(str(tmp_path / "leakage" / "run.log"))):
         run_job(missing, tmp_path / "leakage", kit_root())
@@ -171,9 +368,10 @@ def test_missing_netlist_stops_with_the_log(tmp_path):
 
 def test_characterise_without_extraction_names_the_netlist(tmp_path):
     (tmp_path / "cells").symlink_to(ROOT / "cells")
+    targets = characterise.own_targets(tmp_path, ["uttile_idice_lat"])
     with pytest.raises(CharacteriseError, match="uttile_idice_lat.spice is missing; run signoff extract first"):
-        characterise.characterise(tmp_path, ["uttile_idice_lat"], ROOT / "signoff" / "uttile.limits.toml",
-                                  tmp_path / "out", tmp_path / "views", kit_root(), 1)
+        characterise.characterise(targets, ROOT / "signoff" / "uttile.limits.toml", tmp_path / "out",
+                                  tmp_path / "views", kit_root(), 1)
 
 
 def test_failed_ngspice_stops_with_the_log(tmp_path):
@@ -191,6 +389,11 @@ def test_unknown_corner_file_fails(tmp_path):
         characterise.corners(write_log(tmp_path, "[[corner]]\nname = 'x'\nvdd = 1.2\n"))
 
 
+def test_garbled_corner_file_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match=r"run\.log: Expected"):
+        characterise.corners(write_log(tmp_path, "[[corner]\nname = \n"))
+
+
 def test_size_class_past_the_largest_is_refused():
     assert characterise.size_class(60) == "leaf"
     assert characterise.size_class(61) == "slice"
@@ -199,11 +402,54 @@ def test_size_class_past_the_largest_is_refused():
 
 
 def test_plan_gives_every_table_a_budget(netlist):
-    jobs = plan_latch("uttile_idice_lat", LATCH, 28, TYPICAL, netlist, ["D", "CLK", "Q", "VDD", "VSS"], kit_root())
+    jobs = characterise.plan_jobs("uttile_idice_lat", LATCH, 28, TYPICAL, netlist, ["D", "CLK", "Q", "VDD", "VSS"],
+                                  kit_root())
     budgets = {job.name: job.budget for job in jobs}
     assert budgets["data"] == 25
-    assert budgets["setup_rise"] == 16 * characterise.BUDGETS["leaf"]["search"]
+    points = len(arcs.ROW_DATA_SLEWS) * len(arcs.ROW_CLOCK_SLEWS)
+    assert budgets["constraint_rise"] == points * characterise.BUDGETS["leaf"]["search"]
     assert budgets["leakage"] == 1
+
+
+def test_kit_cell_that_is_not_planned_is_refused():
+    with pytest.raises(CharacteriseError, match="nokit_inv_1 is not a kit cell"):
+        characterise.kit_targets(kit_root(), ["nokit_inv_1"])
+
+
+def test_default_workers_follow_the_affinity():
+    for cpus, expected in (("0", 1), ("0,1", 2)):
+        done = subprocess.run(["taskset", "-c", cpus, sys.executable, "-c",
+                               "from uttile.characterise import default_workers; print(default_workers())"],
+                              cwd=ROOT, capture_output=True, text=True, check=True)
+        assert int(done.stdout) == expected
+
+
+def test_make_passes_jobs_on():
+    done = subprocess.run(["make", "-n", "characterise", "JOBS=3"], cwd=ROOT, capture_output=True, text=True,
+                          check=True)
+    assert re.search(r"-m uttile\.characterise --jobs 3$", done.stdout, re.M)
+    done = subprocess.run(["make", "-n", "characterise"], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert re.search(r"-m uttile\.characterise\s*$", done.stdout, re.M)
+
+
+def test_job_cpu_agrees_with_the_children_total(tmp_path, netlist):
+    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], sweep_leakage(bench(netlist), 1), 1)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_job(leakage, tmp_path / "leakage", kit_root())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    assert leakage.cpu_seconds > 0.05
+    assert leakage.cpu_seconds == pytest.approx(total, rel=0.05)
+
+
+def test_cost_report_sums_each_cell_and_corner(tmp_path, capsys):
+    first = Job("data", "cell", TYPICAL, "sweep", [(1, 1)] * 3, "", 3, "transparent", transients=3, cpu_seconds=1.5)
+    second = Job("leakage", "cell", TYPICAL, "sweep", [()], "", 1, "leakage", transients=1, cpu_seconds=0.25)
+    total = characterise.report_cost([first, second], {"cell": 28}, tmp_path / "cost.tsv")
+    assert total == (4, pytest.approx(1.75))
+    assert "cost cell at typ_1p20V_25C: 4 transients, 1.8 CPU s" in capsys.readouterr().out
+    lines = (tmp_path / "cost.tsv").read_text().splitlines()
+    assert lines[1].split("\t") == ["cell", "typ_1p20V_25C", "data", "transparent", "28", "3", "3", "1.500"]
 
 
 # second simulations
@@ -224,9 +470,10 @@ def plain_run(folder, text):
 
 
 def test_leakage_agrees_with_an_operating_point(tmp_path, netlist):
-    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], latch_leakage(deck(netlist), LATCH, 1), 1)
+    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], sweep_leakage(bench(netlist), 1), 1)
     run_job(leakage, tmp_path / "leakage", kit_root())
-    transparent = characterise.LEAKAGE_STATES.index((1, 1, 1))
+    transparent = next(index for index, levels, expected in leakage_states(LATCH)
+                       if levels == {"clock": 1, "data": 1})
     power = leakage.results[0][f"power_{transparent}"]
 
     # With CLK and D high the latch is open, so its operating point is unique.
@@ -241,7 +488,8 @@ def test_leakage_agrees_with_an_operating_point(tmp_path, netlist):
 def test_energy_agrees_with_a_plain_transient(tmp_path, netlist):
     slew, load_pf = SLEWS[1], LOADS[1]
     points = [(slew, load_pf)]
-    sweep = Job("data", "uttile_idice_lat", TYPICAL, "sweep", points, latch_sweep_data(deck(netlist), LATCH, points, 1), 1)
+    step = Step("data", "transparent", SLEWS, LOADS, output="Q")
+    sweep = Job("data", "uttile_idice_lat", TYPICAL, "sweep", points, sweep_delay(bench(netlist), step, points, 1), 1)
     run_job(sweep, tmp_path / "data", kit_root())
     figures = sweep.results[0]
 
@@ -268,16 +516,13 @@ def test_energy_agrees_with_a_plain_transient(tmp_path, netlist):
     assert abs(rise - fall) > 0.1 * abs(fall)
 
 
-def test_search_past_its_range_stops(tmp_path, netlist, monkeypatch):
-    # The setup of the schematic latch is about 0.2 ns, beyond a range cut to 0.05 ns.
+def test_search_of_the_latch_past_its_range_stops(tmp_path, netlist, monkeypatch):
+    # The setup of the schematic latch is about 0.1 ns, beyond a range cut to 0.05 ns.
     monkeypatch.setattr(characterise, "SEARCH_LIMIT", 0.05)
-    points = [(characterise.CONSTRAINT_SLEWS[0], characterise.CONSTRAINT_SLEWS[0])]
-    body = characterise.latch_setup(deck(netlist), LATCH, points, 14, rising=True)
-    search = Job("setup_rise", "uttile_idice_lat", TYPICAL, "search", points, body, 14)
+    monkeypatch.setitem(characterise.FIRST_GUESS, "constraint", 0.02)
+    step = Step("constraint_rise", "constraint", (0.0186,), (0.0186,), edge="rise")
+    points = step.points
+    body = search_constraint(bench(netlist), step, points, 14)
+    found = Job("constraint_rise", "uttile_idice_lat", TYPICAL, "search", points, body, 14)
     with pytest.raises(CharacteriseError, match="left its range of 0.05 ns"):
-        run_job(search, tmp_path / "setup", kit_root())
-
-
-def test_garbled_corner_file_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match=r"run\.log: Expected"):
-        characterise.corners(write_log(tmp_path, "[[corner]\nname = \n"))
+        run_job(found, tmp_path / "setup", kit_root())

@@ -1,4 +1,4 @@
-"""ngspice characterisation of the row cells on the netlists that signoff extract writes."""
+"""ngspice characterisation of cells on the netlists that signoff simulates."""
 
 import argparse
 import os
@@ -12,40 +12,68 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from uttile.circuits import CircuitError, Latch, load
+from uttile import arcs
+from uttile.arcs import LOADS, PASSIVE_LOAD, SLEWS
+from uttile.circuits import CircuitError, Combinational, Constant, Flop, Latch, Slice, load
 from uttile.rules import RuleError, kit_root
-
-SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
-CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
-PASSIVE_LOAD = 0.001
+from uttile.timing import (Arc, CellTiming, Constraint, Corner, Passive, Pin, Pulse, Table, TimingError)
 
 # A straight ramp crosses 20 to 80 % of the swing in 0.6 of its length.
 RAMP = 1 / 0.6
 
-# Searches stop within this many ns, and give the passing end.
-RESOLUTION = 0.002
-FIRST_WIDTH = 0.016
+# Quiet time before the first edge, in ns.
+START = 0.1
+
+# A search judges the output this long after its last edge, in ns.
+SEARCH_SETTLE = 2.0
+
+# Searches stop when the passing and failing trials are this close, and state the passing one.
+RESOLUTION_FLOOR = 0.002
+RESOLUTION_RELATIVE = 0.1
+
+# A search may not leave this range, in ns.
 SEARCH_LIMIT = 6.0
+
+# The first point of a search starts here, in ns; later points start from their neighbours.
+FIRST_GUESS = {"constraint": 0.1, "setup": 0.1, "hold": 0.0, "pulse_high": 0.1, "pulse_low": 0.1}
+
+# Where no change has been seen yet, a guess moves from its neighbour by this share of the change in slew, along the
+# rows and along the columns. A constraint's change along the clock slew takes either sign.
+PRIOR_SLOPE = {"constraint": (0.3, 0.0), "setup": (0.3, 0.0), "hold": (-0.3, 0.0), "pulse_high": (0.8, 0.0),
+               "pulse_low": (0.8, 0.0)}
+
+# A straight line through the two points before overshoots a constraint, which bends away from the line, so only this
+# share of the line's change is taken. Pulse widths grow nearly in proportion to the clock's slew.
+EXTRAPOLATION = {"constraint": 0.5, "setup": 0.5, "hold": 0.5, "pulse_high": 1.0, "pulse_low": 1.0}
+
+# At every corner after the first, a search follows the shape of the same table at the first corner. Its first point
+# steps out by this share of the first corner's value, and ratios are taken only of values this far from zero, in ns.
+REFERENCE_SPREAD = 0.25
+REFERENCE_RATIO_FLOOR = 0.02
+
+# A guess with nothing seen before it steps out by at least this share of its distance in slew, or FIRST_SPREAD.
+PRIOR_SPREAD = 0.25
+FIRST_SPREAD = 0.05
+
+# Search decks keep this step ceiling: at 100 ps the constraints moved by up to 23.6 ps.
+SEARCH_STEP = 0.02
 
 # Transients a job may run for each point of its table, by the cell's size class.
 SIZE_CLASSES = (("leaf", 60), ("slice", 600))
 BUDGETS = {
-    "leaf": {"sweep": 1, "search": 14},
-    "slice": {"sweep": 1, "search": 10},
+    "leaf": {"sweep": 1, "search": 8},
+    "slice": {"sweep": 1, "search": 8},
 }
+
+# Each leakage state is held a millisecond, so that the subthreshold tails of floating stack nodes die out.
+LEAKAGE_HOLD = 1e6
+LEAKAGE_EDGE = 0.05
+
+SUPPLIES = ("VDD", "VSS")
 
 
 class CharacteriseError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 def corners(limits):
@@ -81,58 +109,30 @@ class Job:
     points: list
     body: str
     budget: int
+    measure: str = ""
     results: dict = field(default_factory=dict)
     transients: int = 0
+    cpu_seconds: float = 0.0
+    trials: list = field(default_factory=list)
 
     @property
     def label(self):
         return f"{self.cell}/{self.corner.name}/{self.name}"
 
 
-# waveforms
-
-def pwl(name, node, points):
-    text = " ".join(f"{{{time}}} {{{level}}}" for time, level in points)
-    return f"{name} {node} 0 pwl({text})"
+def _seconds(nanoseconds):
+    return f"{nanoseconds * 1e-9:.10g}"
 
 
-class Deck:
-    """Text of one job's deck, around the cell's extracted subcircuit."""
-
-    def __init__(self, cell, ports, corner, netlist, kit):
-        self.cell = cell
-        self.ports = ports
-        self.corner = corner
-        self.netlist = netlist
-        self.kit = kit
-
-    def header(self, title, params):
-        corner = self.corner
-        lines = [
-            f"* {self.cell} {title} at {corner.name}",
-            f".lib {self.kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
-            f".include {self.netlist}",
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}",
-        ]
-        lines += [f".param {name}={value}" for name, value in params]
-        lines += [
-            f"xcell {' '.join(port.lower() for port in self.ports)} {self.cell}",
-            "vvdd vdd 0 {vdd}",
-            "vvss vss 0 0",
-        ]
-        return lines
-
-    def levels(self):
-        vdd = self.corner.vdd
-        return {"half": 0.5 * vdd, "low": 0.2 * vdd, "high": 0.8 * vdd}
+def _settle(load):
+    return 0.6 + 60 * load
 
 
-def _values(name, numbers):
-    # ngspice keeps a one-value vector as a scalar, which cannot be indexed, so the value is given twice.
-    numbers = list(numbers) * 2 if len(numbers) == 1 else numbers
-    return f"compose {name} values " + " ".join(f"{number:.8g}" for number in numbers)
+def _step(ramp, settle, load):
+    return min(max(max(ramp, settle) / 150, 0.002), 0.025 + 0.25 * load)
 
+
+# control language
 
 def _control_start(budget):
     return [
@@ -150,7 +150,7 @@ def _count():
     return [
         "let next = $count + 1",
         'set count = "$&next"',
-        "if $count > $budget",
+        "if $count gt $budget",
         '  echo "budget exceeded: transient $count of $budget"',
         "  quit",
         "end",
@@ -158,402 +158,684 @@ def _count():
     ]
 
 
-def _setting(name, vector):
-    return [f"let value = {vector}[$point]", f"alterparam {name} = $&value"]
+def _control_end():
+    return [".endc", ".end", ""]
 
 
-def _settle(load):
-    return 0.6 + 60 * load
+class Waveform:
+    """Piecewise-linear levels of one source, as (time in ns, level in V), times possibly control-language names."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def edge(self, middle, ramp, level):
+        """An edge whose 50 % crossing is at middle; literal times only."""
+        self.points.append((middle - ramp / 2, self.points[-1][1]))
+        self.points.append((middle + ramp / 2, level))
+
+    def literal(self):
+        return " ".join(f"{_seconds(time)} {level:.6g}" for time, level in self.points)
+
+    def last_level(self):
+        return self.points[-1][1]
 
 
-def _step(ramp, settle, load):
-    return min(max(max(ramp, settle) / 150, 0.002), 0.025 + 0.25 * load)
+class Bench:
+    """The decks of one cell at one corner, around its netlist."""
 
+    def __init__(self, cell, function, ports, corner, netlist, kit):
+        self.cell = cell
+        self.function = function
+        self.ports = ports
+        self.corner = corner
+        self.netlist = netlist
+        self.kit = kit
+        self.vdd = corner.vdd
+        self.inputs, self.outputs = _pins(function)
+        unknown = [port for port in ports if port not in self.inputs + self.outputs + list(SUPPLIES)]
+        missing = [pin for pin in self.inputs + self.outputs + list(SUPPLIES) if pin not in ports]
+        if unknown or missing:
+            raise CharacteriseError(f"{cell}: the netlist's ports {' '.join(ports)} do not fit its function "
+                                    f"(unknown {' '.join(unknown) or 'none'}, missing {' '.join(missing) or 'none'})")
+        self.roles = arcs.roles(function)
+        self.inverted = arcs.inverted_pins(function)
+
+    # deck text
+
+    def header(self, title, rest):
+        corner = self.corner
+        lines = [
+            f"* {self.cell} {title} at {corner.name}",
+            f".lib {self.kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
+            f".include {self.netlist}",
+            f".temp {corner.temp:g}",
+            f"xcell {' '.join(port.lower() for port in self.ports)} {self.cell}",
+            f"vvdd vdd 0 {self.vdd:g}",
+            "vvss vss 0 0",
+        ]
+        for pin in self.inputs:
+            level = self.vdd * self.rest(pin, rest)
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level:g} 1 {level:g})")
+        for pin in self.outputs:
+            lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {PASSIVE_LOAD}p")
+        return lines
+
+    def rest(self, pin, levels):
+        """A pin's level at the start, by its role; a clear input rests inactive, high."""
+        if pin in self.inverted:
+            return 1 - self.rest(self.inverted[pin], levels)
+        for role, pins in self.roles.items():
+            if pin in pins and role in levels:
+                return levels[role]
+        if isinstance(self.function, Flop) and pin == self.function.clear:
+            return 1
+        return 0
+
+    def alter(self, waves):
+        lines = []
+        for pin, wave in waves.items():
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {wave.literal()} ]")
+        return lines
+
+    def role_waves(self, levels):
+        """A waveform for every input at its resting level, keyed by pin."""
+        return {pin: Waveform(self.vdd * self.rest(pin, levels)) for pin in self.inputs}
+
+    def move(self, waves, role, middle, ramp, level):
+        for pin in self.roles[role]:
+            waves[pin].edge(middle, ramp, self.vdd * level)
+        for pin, source in self.inverted.items():
+            if source in self.roles[role]:
+                waves[pin].edge(middle, ramp, self.vdd * (1 - level))
+
+    def load_lines(self, loaded, load):
+        return [f"alter cload_{pin.lower()} = {load * 1e-12 if pin == loaded else PASSIVE_LOAD * 1e-12:.6g}"
+                for pin in self.outputs]
+
+
+def _pins(function):
+    if isinstance(function, Latch):
+        return [function.data, function.enable], [function.output]
+    if isinstance(function, Flop):
+        inputs = [function.data, function.clock] + ([function.clear] if function.clear else [])
+        return inputs, [function.output]
+    if isinstance(function, Slice):
+        return list(function.data) + [function.clock, function.clock_bar], list(function.outputs)
+    if isinstance(function, Combinational):
+        return [function.input], [output for output, _ in function.outputs]
+    if isinstance(function, Constant):
+        return [], [output for output, _ in function.outputs]
+    raise CharacteriseError(f"no bench for a function of type {type(function).__name__}")
+
+
+# sweeps: one transient a point
 
 SWEEP_FIGURES = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_rise", "charge_fall",
-                 "level_high", "level_low"]
+                 "input_rise", "input_fall", "level_high", "level_low"]
 
 
-def _output_measures(level, trigger, second_edge, out, rise_window, fall_window, high_at):
-    """Delay from the trigger's first rise and its second edge, slews, supply charge and settled levels of out."""
-    half, low, high = level["half"], level["low"], level["high"]
+def _output_measures(bench, trigger, rise_edge, fall_edge, out, windows, source):
+    """Delay from the trigger's edges, slews, supply and input charge over each window and settled levels of out.
+    The output's last crossings are taken, since a flop may first fall when it takes its starting 0."""
+    vdd = bench.vdd
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    (rise_start, rise_end), (fall_start, fall_end) = windows
     return [
-        f"meas tran delay_rise trig {trigger} val={half:g} rise=1 targ v({out}) val={half:g} rise=1",
-        f"meas tran delay_fall trig {trigger} val={half:g} {second_edge} targ v({out}) val={half:g} fall=1",
-        f"meas tran slew_rise trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1",
-        f"meas tran slew_fall trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1",
-        f"meas tran charge_rise integ i(vvdd) from=$&{rise_window[0]} to=$&{rise_window[1]}",
-        f"meas tran charge_fall integ i(vvdd) from=$&{fall_window[0]} to=$&{fall_window[1]}",
-        f"meas tran level_high find v({out}) at=$&{high_at}",
-        f"meas tran level_low find v({out}) at=$&probe",
+        f"meas tran delay_rise trig v({trigger}) val={half:g} {rise_edge} targ v({out}) val={half:g} rise=last",
+        f"meas tran delay_fall trig v({trigger}) val={half:g} {fall_edge} targ v({out}) val={half:g} fall=last",
+        f"meas tran slew_rise trig v({out}) val={low:g} rise=last targ v({out}) val={high:g} rise=last",
+        f"meas tran slew_fall trig v({out}) val={high:g} fall=last targ v({out}) val={low:g} fall=last",
+        f"meas tran charge_rise integ i(vvdd) from={_seconds(rise_start)} to={_seconds(rise_end)}",
+        f"meas tran charge_fall integ i(vvdd) from={_seconds(fall_start)} to={_seconds(fall_end)}",
+        f"meas tran input_rise integ i(v{source}) from={_seconds(rise_start)} to={_seconds(rise_end)}",
+        f"meas tran input_fall integ i(v{source}) from={_seconds(fall_start)} to={_seconds(fall_end)}",
+        f"meas tran level_high find v({out}) at={_seconds(rise_end - 0.001)}",
+        f"meas tran level_low find v({out}) at={_seconds(fall_end - 0.001)}",
     ]
 
 
-def latch_sweep_data(deck, latch, points, budget):
-    """D to Q with the latch open, Q rising then falling, at each (slew, load)."""
-    level = deck.levels()
-    params = [("ramp", "0.1n"), ("load", "1f"), ("settle", "1n"), ("t1", "0.2n"),
-              ("t2", "{t1+ramp+settle}"), ("tend", "{t2+ramp+settle}")]
-    lines = deck.header("data to output", params)
-    lines.append(f"v{latch.enable.lower()} {latch.enable.lower()} 0 {{vdd}}")
-    lines.append(pwl(f"v{latch.data.lower()}", latch.data.lower(),
-                     [(0, 0), ("t1", 0), ("t1+ramp", "vdd"), ("t2", "vdd"), ("t2+ramp", 0)]))
-    lines.append(f"cload {latch.output.lower()} 0 {{load}}")
-    data, out = latch.data.lower(), latch.output.lower()
-    measures = _output_measures(level, f"v({data})", "fall=1", out, ("t1", "t2"), ("t2", "tend"), "t2")
-    return _sweep(lines, points, measures, SWEEP_FIGURES, _data_times, budget)
+def _sweep_point(bench, index, waves, loaded, load, step, stop, measures, names):
+    lines = _count() + bench.alter(waves) + bench.load_lines(loaded, load)
+    lines.append(f"tran {_seconds(step)} {_seconds(stop)}")
+    lines += measures
+    lines.append(f'echo "result {index} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
+    lines.append("destroy all")
+    return lines
 
 
-def _data_times(ramp, settle):
-    t1 = 0.2
-    t2 = t1 + ramp + settle
-    tend = t2 + ramp + settle
-    return {"t1": t1, "t2": t2, "tend": tend, "probe": tend - 0.001}
-
-
-def latch_sweep_enable(deck, latch, points, budget):
-    """Enable rising to Q with D already changed, Q rising then falling, at each (slew, load)."""
-    level = deck.levels()
-    params = [("ramp", "0.1n"), ("load", "1f"), ("settle", "1n"), ("fast", "18.6p"), ("t1", "0.2n"),
-              ("t2", "{t1+ramp+0.6n}"), ("t3", "{t2+ramp+settle}"), ("t4", "{t3+ramp+0.6n}"),
-              ("tend", "{t4+ramp+settle}")]
-    lines = deck.header("enable to output", params)
-    enable, data, out = latch.enable.lower(), latch.data.lower(), latch.output.lower()
-    lines.append(pwl(f"v{enable}", enable,
-                     [(0, "vdd"), ("t1", "vdd"), ("t1+ramp", 0), ("t2", 0), ("t2+ramp", "vdd"),
-                      ("t3", "vdd"), ("t3+ramp", 0), ("t4", 0), ("t4+ramp", "vdd")]))
-    lines.append(pwl(f"v{data}", data,
-                     [(0, 0), ("t1+ramp+0.2n", 0), ("t1+ramp+0.2n+fast", "vdd"),
-                      ("t3+ramp+0.2n", "vdd"), ("t3+ramp+0.2n+fast", 0)]))
-    lines.append(f"cload {out} 0 {{load}}")
-    measures = _output_measures(level, f"v({enable})", "rise=2", out, ("t2", "t3"), ("t4", "tend"), "t3")
-    return _sweep(lines, points, measures, SWEEP_FIGURES, _enable_times, budget)
-
-
-def _enable_times(ramp, settle):
-    t1 = 0.2
-    t2 = t1 + ramp + 0.6
-    t3 = t2 + ramp + settle
-    t4 = t3 + ramp + 0.6
-    tend = t4 + ramp + settle
-    return {"t2": t2, "t3": t3, "t4": t4, "tend": tend, "probe": tend - 0.001}
-
-
-def _sweep(lines, points, measures, names, times, budget, stop="tend"):
-    """A control loop over the points: one transient each, every figure echoed on one line."""
-    columns = {"ramp": [], "load": [], "settle": [], "step": []}
-    timing = {}
-    for slew, load in points:
+def sweep_delay(bench, step_plan, points, budget):
+    """An arc's delay, slew and energy at each (slew, load): the output rises, then falls."""
+    measure, output = step_plan.measure, step_plan.output
+    lines = bench.header(f"{measure} arc to {output}", _delay_rest(bench, measure, output))
+    control = _control_start(budget)
+    for index, (slew, load) in enumerate(points):
         ramp = slew * RAMP
         settle = _settle(load)
-        columns["ramp"].append(ramp * 1e-9)
-        columns["load"].append(load * 1e-12)
-        columns["settle"].append(settle * 1e-9)
-        columns["step"].append(_step(ramp, settle, load) * 1e-9)
-        for name, value in times(ramp, settle).items():
-            timing.setdefault(name, []).append(value * 1e-9)
+        waves, trigger, edges, windows, stop = _delay_waves(bench, measure, output, ramp, settle)
+        measures = _output_measures(bench, trigger.lower(), edges[0], edges[1], output.lower(), windows,
+                                    trigger.lower())
+        control += [f"* point {index}: slew {slew} ns, load {load} pF"]
+        control += _sweep_point(bench, index, waves, output, load, _step(ramp, settle, load), stop, measures,
+                                SWEEP_FIGURES)
+    return "\n".join(lines + control + _control_end())
+
+
+def _delay_rest(bench, measure, output=None):
+    if measure == "delay":
+        return {"input": 0 if bench.function.sense(output) == "positive_unate" else 1}
+    if measure == "transparent" or isinstance(bench.function, Latch):
+        return {"clock": 1, "data": 0}
+    return {"clock": 0, "data": 0}
+
+
+def _delay_waves(bench, measure, output, ramp, settle):
+    """Waveforms that make the output rise and then fall, the trigger pin and its edges, the windows and the end."""
+    function = bench.function
+    fast = SLEWS[0] * RAMP
+    waves = bench.role_waves(_delay_rest(bench, measure, output))
+    if measure == "delay":
+        first = 1 if function.sense(output) == "positive_unate" else 0
+        t1 = START + ramp / 2
+        t2 = t1 + ramp + settle
+        end = t2 + ramp / 2 + settle
+        bench.move(waves, "input", t1, ramp, first)
+        bench.move(waves, "input", t2, ramp, 1 - first)
+        edges = ("rise=1", "fall=1") if first else ("fall=1", "rise=1")
+        windows = ((t1 - ramp / 2, t2 - ramp / 2), (t2 - ramp / 2, end))
+        return waves, function.input, edges, windows, end
+    if measure == "transparent":
+        t1 = START + ramp / 2
+        t2 = t1 + ramp + settle
+        end = t2 + ramp / 2 + settle
+        bench.move(waves, "data", t1, ramp, 1)
+        bench.move(waves, "data", t2, ramp, 0)
+        windows = ((t1 - ramp / 2, t2 - ramp / 2), (t2 - ramp / 2, end))
+        return waves, function.data, ("rise=1", "fall=1"), windows, end
+    if isinstance(function, Latch):
+        # Enable falls, D changes while closed, enable rises and Q follows; then the same for Q falling.
+        t1 = START + ramp / 2
+        t2 = t1 + ramp + 0.6
+        t3 = t2 + ramp + settle
+        t4 = t3 + ramp + 0.6
+        end = t4 + ramp / 2 + settle
+        bench.move(waves, "clock", t1, ramp, 0)
+        bench.move(waves, "data", t1 + ramp / 2 + 0.2 + fast / 2, fast, 1)
+        bench.move(waves, "clock", t2, ramp, 1)
+        bench.move(waves, "clock", t3, ramp, 0)
+        bench.move(waves, "data", t3 + ramp / 2 + 0.2 + fast / 2, fast, 0)
+        bench.move(waves, "clock", t4, ramp, 1)
+        windows = ((t2 - ramp / 2, t3 - ramp / 2), (t4 - ramp / 2, end))
+        return waves, function.enable, ("rise=1", "rise=2"), windows, end
+    # A flop first takes a 0, then a 1 on the second rising edge and a 0 on the third. The output may move on the
+    # first edge, so it settles before the next.
+    clock = function.clock
+    t1 = START + ramp / 2
+    t2 = t1 + ramp + settle
+    t3 = t2 + ramp + 0.6
+    t4 = t3 + ramp + settle
+    t5 = t4 + ramp + 0.6
+    end = t5 + ramp / 2 + settle
+    bench.move(waves, "clock", t1, ramp, 1)
+    bench.move(waves, "clock", t2, ramp, 0)
+    bench.move(waves, "data", t2 + ramp / 2 + 0.2 + fast / 2, fast, 1)
+    bench.move(waves, "clock", t3, ramp, 1)
+    bench.move(waves, "clock", t4, ramp, 0)
+    bench.move(waves, "data", t4 + ramp / 2 + 0.2 + fast / 2, fast, 0)
+    bench.move(waves, "clock", t5, ramp, 1)
+    windows = ((t3 - ramp / 2, t4 - ramp / 2), (t5 - ramp / 2, end))
+    return waves, clock, ("rise=2", "rise=3"), windows, end
+
+
+def sweep_passive(bench, points, budget):
+    """Supply energy and input charge of edges that leave the outputs alone, at each slew."""
+    rest, windows = arcs.PASSIVE[arcs.plan(bench.function).kind]
+    windows = [window for window in windows if window[0] in bench.roles]
+    lines = bench.header("edges that leave the outputs alone", rest)
     control = _control_start(budget)
-    control += [_values(f"point_{name}", values) for name, values in columns.items()]
-    control += [_values(f"point_{name}", values) for name, values in timing.items()]
-    control.append("foreach point " + " ".join(str(index) for index in range(len(points))))
-    control += ["  " + line for line in _count()]
-    for name in ("ramp", "load", "settle"):
-        control += ["  " + line for line in _setting(name, f"point_{name}")]
-    control.append("  reset")
-    for name in timing:
-        control.append(f"  let {name} = point_{name}[$point]")
-    control.append("  let step = point_step[$point]")
-    control.append(f"  tran $&step $&{stop}")
-    control += ["  " + line for line in measures]
-    echo = " ".join(f"{name}=$&{name}" for name in names)
-    control.append(f'  echo "result $point {echo}"')
-    control.append("  destroy all")
-    control.append("end")
-    control += [".endc", ".end", ""]
-    return "\n".join(lines + control)
+    out = bench.outputs[0].lower()
+    settle = _settle(PASSIVE_LOAD)
+    for index, (slew,) in enumerate(points):
+        ramp = slew * RAMP
+        waves = bench.role_waves(rest)
+        measures, names = [], []
+        start = START
+        for role, level, energy, charge in windows:
+            bench.move(waves, role, start + ramp / 2, ramp, level)
+            end = start + ramp + settle
+            if energy:
+                measures.append(f"meas tran {energy} integ i(vvdd) from={_seconds(start)} to={_seconds(end)}")
+                measures.append(f"meas tran level_{energy} find v({out}) at={_seconds(end - 0.001)}")
+                names += [energy, f"level_{energy}"]
+            if charge:
+                source = bench.roles[role][0].lower()
+                measures.append(f"meas tran charge_{charge} integ i(v{source}) from={_seconds(start)} "
+                                f"to={_seconds(end)}")
+                names.append(f"charge_{charge}")
+            start = end
+        control += [f"* point {index}: slew {slew} ns"]
+        control += _sweep_point(bench, index, waves, None, PASSIVE_LOAD, _step(ramp, settle, PASSIVE_LOAD), start,
+                                measures, names)
+    return "\n".join(lines + control + _control_end())
 
 
-def _search(lines, points, columns, measure, passing, guess, lower, upper, budget):
-    """Each point's least passing sep, bracketed from the point before and then bisected.
-
-    columns maps a parameter to its value at each point, in ns. measure leaves the vector level.
-    """
-    control = _control_start(budget)
-    control += [_values(f"point_{name}", [value * 1e-9 for value in values]) for name, values in columns.items()]
-    control += [
-        f"set guess = {guess * 1e-9:.6g}",
-        f"set change = {2 * FIRST_WIDTH * 1e-9:.6g}",
-        "foreach point " + " ".join(str(index) for index in range(len(points))),
-    ]
-    body = []
-    for name in columns:
-        if name not in ("step", "stop"):
-            body += _setting(name, f"point_{name}")
-    body += [
-        # The bracket is half as wide as the last point's change, so a smooth table takes few steps.
-        f"let width = max({FIRST_WIDTH * 1e-9:.6g}, $change / 2)",
-        "let lower = $guess - width",
-        "let upper = $guess + width",
-        'set lower = "$&lower"',
-        'set upper = "$&upper"',
-        'set width = "$&width"',
-        "set trial = $upper",
-        "set phase = 0",
-        "while $phase < 3",
-    ]
-    loop = _count() + [
-        "alterparam sep = $trial",
-        "reset",
-        "let step = point_step[$point]",
-        "let stop = point_stop[$point] + 2 * abs($trial)",
-        "let probe = stop - 1e-12",
-        "tran $&step $&stop",
-    ]
-    loop += measure
-    loop += [
-        f"let passed = {passing}",
-        'set passed = "$&passed"',
-        'echo "trial point $point sep $trial passed $passed"',
-        "destroy all",
-        "if $phase = 2",
-        "  if $passed > 0.5",
-        "    set upper = $trial",
-        "  else",
-        "    set lower = $trial",
-        "  end",
-        "end",
-        "if $phase = 1",
-        "  if $passed > 0.5",
-        "    set upper = $lower",
-        "    let width = 2 * $width",
-        f"    let lower = max($lower - width, {lower * 1e-9:.6g})",
-        '    set width = "$&width"',
-        '    set lower = "$&lower"',
-        "  else",
-        "    set phase = 2",
-        "  end",
-        "end",
-        "if $phase = 0",
-        "  if $passed > 0.5",
-        "    set phase = 1",
-        "  else",
-        "    set lower = $upper",
-        "    let width = 2 * $width",
-        f"    let upper = min($upper + width, {upper * 1e-9:.6g})",
-        '    set width = "$&width"',
-        '    set upper = "$&upper"',
-        "  end",
-        "end",
-
-        # A pass at the lower end of the range, or a failure at its upper end, leaves the search undecided.
-        f"let outside = ($upper le {lower * 1e-9:.6g}) or ($lower ge {upper * 1e-9:.6g})",
-        "if outside",
-        '  echo "search left its range at point $point: $lower to $upper"',
-        "  quit",
-        "end",
-        "if $phase = 0",
-        "  set trial = $upper",
-        "end",
-        "if $phase = 1",
-        "  set trial = $lower",
-        "end",
-        "if $phase = 2",
-        "  let gap = $upper - $lower",
-        f"  if gap < {RESOLUTION * 1e-9:.6g}",
-        "    set phase = 3",
-        "  else",
-        "    let middle = ($upper + $lower) / 2",
-        '    set trial = "$&middle"',
-        "  end",
-        "end",
-    ]
-    body += ["  " + line for line in loop]
-    body += [
-        "end",
-        'echo "result $point sep=$upper"',
-        "let change = abs($upper - $guess)",
-        'set change = "$&change"',
-        "set guess = $upper",
-    ]
-    control += ["  " + line for line in body]
-    control += ["end", ".endc", ".end", ""]
-    return "\n".join(lines + control)
-
-
-def _snake(rows, columns):
-    """Grid points in an order where each follows a neighbour."""
-    order = []
-    for row in range(rows):
-        along = range(columns) if row % 2 == 0 else reversed(range(columns))
-        order += [(row, column) for column in along]
-    return order
-
-
-def _constraint_columns(points, settle=2.0):
-    """Ramps, time step and the stop time before twice the separation is added, in ns."""
-    columns = {"dramp": [], "cramp": [], "step": [], "stop": []}
-    for data_slew, clock_slew in points:
-        dramp, cramp = data_slew * RAMP, clock_slew * RAMP
-        columns["dramp"].append(dramp)
-        columns["cramp"].append(cramp)
-        columns["step"].append(0.02)
-        columns["stop"].append(0.2 + dramp + cramp + cramp / 2 + dramp / 2 + settle)
-    return columns
-
-
-def latch_setup(deck, latch, points, budget, rising):
-    """Least time from D to the closing edge of enable at which the latch stores the new D."""
-    return _latch_constraint(deck, latch, points, budget, rising, "setup")
-
-
-def latch_hold(deck, latch, points, budget, rising):
-    """Least time from the closing edge of enable to a change of D that leaves the stored bit alone."""
-    return _latch_constraint(deck, latch, points, budget, rising, "hold")
-
-
-def _latch_constraint(deck, latch, points, budget, rising, kind):
-    vdd = deck.corner.vdd
-    params = [("dramp", "0.1n"), ("cramp", "0.1n"), ("sep", "0"),
-              ("tc", "{0.2n+dramp+cramp+abs(sep)}")]
-    lines = deck.header(f"{kind} of {'rising' if rising else 'falling'} data", params)
-    enable, data, out = latch.enable.lower(), latch.data.lower(), latch.output.lower()
-    lines.append(pwl(f"v{enable}", enable, [(0, "vdd"), ("tc-cramp/2", "vdd"), ("tc+cramp/2", 0)]))
-    before, after = (0, "vdd") if rising else ("vdd", 0)
-    if kind == "setup":
-        change = "tc-sep-dramp/2"
-        stored = after
-    else:
-        change = "tc+sep-dramp/2"
-        stored = before
-    lines.append(pwl(f"v{data}", data, [(0, before), (change, before), (f"{change}+dramp", after)]))
-    lines.append(f"cload {out} 0 {PASSIVE_LOAD}p")
-    expected_high = stored == "vdd"
-    columns = _constraint_columns(points)
-    measure = [f"meas tran level find v({out}) at=$&probe"]
-    # In the control language > and < redirect output, so the comparisons are gt and lt.
-    passing = f"level gt {0.9 * vdd:g}" if expected_high else f"level lt {0.1 * vdd:g}"
-    return _search(lines, points, columns, measure, passing, guess=0.05,
-                   lower=-SEARCH_LIMIT, upper=SEARCH_LIMIT, budget=budget)
-
-
-def latch_pulse(deck, latch, points, budget, rising):
-    """Least high pulse of enable, 50 % to 50 %, that writes a new D."""
-    vdd = deck.corner.vdd
-    params = [("dramp", "0.1n"), ("cramp", "0.1n"), ("sep", "1n"),
-              ("ta", "{0.2n+cramp/2}"), ("tp", "{ta+cramp+1n}")]
-    lines = deck.header(f"least pulse of enable writing {'1' if rising else '0'}", params)
-    enable, data, out = latch.enable.lower(), latch.data.lower(), latch.output.lower()
-
-    # A pulse shorter than its ramps never reaches the rail: it rises to vdd*sep/cramp and falls from there.
-    # The femtoseconds keep the corners in order when sep is 0 or equals the ramp.
-    lines.append(pwl(f"v{enable}", enable, [
-        (0, "vdd"), ("ta-cramp/2", "vdd"), ("ta+cramp/2", 0), ("tp-cramp/2", 0),
-        ("tp-cramp/2+min(sep,cramp)+1e-15", "vdd*min(sep,cramp)/cramp"),
-        ("tp+cramp/2+max(sep-cramp,0)+2e-15", "vdd*min(sep,cramp)/cramp"), ("tp+sep+cramp/2+3e-15", 0)]))
-    before, after = (0, "vdd") if rising else ("vdd", 0)
-    lines.append(pwl(f"v{data}", data, [(0, before), ("ta+cramp/2+0.3n", before), ("ta+cramp/2+0.3n+dramp", after)]))
-    lines.append(f"cload {out} 0 {PASSIVE_LOAD}p")
-    columns = {"dramp": [], "cramp": [], "step": [], "stop": []}
-    for (clock_slew,) in points:
-        cramp = clock_slew * RAMP
-        columns["dramp"].append(SLEWS[0] * RAMP)
-        columns["cramp"].append(cramp)
-        columns["step"].append(0.02)
-        columns["stop"].append(0.2 + 2.5 * cramp + 1.3 + SLEWS[0] * RAMP + 3)
-    measure = [f"meas tran level find v({out}) at=$&probe"]
-    passing = f"level gt {0.9 * vdd:g}" if rising else f"level lt {0.1 * vdd:g}"
-    return _search(lines, points, columns, measure, passing, guess=0.1,
-                   lower=0, upper=SEARCH_LIMIT, budget=budget)
-
-
-PASSIVE_FIGURES = ["enable_fall", "enable_rise", "data_rise", "data_fall", "enable_charge_fall",
-                   "enable_charge_rise", "data_charge_rise", "data_charge_fall", "open_charge_rise",
-                   "open_charge_fall", "level_closed", "level_open"]
-
-
-def latch_passive(deck, latch, points, budget):
-    """Supply energy and input charge of edges that leave Q alone, and D's charge while open."""
-    params = [("ramp", "0.1n"), ("load", f"{PASSIVE_LOAD}p"), ("settle", "1n"), ("t1", "0.2n")]
-    params += [(f"t{index}", f"{{t{index - 1}+ramp+settle}}") for index in range(2, 10)]
-    lines = deck.header("edges that leave the output alone", params)
-    enable, data, out = latch.enable.lower(), latch.data.lower(), latch.output.lower()
-
-    # enable falls at t1, rises at t2 and falls at t3; D rises at t4 and falls at t5 while closed;
-    # enable rises at t6; D rises at t7 and falls at t8 while open.
-    lines.append(pwl(f"v{enable}", enable,
-                     [(0, "vdd"), ("t1", "vdd"), ("t1+ramp", 0), ("t2", 0), ("t2+ramp", "vdd"), ("t3", "vdd"),
-                      ("t3+ramp", 0), ("t6", 0), ("t6+ramp", "vdd")]))
-    lines.append(pwl(f"v{data}", data,
-                     [(0, 0), ("t4", 0), ("t4+ramp", "vdd"), ("t5", "vdd"), ("t5+ramp", 0), ("t7", 0),
-                      ("t7+ramp", "vdd"), ("t8", "vdd"), ("t8+ramp", 0)]))
-    lines.append(f"cload {out} 0 {{load}}")
-    windows = {"enable_fall": ("t1", "t2"), "enable_rise": ("t2", "t3"), "data_rise": ("t4", "t5"),
-               "data_fall": ("t5", "t6")}
-    measures = [f"meas tran {name} integ i(vvdd) from=$&{start} to=$&{end}" for name, (start, end) in windows.items()]
-    charges = {"enable_charge_fall": (enable, "t1", "t2"), "enable_charge_rise": (enable, "t2", "t3"),
-               "data_charge_rise": (data, "t4", "t5"), "data_charge_fall": (data, "t5", "t6"),
-               "open_charge_rise": (data, "t7", "t8"), "open_charge_fall": (data, "t8", "t9")}
-    measures += [f"meas tran {name} integ i(v{source}) from=$&{start} to=$&{end}"
-                 for name, (source, start, end) in charges.items()]
-    measures += [f"meas tran level_closed find v({out}) at=$&t6", f"meas tran level_open find v({out}) at=$&t8"]
-    return _sweep(lines, points, measures, PASSIVE_FIGURES, _passive_times, budget, stop="t9")
-
-
-def _passive_times(ramp, settle):
-    times = {"t1": 0.2}
-    for index in range(2, 10):
-        times[f"t{index}"] = times[f"t{index - 1}"] + ramp + settle
-    return times
-
-
-LEAKAGE_STATES = (
-    # (enable, data, output) and the time in ns at which each is reached
-    (1, 0, 0),
-    (0, 0, 0),
-    (0, 1, 0),
-    (1, 1, 1),
-    (0, 1, 1),
-    (0, 0, 1),
-)
-LEAKAGE_HOLD = 1e6
-
-
-def _seconds(nanoseconds):
-    return f"{nanoseconds * 1e-9:.12g}"
-
-
-def latch_leakage(deck, latch, budget):
-    """Power of all sources in each state, each held a millisecond so that subthreshold tails die out."""
-    enable, data, out = latch.enable.lower(), latch.data.lower(), latch.output.lower()
-    lines = deck.header("leakage", [])
-    edge_time = 0.05
-    enable_points, data_points = [(0, "vdd")], [(0, 0)]
-    for index, (enable_level, data_level, _) in enumerate(LEAKAGE_STATES):
-        start = index * LEAKAGE_HOLD + 1
-        # enable closes before D moves and opens after it, so each state is reached from the one before
-        enable_points += [(_seconds(start), enable_points[-1][1]),
-                          (_seconds(start + edge_time), "vdd" if enable_level else 0)]
-        data_points += [(_seconds(start + 2 * edge_time), data_points[-1][1]),
-                        (_seconds(start + 3 * edge_time), "vdd" if data_level else 0)]
-    lines.append(pwl(f"v{enable}", enable, enable_points))
-    lines.append(pwl(f"v{data}", data, data_points))
-    lines.append(f"cload {out} 0 {PASSIVE_LOAD}p")
+def sweep_leakage(bench, budget):
+    """Power of all sources in each state, each held a millisecond."""
+    kind = arcs.plan(bench.function).kind
+    rest, first_output, moves = arcs.LEAKAGE[kind]
+    lines = bench.header("leakage", rest)
+    waves = bench.role_waves(rest)
+    states = [(dict(rest), first_output)]
+    levels = dict(rest)
+    for index, (role, level, output) in enumerate(moves):
+        start = (index + 1) * LEAKAGE_HOLD
+        bench.move(waves, role, start + LEAKAGE_EDGE, LEAKAGE_EDGE, level)
+        levels[role] = level
+        states.append((dict(levels), output))
+    power = "-(v(vdd)*i(vvdd)" + "".join(f"+v({pin.lower()})*i(v{pin.lower()})" for pin in bench.inputs) + ")"
     control = _control_start(budget)
     control.append("option method=gear")
-    control += ["foreach point 0"]
-    control += ["  " + line for line in _count()]
-    control.append(f"  tran {_seconds(LEAKAGE_HOLD / 100)} {_seconds(len(LEAKAGE_STATES) * LEAKAGE_HOLD)}")
+    control += _count()
+    control += bench.alter(waves)
+    control.append(f"tran {_seconds(LEAKAGE_HOLD / 100)} {_seconds(len(states) * LEAKAGE_HOLD)}")
+    control.append(f"let power_vector = {power}")
     names = []
-    for index, _ in enumerate(LEAKAGE_STATES):
+    for index, (_, output) in enumerate(states):
+        if output is None:
+            continue
         end = (index + 1) * LEAKAGE_HOLD - 1000
-        power = f"-(v(vdd)*i(vvdd)+v({enable})*i(v{enable})+v({data})*i(v{data}))"
-        control.append(f"  let power_{index}_vector = {power}")
-        control.append(f"  meas tran power_{index} find power_{index}_vector at={_seconds(end)}")
-        control.append(f"  meas tran level_{index} find v({out}) at={_seconds(end)}")
-        names += [f"power_{index}", f"level_{index}"]
-    control.append('  echo "result $point ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
-    control += ["end", ".endc", ".end", ""]
-    return "\n".join(lines + control)
+        control.append(f"meas tran power_{index} find power_vector at={_seconds(end)}")
+        names.append(f"power_{index}")
+        for pin in bench.outputs:
+            control.append(f"meas tran level_{index}_{pin.lower()} find v({pin.lower()}) at={_seconds(end)}")
+            names.append(f"level_{index}_{pin.lower()}")
+    control.append('echo "result 0 ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
+    control.append("destroy all")
+    return "\n".join(lines + control + _control_end())
+
+
+def leakage_states(function):
+    """Each reported state: the levels of the roles and of each output."""
+    kind = arcs.plan(function).kind
+    rest, first_output, moves = arcs.LEAKAGE[kind]
+    states = []
+    levels = dict(rest)
+    sequence = [(None, None, first_output)] + list(moves)
+    for index, (role, level, output) in enumerate(sequence):
+        if role is not None:
+            levels[role] = level
+        if output is None:
+            continue
+        states.append((index, dict(levels), _expected_outputs(function, levels, output)))
+    return states
+
+
+def _expected_outputs(function, levels, output):
+    if isinstance(function, Combinational):
+        value = levels["input"]
+        return {pin: value if sense == function.input else 1 - value for pin, sense in function.outputs}
+    if isinstance(function, Constant):
+        return {pin: int(level) for pin, level in function.outputs}
+    return {_pins(function)[1][0]: output}
+
+
+# searches: a bracket around a guess, then bisection
+
+def _reference_guess(index, reference):
+    """The guess from the same table at the first corner, as a control-language expression and a spread in ns. This
+    corner is taken as an affine map of the first, through its first point and the latest one, once they lie far
+    enough apart; before that, the first point's ratio scales the first corner's change."""
+    if index == 0:
+        return _seconds(reference[0]), REFERENCE_SPREAD * abs(reference[0]) + RESOLUTION_FLOOR
+    here, last, first = reference[index], reference[index - 1], reference[0]
+    if index >= 2 and abs(last - first) >= REFERENCE_RATIO_FLOOR:
+        slope = f"($found_{index - 1} - $found_0) / {_seconds(last - first)}"
+    elif abs(first) >= REFERENCE_RATIO_FLOOR:
+        slope = f"$found_0 / {_seconds(first)}"
+    else:
+        slope = "1"
+    return f"$found_{index - 1} + {_seconds(here - last)} * {slope}", 0.0
+
+
+def _guess_terms(step, index, points):
+    """The guess of point index as (point, weight) terms over earlier points and a constant in ns: a neighbour plus
+    the change seen one row earlier, a straight line through the two points before it, or a neighbour plus the
+    plan's prior slope where no change has been seen yet."""
+    if index == 0:
+        return [], FIRST_GUESS[step.measure], FIRST_SPREAD
+    row_slope, column_slope = PRIOR_SLOPE[step.measure]
+    damping = EXTRAPOLATION[step.measure]
+    if not step.columns:
+        return _line(points, index, 0, row_slope, damping)
+    rows = step.rows
+    row, column = points[index]
+    previous_row, previous_column = points[index - 1]
+    position = {point: number for number, point in enumerate(points[:index])}
+    if previous_row == row:
+        earlier = rows.index(row) - 1
+        if earlier >= 0:
+            above = position[(rows[earlier], column)]
+            above_previous = position[(rows[earlier], previous_column)]
+            return [(index - 1, 1.0), (above, 1.0), (above_previous, -1.0)], 0.0, 0.0
+        return _line(points, index, 1, column_slope, damping)
+    earlier = rows.index(row) - 2
+    if earlier >= 0:
+        up_one = position[(previous_row, column)]
+        up_two = position[(rows[earlier], column)]
+        scale = damping * (row - previous_row) / (previous_row - rows[earlier])
+        return [(up_one, 1.0 + scale), (up_two, -scale)], 0.0, 0.0
+    return [(index - 1, 1.0)], row_slope * (row - previous_row), PRIOR_SPREAD * abs(row - previous_row)
+
+
+def _line(points, index, axis, slope, damping):
+    here, last = points[index][axis], points[index - 1][axis]
+    if index < 2 or last == points[index - 2][axis]:
+        return [(index - 1, 1.0)], slope * (here - last), PRIOR_SPREAD * abs(here - last)
+    before = points[index - 2][axis]
+    scale = damping * (here - last) / (last - before)
+    return [(index - 1, 1.0 + scale), (index - 2, -scale)], 0.0, 0.0
+
+
+def search(step_plan, points, budget, trial_lines, judge, two_sided, lower, upper, reference=None):
+    """Each point's least passing trial, from a guess: trials step out from it, doubling, until the outcome changes,
+    and then bisect until the passing and failing trials are within the resolution.
+
+    trial_lines(index) gives the lines that set up and run one trial with the value in the vector s.
+    judge gives the expressions of a trial that passes (upper side) and, for two-sided searches, of one that
+    keeps the old state (lower side)."""
+    upper_test, lower_test = judge
+    control = _control_start(budget)
+    for index, point in enumerate(points):
+        if reference:
+            guess, spread = _reference_guess(index, reference)
+        else:
+            terms, constant, spread = _guess_terms(step_plan, index, points)
+            guess = " + ".join([f"{weight:.6g} * $found_{term}" for term, weight in terms] + [_seconds(constant)])
+        control += [
+            f"* point {index}: {point}",
+            f"let guess = {guess}",
+            f"let guess = max(min(guess, {_seconds(upper)}), {_seconds(lower)})",
+            f"let res = max({_seconds(RESOLUTION_FLOOR)}, {RESOLUTION_RELATIVE} * abs(guess))",
+            "let first = guess + res / 2",
+            'set trial = "$&first"',
+            f"let step = max(res, {_seconds(spread)})",
+            'set step = "$&step"',
+            'set lowstep = "$&res"',
+            "set up = 1",
+            "set notup = -1",
+            "set low = -1",
+            "set notlow = 1",
+            "set searching = 1",
+            "while $searching gt 0",
+        ]
+        body = _count()
+        body += ["let s = $trial"]
+        body += trial_lines(index)
+        body += [
+            f"let isup = {upper_test}",
+            f"let islow = {lower_test}" if two_sided else "let islow = 1 - isup",
+            'echo "trial point ' + str(index) + ' sep $trial upper $&isup lower $&islow"',
+            "if isup",
+            "  let value = min($up, $trial)",
+            '  set up = "$&value"',
+            "else",
+            "  let value = max($notup, $trial)",
+            '  set notup = "$&value"',
+            "end",
+            "if islow",
+            "  let value = max($low, $trial)",
+            '  set low = "$&value"',
+            "else",
+            "  let value = min($notlow, $trial)",
+            '  set notlow = "$&value"',
+            "end",
+            "destroy all",
+            "set next = 0",
+
+            # no passing trial yet: step up
+            "if $up ge 0.5",
+            f"  if $notup ge {_seconds(upper)}",
+            f'    echo "search left its range at point {index}: $notup"',
+            "    quit",
+            "  end",
+            f"  let value = min($notup + $step, {_seconds(upper)})",
+            '  set trial = "$&value"',
+            "  let value = 2 * $step",
+            '  set step = "$&value"',
+            "  set next = 1",
+            "end",
+
+            # no failing trial yet: step down
+            "if $next eq 0",
+            "  if $notup le -0.5",
+            f"    if $up le {_seconds(lower)}",
+            f'      echo "search left its range at point {index}: $up"',
+            "      quit",
+            "    end",
+            f"    let value = max($up - $step, {_seconds(lower)})",
+            '    set trial = "$&value"',
+            "    let value = 2 * $step",
+            '    set step = "$&value"',
+            "    set next = 1",
+            "  end",
+            "end",
+
+            # both known: bisect to the resolution
+            "if $next eq 0",
+            f"  let res = max({_seconds(RESOLUTION_FLOOR)}, {RESOLUTION_RELATIVE} * abs($up))",
+            "  let gap = $up - $notup",
+            "  if gap gt res",
+            "    let value = ($up + $notup) / 2",
+            '    set trial = "$&value"',
+            "    set next = 1",
+            "  end",
+            "end",
+        ]
+        if two_sided:
+            # An outcome on neither rail leaves the old-data side apart from the passing side: it steps down from the
+            # least trial that did not keep the old data, and then bisects.
+            body += [
+                "if $next eq 0",
+                "  if $low le -0.5",
+                f"    if $notlow le {_seconds(lower)}",
+                f'      echo "search left its range at point {index}: $notlow"',
+                "      quit",
+                "    end",
+                f"    let value = max($notlow - $lowstep, {_seconds(lower)})",
+                '    set trial = "$&value"',
+                "    let value = 2 * $lowstep",
+                '    set lowstep = "$&value"',
+                "    set next = 1",
+                "  end",
+                "end",
+                "if $next eq 0",
+                f"  let res = max({_seconds(RESOLUTION_FLOOR)}, {RESOLUTION_RELATIVE} * abs($low))",
+                "  let gap = $notlow - $low",
+                "  if gap gt res",
+                "    let value = ($low + $notlow) / 2",
+                '    set trial = "$&value"',
+                "    set next = 1",
+                "  end",
+                "end",
+            ]
+        body += ["if $next eq 0", "  set searching = 0", "end"]
+        control += ["  " + line for line in body]
+        control += [
+            "end",
+            f'echo "result {index} upper=$up lower=$low notup=$notup"',
+
+            # The next guesses start from the middle of the final bracket.
+            "let value = ($up + $notup) / 2",
+            f'set found_{index} = "$&value"',
+        ]
+    return control
+
+
+def _judge(bench, after):
+    vdd = bench.vdd
+    high, low = f"level gt {0.9 * vdd:g}", f"level lt {0.1 * vdd:g}"
+    upper_test = high if after else low
+    lower_test = low if after else high
+    return upper_test, lower_test
+
+
+def _trial_tail(out):
+    return [
+        "let probe = stop - 1e-12",
+        f"tran {_seconds(SEARCH_STEP)} $&stop",
+        f"meas tran level find v({out}) at=$&probe",
+    ]
+
+
+def _pwl(pin, points):
+    """An alter of pin's source to points of (time, level): numbers in ns and V, or control-language expressions in
+    seconds and V, each of which gets a vector of its own."""
+    lines, words = [], []
+    for number, (time_value, level) in enumerate(points):
+        for kind, value in (("t", time_value), ("v", level)):
+            if isinstance(value, str):
+                name = f"{pin.lower()}_{kind}{number}"
+                lines.append(f"let {name} = {value}")
+                words.append(f"$&{name}")
+            elif kind == "t":
+                words.append(_seconds(value))
+            else:
+                words.append(f"{value:.6g}")
+    return lines + [f"alter @v{pin.lower()}[pwl] = [ {' '.join(words)} ]"]
+
+
+def search_constraint(bench, step_plan, points, budget, reference=None):
+    """Setup and hold of a data edge to the capturing clock edge.
+
+    A latch is transparent before it closes, so its output already shows the old data, and one search on the time
+    from the data edge to the closing edge gives both: the least at which the new data is stored is the setup (upper
+    side), and the greatest at which the old data stays is the hold (lower side).
+
+    A flop's hold must write the old data over an output that starts at the new level, while its setup writes the new
+    data over the old, and between the two its slave keeps whatever it held. So a flop has a search for each: setup
+    from an output at the old level, and hold, the time from the clock edge to the data edge, from an output that
+    took the new level on a first clock edge."""
+    function = bench.function
+    latch = isinstance(function, Latch)
+    measure = step_plan.measure
+    rising = step_plan.edge == "rise"
+    before, after = (0, 1) if rising else (1, 0)
+    start_level = after if measure == "hold" else before
+    rest = {"clock": 1 if latch else 0, "data": start_level}
+    names = {"constraint": "setup and hold", "setup": "setup", "hold": "hold"}
+    lines = bench.header(f"{names[measure]} of {'rising' if rising else 'falling'} data", rest)
+    out = bench.outputs[0].lower()
+    vdd = bench.vdd
+    fast = SLEWS[0] * RAMP * 1e-9
+
+    # The data edge's 50 % crossing, from the clock edge's tc and the trial s.
+    change = "tc + s" if measure == "hold" else "tc - s"
+
+    def trial_lines(index):
+        data_slew, clock_slew = points[index]
+        dramp, cramp = data_slew * RAMP * 1e-9, clock_slew * RAMP * 1e-9
+        start = START * 1e-9
+        result = [f"let dramp = {dramp:.6g}", f"let cramp = {cramp:.6g}"]
+        data_levels = [(0.0, vdd * start_level)]
+        if latch:
+            # Enable closes at tc.
+            result.append(f"let tc = {start:.6g} + max(cramp / 2, s + dramp / 2)")
+            clock_levels = [("tc - cramp / 2", vdd), ("tc + cramp / 2", 0.0)]
+        else:
+            # A flop first takes the starting data on a rising edge at t1 and opens its master at t2. For a hold,
+            # the data returns to the old level at tr, while the master is closed.
+            result += [f"let t1 = {start:.6g} + cramp / 2", "let t2 = t1 + cramp + 0.5e-9",
+                       f"let tr = t1 + cramp / 2 + 0.2e-9 + {fast:.6g}"]
+            if measure == "hold":
+                result.append("let tc = max(t2 + cramp + 0.5e-9, tr + 0.3e-9 - s + dramp / 2)")
+                data_levels += [(f"tr - {fast:.6g}", vdd * after), ("tr", vdd * before)]
+            else:
+                result.append("let tc = max(t2 + cramp + 0.5e-9, tr + 0.3e-9 + s + dramp / 2)")
+            clock_levels = [("t1 - cramp / 2", 0.0), ("t1 + cramp / 2", vdd), ("t2 - cramp / 2", vdd),
+                            ("t2 + cramp / 2", 0.0), ("tc - cramp / 2", 0.0), ("tc + cramp / 2", vdd)]
+        result.append(f"let stop = max(tc + cramp / 2, {change} + dramp / 2) + {_seconds(SEARCH_SETTLE)}")
+        for pin in bench.roles["clock"]:
+            result += _pwl(pin, [(0.0, clock_levels[0][1])] + clock_levels)
+        for pin in bench.inverted:
+            clock_points = [(time, vdd - level) for time, level in clock_levels]
+            result += _pwl(pin, [(0.0, clock_points[0][1])] + clock_points)
+        data_levels += [(f"{change} - dramp / 2", vdd * before), (f"{change} + dramp / 2", vdd * after)]
+        for pin in bench.roles["data"]:
+            result += _pwl(pin, data_levels)
+        return result + _trial_tail(out)
+
+    two_sided = measure == "constraint"
+    judge = _judge(bench, before if measure == "hold" else after)
+    control = search(step_plan, points, budget, trial_lines, judge, two_sided, -SEARCH_LIMIT, SEARCH_LIMIT,
+                     reference)
+    return "\n".join(lines + control + _control_end())
+
+
+def search_pulse(bench, step_plan, points, budget, reference=None):
+    """The least clock pulse, 50 % to 50 %, that still writes new data: high pulses for latches and the slave of a flop,
+    low pulses for a flop's master."""
+    function = bench.function
+    writes = 1 if step_plan.edge == "rise" else 0
+    high = step_plan.measure == "pulse_high"
+    latch = isinstance(function, Latch)
+    rest = {"clock": 1 if latch else 0, "data": 1 - writes}
+    lines = bench.header(f"least {'high' if high else 'low'} pulse writing {writes}", rest)
+    out = bench.outputs[0].lower()
+    vdd = bench.vdd
+    fast = SLEWS[0] * RAMP
+
+    def trial_lines(index):
+        (clock_slew,) = points[index]
+        cramp = clock_slew * RAMP
+        clock = Waveform(vdd * rest["clock"])
+        first = START + cramp / 2
+        if latch:
+            # Enable closes, D changes, then a high pulse writes it.
+            clock.edge(first, cramp, 0.0)
+            change = first + cramp / 2 + 0.3 + fast / 2
+            pulse = change + fast / 2 + 0.3 + cramp / 2
+        elif high:
+            # The flop takes the old state, its master takes the new D while the clock is low, and a high pulse
+            # passes it to the slave.
+            clock.edge(first, cramp, vdd)
+            opening = first + cramp + 0.5
+            clock.edge(opening, cramp, 0.0)
+            change = opening + cramp / 2 + 0.2 + fast / 2
+            pulse = change + fast / 2 + 0.5 + cramp / 2
+        else:
+            # The flop takes the old state, D changes while its master is closed, and a low pulse lets the master
+            # take it before the clock rises again.
+            clock.edge(first, cramp, vdd)
+            change = first + cramp / 2 + 0.3 + fast / 2
+            pulse = change + fast / 2 + 0.3 + cramp / 2
+        base = clock.last_level()
+        far = vdd - base
+        tp = pulse * 1e-9
+
+        # A pulse shorter than its ramps never reaches the far rail: it turns back at the share s/cramp of the swing.
+        # The femtoseconds keep the corners in order when s is 0 or equals the ramp.
+        result = [f"let cramp = {cramp * 1e-9:.6g}", "let top = min(s, cramp)",
+                  f"let stop = {tp:.6g} + s + cramp / 2 + {_seconds(SEARCH_SETTLE)}"]
+        turn = f"{base:.6g} + ({far - base:.6g}) * top / cramp"
+        shape = clock.points + [
+            (pulse - cramp / 2, base),
+            (f"{tp:.6g} - cramp / 2 + top + 1e-15", turn),
+            (f"{tp:.6g} + cramp / 2 + max(s - cramp, 0) + 2e-15", turn),
+            (f"{tp:.6g} + s + cramp / 2 + 3e-15", base),
+        ]
+        for pin in bench.roles["clock"]:
+            result += _pwl(pin, shape)
+        for pin in bench.inverted:
+            result += _pwl(pin, [(time_value, f"{vdd:.6g} - ({level})" if isinstance(level, str) else vdd - level)
+                                 for time_value, level in shape])
+        data = Waveform(vdd * (1 - writes))
+        data.edge(change, fast, vdd * writes)
+        for pin in bench.roles["data"]:
+            result.append(f"alter @v{pin.lower()}[pwl] = [ {data.literal()} ]")
+        return result + _trial_tail(out)
+
+    control = search(step_plan, points, budget, trial_lines, _judge(bench, writes), False, 0.0, SEARCH_LIMIT,
+                     reference)
+    return "\n".join(lines + control + _control_end())
 
 
 # running
@@ -567,6 +849,7 @@ def spiceinit(kit):
 
 RESULT = re.compile(r"^result (\d+) (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
+TRIAL = re.compile(r"^trial point (\d+) sep (\S+) upper (\S+) lower (\S+)$")
 
 
 def parse_log(job, log):
@@ -586,7 +869,16 @@ def parse_log(job, log):
     if transients > job.budget:
         raise CharacteriseError(f"{job.label}: ran {transients} transients against a budget of {job.budget}, see {log}")
     results = {}
+    trials = []
     for line in text.splitlines():
+        trial = TRIAL.match(line)
+        if trial:
+            try:
+                trials.append((int(trial.group(1)), float(trial.group(2)), float(trial.group(3)) > 0.5,
+                               float(trial.group(4)) > 0.5))
+            except ValueError:
+                raise CharacteriseError(f"{job.label}: unreadable trial '{line.strip()}', see {log}") from None
+            continue
         match = RESULT.match(line)
         if not match:
             continue
@@ -603,6 +895,7 @@ def parse_log(job, log):
         results[index] = figures
     if len(results) != len(job.points):
         raise CharacteriseError(f"{job.label}: {len(results)} of {len(job.points)} points came back, see {log}")
+    job.trials = trials
     return results, transients
 
 
@@ -614,12 +907,17 @@ def run_job(job, folder, kit, ngspice="ngspice"):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as output:
         try:
-            done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  env=environment)
+            process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
         except OSError as error:
             raise CharacteriseError(f"{job.label}: ngspice cannot start: {error.strerror}") from None
-    if done.returncode != 0:
-        raise CharacteriseError(f"{job.label}: ngspice failed with exit {done.returncode}, see {log}")
+
+        # wait4 gives this child's own CPU time, while other jobs run beside it.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    job.cpu_seconds = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise CharacteriseError(f"{job.label}: ngspice failed with exit {process.returncode}, see {log}")
     job.results, job.transients = parse_log(job, log)
     return job
 
@@ -639,64 +937,56 @@ def run_jobs(jobs, out, kit, workers, ngspice="ngspice"):
     return jobs
 
 
-# plans and tables
-
-@dataclass
-class Table:
-    index_1: tuple
-    index_2: tuple
-    values: list
-
-    def check_rising(self, label):
-        """Refuse a delay or slew that falls as the load grows."""
-        for row, values in zip(self.index_1, self.values):
-            for smaller, larger in zip(values, values[1:]):
-                if larger < smaller:
-                    raise CharacteriseError(f"{label}: at input slew {row} ns the value falls from {smaller:.6g} "
-                                            f"to {larger:.6g} as the load grows")
+def default_workers():
+    return len(os.sched_getaffinity(0))
 
 
-@dataclass
-class LatchTiming:
-    cell: str
-    corner: Corner
-    latch: Latch
-    area: float
-    arcs: dict
-    constraints: dict
-    pulse: list
-    capacitance: dict
-    passive: dict
-    leakage: list
-    transients: int
+# plans to jobs
+
+BUILDERS = {
+    "delay": sweep_delay,
+    "transparent": sweep_delay,
+    "clock": sweep_delay,
+    "constraint": search_constraint,
+    "setup": search_constraint,
+    "hold": search_constraint,
+    "pulse_high": search_pulse,
+    "pulse_low": search_pulse,
+}
 
 
-def plan_latch(cell, latch, devices, corner, netlist, ports, kit):
-    deck = Deck(cell, ports, corner, netlist, kit)
+def plan_jobs(cell, function, devices, corner, netlist, ports, kit, reference=None):
+    """The jobs of a cell at one corner. reference maps a search's name to its results at the first corner, in ns."""
+    bench = Bench(cell, function, ports, corner, netlist, kit)
     budget = BUDGETS[size_class(devices)]
-    grid = [(slew, load) for slew in SLEWS for load in LOADS]
-    order = _snake(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
-    constraint_points = [(CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]) for row, column in order]
-    pulse_points = [(slew,) for slew in CONSTRAINT_SLEWS]
-    passive_points = [(slew, PASSIVE_LOAD) for slew in SLEWS]
+    jobs = []
+    for step in arcs.plan(function).steps:
+        points = step.points
+        count = len(points) * budget[step.kind]
+        if step.measure == "passive":
+            body = sweep_passive(bench, points, count)
+        elif step.measure == "leakage":
+            body = sweep_leakage(bench, count)
+        elif step.kind == "search":
+            body = BUILDERS[step.measure](bench, step, points, count, (reference or {}).get(step.name))
+        else:
+            body = BUILDERS[step.measure](bench, step, points, count)
+        jobs.append(Job(step.name, cell, corner, step.kind, points, body, count, step.measure))
+    return jobs
 
-    def job(name, kind, points, build, **options):
-        count = len(points) * budget[kind]
-        return Job(name, cell, corner, kind, points, build(deck, latch, points, count, **options), count)
 
-    return [
-        job("data", "sweep", grid, latch_sweep_data),
-        job("enable", "sweep", grid, latch_sweep_enable),
-        job("setup_rise", "search", constraint_points, latch_setup, rising=True),
-        job("setup_fall", "search", constraint_points, latch_setup, rising=False),
-        job("hold_rise", "search", constraint_points, latch_hold, rising=True),
-        job("hold_fall", "search", constraint_points, latch_hold, rising=False),
-        job("pulse_rise", "search", pulse_points, latch_pulse, rising=True),
-        job("pulse_fall", "search", pulse_points, latch_pulse, rising=False),
-        job("passive", "sweep", passive_points, latch_passive),
-        Job("leakage", cell, corner, "sweep", [()], latch_leakage(deck, latch, 1), 1),
-    ]
+def search_results(jobs):
+    """The middle of each search's final bracket in ns, in point order, to guide the same search at the next
+    corners."""
+    return {job.name: [_middle(job, index) for index in range(len(job.points))] for job in jobs if job.kind == "search"}
 
+
+def _middle(job, index):
+    figures = job.results[index]
+    return (figures["upper"] + figures["notup"]) / 2 * 1e9
+
+
+# jobs to the timing model
 
 def _settled(label, level, expected, vdd):
     if abs(level - expected) > 0.1 * vdd:
@@ -709,72 +999,169 @@ def edge_energy(vdd, charge, window_ns, leakage_watts, load_pf=0.0):
     return (-vdd * charge - leakage_watts * window_ns * 1e-9) * 1e12 - load_pf * vdd * vdd
 
 
-def assemble_latch(cell, latch, corner, area, jobs):
+def _when(names_levels):
+    return "&".join(name if level else f"!{name}" for name, level in names_levels)
+
+
+def assemble(cell, function, corner, area, jobs):
     by_name = {job.name: job for job in jobs}
+    plan = arcs.plan(function)
     vdd = corner.vdd
+    inputs, outputs = _pins(function)
+    roles = arcs.roles(function)
+
+    # leakage
     leakage_job = by_name["leakage"]
+    figures = leakage_job.results[0]
     leakage = []
-    for index, (enable, data, output) in enumerate(LEAKAGE_STATES):
-        figures = leakage_job.results[0]
-        _settled(f"{leakage_job.label} state {index}", figures[f"level_{index}"], vdd * output, vdd)
-        leakage.append(((enable, data, output), figures[f"power_{index}"] * 1e12))
+    for index, levels, expected in leakage_states(function):
+        for pin, level in expected.items():
+            _settled(f"{leakage_job.label} state {index}", figures[f"level_{index}_{pin.lower()}"], vdd * level, vdd)
+        named = [(pin, levels[role]) for role, pins in roles.items() for pin in pins if role in levels]
+        if plan.kind in ("latch", "flop", "slice"):
+            named += list(expected.items())
+        leakage.append((_when(named), figures[f"power_{index}"] * 1e12))
     leak_watts = sum(power for _, power in leakage) / len(leakage) * 1e-12
 
     def energy(charge, window_ns, load_pf=0.0):
         return edge_energy(vdd, charge, window_ns, leak_watts, load_pf)
 
-    arcs = {}
-    for name in ("data", "enable"):
-        job = by_name[name]
-        tables = {key: [[0.0] * len(LOADS) for _ in SLEWS] for key in
+    # delay arcs
+    timing_arcs = []
+    input_charges = {}
+    for step in plan.steps:
+        if step.measure not in ("delay", "transparent", "clock"):
+            continue
+        job = by_name[step.name]
+        tables = {key: [[0.0] * len(step.columns) for _ in step.rows] for key in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         for index, (slew, load) in enumerate(job.points):
             figures = job.results[index]
-            row, column = SLEWS.index(slew), LOADS.index(load)
+            row, column = step.rows.index(slew), step.columns.index(load)
             _settled(f"{job.label} point {index}", figures["level_high"], vdd, vdd)
             _settled(f"{job.label} point {index}", figures["level_low"], 0.0, vdd)
-            ramp, settle = slew * RAMP, _settle(load)
-            window = ramp + settle
+            window = slew * RAMP + _settle(load)
             tables["cell_rise"][row][column] = figures["delay_rise"] * 1e9
             tables["cell_fall"][row][column] = figures["delay_fall"] * 1e9
             tables["rise_transition"][row][column] = figures["slew_rise"] * 1e9
             tables["fall_transition"][row][column] = figures["slew_fall"] * 1e9
             tables["rise_power"][row][column] = energy(figures["charge_rise"], window, load)
             tables["fall_power"][row][column] = energy(figures["charge_fall"], window)
-        arcs[name] = {key: Table(SLEWS, LOADS, values) for key, values in tables.items()}
+            input_charges.setdefault(step.measure, []).append((figures["input_rise"], figures["input_fall"]))
+        tables = {key: Table(step.rows, step.columns, values) for key, values in tables.items()}
         for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            arcs[name][key].check_rising(f"{job.label} {key}")
+            try:
+                tables[key].check_rising(f"{job.label} {key}")
+            except TimingError as error:
+                raise CharacteriseError(str(error)) from None
+        if step.measure == "delay":
+            related, kind, sense = function.input, "combinational", function.sense(step.output)
+        elif step.measure == "transparent":
+            related, kind, sense = function.data, "combinational", "positive_unate"
+        else:
+            related = function.enable if isinstance(function, Latch) else function.clock
+            kind, sense = "rising_edge", "non_unate"
+        timing_arcs.append(Arc(step.output, related, kind, sense, tables))
 
-    constraints = {}
-    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
-        job = by_name[name]
-        values = [[0.0] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
-        for index, (data_slew, clock_slew) in enumerate(job.points):
-            values[CONSTRAINT_SLEWS.index(data_slew)][CONSTRAINT_SLEWS.index(clock_slew)] = job.results[index]["sep"] * 1e9
-        constraints[name] = Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, values)
-    pulse = [max(by_name[name].results[index]["sep"] for name in ("pulse_rise", "pulse_fall")) * 1e9
-             for index in range(len(CONSTRAINT_SLEWS))]
+    timing = CellTiming(cell, corner, function, area, [], timing_arcs, leakage=leakage)
+    timing.transients = sum(job.transients for job in jobs)
+    timing.cpu_seconds = sum(job.cpu_seconds for job in jobs)
 
-    passive_job = by_name["passive"]
-    passive = {"enable": ([], []), "data": ([], [])}
-    charges = {"enable": ([], []), "data": ([], [])}
-    for index, (slew, _) in enumerate(passive_job.points):
-        figures = passive_job.results[index]
-        _settled(f"{passive_job.label} point {index}", figures["level_closed"], 0.0, vdd)
-        _settled(f"{passive_job.label} point {index}", figures["level_open"], vdd, vdd)
-        window = slew * RAMP + _settle(PASSIVE_LOAD)
-        passive["enable"][0].append(energy(figures["enable_rise"], window))
-        passive["enable"][1].append(energy(figures["enable_fall"], window))
-        passive["data"][0].append(energy(figures["data_rise"], window))
-        passive["data"][1].append(energy(figures["data_fall"], window))
-        charges["enable"][0].append(-figures["enable_charge_rise"])
-        charges["enable"][1].append(figures["enable_charge_fall"])
-        charges["data"][0].append(max(-figures["data_charge_rise"], -figures["open_charge_rise"]))
-        charges["data"][1].append(max(figures["data_charge_fall"], figures["open_charge_fall"]))
-    capacitance = {pin: tuple(max(values) / vdd * 1e12 for values in charges[pin]) for pin in charges}
+    # pins
+    if isinstance(function, Combinational):
+        rise = max(-charge for charge, _ in input_charges["delay"]) / vdd * 1e12
+        fall = max(charge for _, charge in input_charges["delay"]) / vdd * 1e12
+        timing.pins.append(Pin(function.input, "input", capacitance=(rise, fall),
+                               max_transition=SLEWS[-1]))
+        for output, expression in function.outputs:
+            timing.pins.append(Pin(output, "output", function=expression, max_capacitance=LOADS[-1]))
+        return timing
+    if isinstance(function, Constant):
+        for output, level in function.outputs:
+            timing.pins.append(Pin(output, "output", function=str(int(level))))
+        return timing
 
-    transients = sum(job.transients for job in jobs)
-    return LatchTiming(cell, corner, latch, area, arcs, constraints, pulse, capacitance, passive, leakage, transients)
+    _sequential_pins(timing, function, plan, by_name, vdd, energy)
+    return timing
+
+
+def _sequential_pins(timing, function, plan, by_name, vdd, energy):
+    latch = isinstance(function, Latch)
+    clock = function.enable if latch else function.clock
+    data_pins = (function.data,) if not isinstance(function, Slice) else tuple(function.data)
+    outputs = _pins(function)[1]
+
+    # passive edges and capacitance
+    job = by_name["passive"]
+    figures_by_slew = [job.results[index] for index in range(len(job.points))]
+    slews = tuple(slew for (slew,) in job.points)
+    for index, figures in enumerate(figures_by_slew):
+        for name, value in figures.items():
+            if name.startswith("level_"):
+                _settled(f"{job.label} point {index} {name[6:]}", value, 0.0, vdd)
+    window = [slew * RAMP + _settle(PASSIVE_LOAD) for slew in slews]
+
+    def passive(rise, fall):
+        return (Table(slews, (), [[energy(figures[rise], window[index]) for index, figures in
+                                   enumerate(figures_by_slew)]]),
+                Table(slews, (), [[energy(figures[fall], window[index]) for index, figures in
+                                   enumerate(figures_by_slew)]]))
+
+    def capacitance(*pairs):
+        rise = max(-figures[f"charge_{name}"] for figures in figures_by_slew for name, _ in pairs)
+        fall = max(figures[f"charge_{name}"] for figures in figures_by_slew for _, name in pairs)
+        return rise / vdd * 1e12, fall / vdd * 1e12
+
+    output = outputs[0]
+    clock_when = _when([(data_pins[0], 0), (output, 0)])
+    data_when = f"!{clock}" if latch else clock
+    clock_rise, clock_fall = passive("clock_rise", "clock_fall")
+    data_rise, data_fall = passive("data_rise", "data_fall")
+    data_capacitance = capacitance(("data_rise", "data_fall"), ("open_rise", "open_fall"))
+    for pin in data_pins:
+        timing.pins.append(Pin(pin, "input", capacitance=data_capacitance, max_transition=plan.data_max_transition,
+                               passive=Passive(data_when, data_rise, data_fall)))
+    timing.pins.append(Pin(clock, "input", capacitance=capacitance(("clock_rise", "clock_fall")), clock=True,
+                           max_transition=plan.clock_max_transition,
+                           passive=Passive(clock_when, clock_rise, clock_fall)))
+    if isinstance(function, Slice):
+        timing.pins.append(Pin(function.clock_bar, "input", capacitance=capacitance(("clock_rise", "clock_fall")),
+                               clock=True, max_transition=plan.clock_max_transition))
+    if isinstance(function, Flop) and function.clear:
+        timing.pins.append(Pin(function.clear, "input", capacitance=capacitance(("clear_rise", "clear_fall")),
+                               max_transition=plan.data_max_transition))
+    for pin in outputs:
+        timing.pins.append(Pin(pin, "output", function="IQ", max_capacitance=LOADS[-1]))
+
+    # setup and hold: one search each way for a latch, one each for a flop
+    edge_name = "falling" if latch else "rising"
+    tables = {}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            name = f"constraint_{edge}" if latch else f"{kind}_{edge}"
+            job = by_name[name]
+            step = plan.step(name)
+            values = [[0.0] * len(step.columns) for _ in step.rows]
+            for index, (data_slew, clock_slew) in enumerate(job.points):
+                figures = job.results[index]
+                value = -figures["lower"] if latch and kind == "hold" else figures["upper"]
+                values[step.rows.index(data_slew)][step.columns.index(clock_slew)] = value * 1e9
+            tables[kind, edge] = Table(step.rows, step.columns, values)
+    for pin in data_pins:
+        for kind in ("setup", "hold"):
+            timing.constraints.append(Constraint(pin, clock, f"{kind}_{edge_name}", tables[kind, "rise"],
+                                                 tables[kind, "fall"]))
+
+    # pulses: the longer of writing a 1 and writing a 0
+    pulse = Pulse(clock)
+    for measure, attribute in (("pulse_high", "high"), ("pulse_low", "low")):
+        names = [f"{measure}_rise", f"{measure}_fall"]
+        if names[0] not in by_name:
+            continue
+        rows = plan.step(names[0]).rows
+        values = [max(by_name[name].results[index]["upper"] for name in names) * 1e9 for index in range(len(rows))]
+        setattr(pulse, attribute, Table(rows, (), [values]))
+    timing.pulses.append(pulse)
 
 
 # command line
@@ -795,82 +1182,157 @@ def _area(lef, cell):
         text = Path(lef).read_text()
     except OSError:
         raise CharacteriseError(f"{lef} is missing; build the layouts first") from None
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not match:
+    match = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    body = match.group(1) if match else text
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+    if not size:
         raise CharacteriseError(f"{lef} gives no SIZE for {cell}")
-    return float(match.group(1)) * float(match.group(2))
+    return float(size.group(1)) * float(size.group(2))
 
 
-def characterised_cells(root):
-    names = []
-    for folder in sorted((Path(root) / "cells").iterdir()):
-        if (folder / "circuit.py").is_file():
-            try:
-                function = load(folder).function
-            except CircuitError as error:
-                raise CharacteriseError(str(error)) from None
-            if function is not None:
-                names.append(folder.name)
-    if not names:
-        raise CharacteriseError("no cell under cells/ has a function to characterise")
-    return names
+def _devices(netlist, cell):
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", text, re.M | re.I | re.S)
+    return sum(1 for line in match.group(1).splitlines() if line[:1].lower() in ("x", "m"))
 
 
-def characterise(root, names, limits, out, views, kit, workers, ngspice="ngspice"):
-    from uttile.liberty import library_name, write_library
-    from uttile.verilog import write_latch
+@dataclass
+class Target:
+    """A cell to characterise: its function, the netlist that signoff simulates, and where its area comes from."""
 
+    cell: str
+    function: object
+    netlist: Path
+    lef: Path
+    devices: int = 0
+    ports: list = None
+    area: float = 0.0
+
+    def prepare(self):
+        self.ports = _ports(self.netlist, self.cell)
+        self.devices = _devices(self.netlist, self.cell)
+        self.area = _area(self.lef, self.cell)
+
+
+def own_targets(root, names=None):
     root = Path(root)
-    plans = []
+    if not names:
+        names = []
+        for folder in sorted((root / "cells").iterdir()):
+            if (folder / "circuit.py").is_file():
+                names.append(folder.name)
+    targets = []
     for name in names:
         try:
             circuit = load(root / "cells" / name)
         except CircuitError as error:
             raise CharacteriseError(str(error)) from None
-        if not isinstance(circuit.function, Latch):
-            raise CharacteriseError(f"{name} has no function that the characteriser knows")
-        netlist = (root / "build" / "extracted" / f"{name}.spice").resolve()
-        ports = _ports(netlist, name)
-        area = _area(root / "build" / "lef" / f"{name}.lef", name)
-        plans.append((name, circuit, netlist, ports, area))
+        if circuit.function is None:
+            raise CharacteriseError(f"{name} has no function to characterise")
+        targets.append(Target(name, circuit.function, (root / "build" / "extracted" / f"{name}.spice").resolve(),
+                              root / "build" / "lef" / f"{name}.lef"))
+    if not targets:
+        raise CharacteriseError("no cell under cells/ has a function to characterise")
+    return targets
 
+
+# The kit's cells of the reference configuration, on the kit's own netlist, which signoff simulates for kind models.
+KIT_CELLS = {
+    "sg13g2_buf_1": Combinational("A", (("X", "A"),)),
+    "sg13g2_dlhq_1": Latch("D", "GATE", "Q"),
+    "sg13g2_dfrbpq_1": Flop("D", "CLK", "Q", clear="RESET_B"),
+}
+
+
+def kit_targets(kit, names=None):
+    library = Path(kit) / "libs.ref" / "sg13g2_stdcell"
+    targets = []
+    for name in names or KIT_CELLS:
+        if name not in KIT_CELLS:
+            raise CharacteriseError(f"{name} is not a kit cell of the reference configuration")
+        targets.append(Target(name, KIT_CELLS[name], library / "spice" / "sg13g2_stdcell.spice",
+                              library / "lef" / "sg13g2_stdcell.lef"))
+    return targets
+
+
+COST_COLUMNS = ("cell", "corner", "job", "measure", "devices", "points", "transients", "cpu_s")
+
+
+def report_cost(jobs, devices, out):
+    """Transients and CPU seconds of each cell at each corner and in all, printed, and each job's kept in out."""
+    lines = ["\t".join(COST_COLUMNS)]
+    totals = {}
+    for job in jobs:
+        key = (job.cell, job.corner.name)
+        transients, cpu = totals.get(key, (0, 0.0))
+        totals[key] = (transients + job.transients, cpu + job.cpu_seconds)
+        lines.append("\t".join(str(value) for value in (job.cell, job.corner.name, job.name, job.measure,
+                                                       devices[job.cell], len(job.points), job.transients,
+                                                       f"{job.cpu_seconds:.3f}")))
+    for (cell, corner), (transients, cpu) in totals.items():
+        print(f"cost {cell} at {corner}: {transients} transients, {cpu:.1f} CPU s")
+    transients = sum(value[0] for value in totals.values())
+    cpu = sum(value[1] for value in totals.values())
+    print(f"cost in all: {transients} transients, {cpu:.1f} CPU s ({cpu / 60:.2f} core-minutes)")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return transients, cpu
+
+
+def characterise(targets, limits, out, views, kit, workers, library_prefix="uttile", verilog=True, ngspice="ngspice"):
+    from uttile.liberty import library_name, write_library
+    from uttile.verilog import write_model
+
+    for target in targets:
+        target.prepare()
     views = Path(views)
     views.mkdir(parents=True, exist_ok=True)
     typical = None
+    done = []
 
     # One corner at a time, so that each corner's wall time can be reported.
+    references = {}
     for corner in corners(limits):
-        jobs = {name: plan_latch(name, circuit.function, len(circuit.devices), corner, netlist, ports, kit)
-                for name, circuit, netlist, ports, area in plans}
+        jobs = {target.cell: plan_jobs(target.cell, target.function, target.devices, corner, target.netlist,
+                                       target.ports, kit, references.get(target.cell)) for target in targets}
         start = time.monotonic()
         run_jobs([job for group in jobs.values() for job in group], out, kit, workers, ngspice)
         wall = time.monotonic() - start
-        timings = [assemble_latch(name, circuit.function, corner, area, jobs[name])
-                   for name, circuit, netlist, ports, area in plans]
-        path = views / f"{library_name(corner)}.lib"
-        path.write_text(write_library(corner, timings))
-        count = sum(timing.transients for timing in timings)
-        print(f"characterised {', '.join(names)} at {corner.name}: {count} transients in {wall:.0f} s "
+        timings = [assemble(target.cell, target.function, corner, target.area, jobs[target.cell])
+                   for target in targets]
+        path = views / f"{library_name(corner, library_prefix)}.lib"
+        path.write_text(write_library(corner, timings, library_prefix))
+        done += [job for group in jobs.values() for job in group]
+        if not references:
+            references = {cell: search_results(group) for cell, group in jobs.items()}
+        print(f"characterised {', '.join(target.cell for target in targets)} at {corner.name} in {wall:.0f} s "
               f"on {workers} workers, wrote {path}")
         if corner.process == "tt" and typical is None:
             typical = (corner, timings)
+    report_cost(done, {target.cell: target.devices for target in targets}, Path(out) / "cost.tsv")
+    if not verilog:
+        return
     if typical is None:
         raise CharacteriseError(f"{limits} has no typical corner for the Verilog models")
     corner, timings = typical
     for timing in timings:
         path = views / f"{timing.cell}.v"
-        path.write_text(write_latch(timing, f"{library_name(corner)}.lib"))
+        path.write_text(write_model(timing, f"{library_name(corner, library_prefix)}.lib"))
         print(f"wrote {path}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uttile.characterise")
-    parser.add_argument("cells", nargs="*", help="default: every cell under cells/ with a function")
+    parser.add_argument("cells", nargs="*", help="default: every cell under cells/, or every kit cell with --kit-cells")
+    parser.add_argument("--kit-cells", action="store_true",
+                        help="the kit's cells of the reference configuration, on the kit's netlist")
     parser.add_argument("--limits", default="signoff/uttile.limits.toml")
     parser.add_argument("--out", default="build/characterise")
     parser.add_argument("--views", default="build/views/1v20")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=default_workers(),
+                        help="ngspice processes at once (default: the CPUs this process may use)")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs takes a whole number of at least 1")
     try:
         kit = kit_root()
     except RuleError as error:
@@ -880,9 +1342,12 @@ def main(argv=None):
         print("characterise: the machine has no ngspice", file=sys.stderr)
         return 1
     try:
-        names = args.cells or characterised_cells(".")
-        characterise(".", names, args.limits, args.out, args.views, kit, args.jobs)
-    except CharacteriseError as error:
+        if args.kit_cells:
+            targets = kit_targets(kit, args.cells)
+            characterise(targets, args.limits, args.out, args.views, kit, args.jobs, "kit_reference", verilog=False)
+        else:
+            characterise(own_targets(".", args.cells), args.limits, args.out, args.views, kit, args.jobs)
+    except (CharacteriseError, CircuitError, TimingError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -39,6 +39,61 @@ class Latch:
     enable: str
     output: str
 
+    kind = "latch"
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A flop that takes data on the rising edge of clock, with an optional clear that is active low."""
+
+    data: str
+    clock: str
+    output: str
+    clear: str = None
+
+    kind = "flop"
+
+
+@dataclass(frozen=True)
+class Slice:
+    """A flop clocked by the two phases of a macro's spine, with its data on pins that switch together. Links are
+    outputs that drive only the next slice."""
+
+    data: tuple
+    clock: str
+    clock_bar: str
+    outputs: tuple
+    links: tuple = ()
+
+    kind = "slice"
+
+
+@dataclass(frozen=True)
+class Combinational:
+    """One input and outputs that each follow it or its complement, such as "!CK"."""
+
+    input: str
+    outputs: tuple
+
+    kind = "combinational"
+
+    def sense(self, output):
+        function = dict(self.outputs)[output]
+        if function == self.input:
+            return "positive_unate"
+        if function == f"!{self.input}":
+            return "negative_unate"
+        raise CircuitError(f"output {output} = {function} is neither {self.input} nor its complement")
+
+
+@dataclass(frozen=True)
+class Constant:
+    """A cell with no timing arcs: tie outputs with their levels, or none at all for an end cap or a decap."""
+
+    outputs: tuple = ()
+
+    kind = "none"
+
 
 @dataclass
 class Circuit:

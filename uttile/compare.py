@@ -108,9 +108,12 @@ def _numbers(text):
 
 
 def lookup(table, slew, load, where):
-    """The table's entry at one input slew and one load, which must be points of its grid."""
+    """The table's entry at one input slew and one load, which must be points of its grid. A table of slew alone is
+    read between its points too."""
     index_1 = _numbers(table.attributes["index_1"][0])
     rows = [_numbers(row) for row in table.attributes["values"]]
+    if "index_2" not in table.attributes and slew not in index_1:
+        return _between(index_1, rows[0], slew, where)
     try:
         row = index_1.index(slew)
     except ValueError:
@@ -123,6 +126,13 @@ def lookup(table, slew, load, where):
     except ValueError:
         raise CompareError(f"{where}: load {load} pF is not on its grid {index_2}") from None
     return rows[row][column]
+
+
+def _between(index, values, slew, where):
+    for left, right, low, high in zip(index, index[1:], values, values[1:]):
+        if left <= slew <= right:
+            return low + (high - low) * (slew - left) / (right - left)
+    raise CompareError(f"{where}: slew {slew} ns is outside its grid {index}")
 
 
 def latch_figures(library, cell_name, slew=SLEW, load=LOAD):

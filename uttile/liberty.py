@@ -1,9 +1,14 @@
-"""Liberty of the characterised cells at one corner."""
+"""Liberty of the characterised cells at one corner, from the timing model."""
 
-from uttile.characterise import CONSTRAINT_SLEWS, LOADS, SLEWS
+from uttile.circuits import Flop, Latch, Slice
 
-MAX_CAPACITANCE = LOADS[-1]
-MAX_TRANSITION = SLEWS[-1]
+TEMPLATE_VARIABLES = {
+    "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
+    "energy": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+    "constraint": ("lu_table_template", ("constrained_pin_transition", "related_pin_transition")),
+    "pulse": ("lu_table_template", ("constrained_pin_transition",)),
+    "passive": ("power_lut_template", ("input_transition_time",)),
+}
 
 
 def _number(value):
@@ -14,34 +19,63 @@ def _index(values):
     return ", ".join(_number(value) for value in values)
 
 
-def _table(kind, template, table, indent):
+class Templates:
+    """One template for each kind and grid, named by its kind and size."""
+
+    def __init__(self):
+        self.names = {}
+
+    def name(self, kind, table):
+        key = (kind, tuple(table.index_1), tuple(table.index_2))
+        if key not in self.names:
+            size = "x".join(str(len(index)) for index in (table.index_1, table.index_2) if index)
+            name = f"{kind}_{size}"
+            taken = {existing for existing in self.names.values()}
+            number = 2
+            while name in taken:
+                name = f"{kind}_{size}_{number}"
+                number += 1
+            self.names[key] = name
+        return self.names[key]
+
+    def lines(self):
+        lines = []
+        for (kind, index_1, index_2), name in self.names.items():
+            group, variables = TEMPLATE_VARIABLES[kind]
+            lines.append(f"  {group} ({name}) {{")
+            lines += [f"    variable_{number} : {variable};" for number, variable in enumerate(variables, 1)]
+            lines.append(f'    index_1 ("{_index(index_1)}");')
+            if index_2:
+                lines.append(f'    index_2 ("{_index(index_2)}");')
+            lines.append("  }")
+        return lines
+
+
+def _table(attribute, kind, table, templates, indent):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_index(table.index_1)}");']
+    lines = [f"{pad}{attribute} ({templates.name(kind, table)}) {{", f'{pad}  index_1 ("{_index(table.index_1)}");']
     if table.index_2:
         lines.append(f'{pad}  index_2 ("{_index(table.index_2)}");')
-    rows = [f'{pad}    "{_index(row)}"' for row in table.values]
-    lines.append(f"{pad}  values ( \\")
-    lines.append(", \\\n".join(rows) + " \\")
-    lines += [f"{pad}  );", f"{pad}}}"]
+        rows = [f'{pad}    "{_index(row)}"' for row in table.values]
+        lines.append(f"{pad}  values ( \\")
+        lines.append(", \\\n".join(rows) + " \\")
+        lines.append(f"{pad}  );")
+    else:
+        lines.append(f'{pad}  values ("{_index(table.values[0])}");')
+    lines.append(f"{pad}}}")
     return lines
 
 
-def _row(kind, template, index, values, indent):
-    pad = " " * indent
-    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_index(index)}");',
-            f'{pad}  values ("{_index(values)}");', f"{pad}}}"]
+def library_name(corner, prefix="uttile"):
+    return f"{prefix}_{corner.name}"
 
 
-def _when(names, state):
-    return "&".join(name if level else f"!{name}" for name, level in zip(names, state))
-
-
-def library_name(corner):
-    return f"uttile_{corner.name}"
-
-
-def write_library(corner, timings):
-    name = library_name(corner)
+def write_library(corner, timings, prefix="uttile"):
+    name = library_name(corner, prefix)
+    templates = Templates()
+    cells = []
+    for timing in sorted(timings, key=lambda timing: timing.cell):
+        cells += _cell(timing, templates)
     lines = [
         f"/* {name}: written by uttile.liberty from the ngspice runs of uttile.characterise. Do not edit. */",
         "/* Every corner uses the one nominal extraction that signoff extract writes, so interconnect corners */",
@@ -59,9 +93,7 @@ def write_library(corner, timings):
         "  default_inout_pin_cap : 0.006;",
         "  default_input_pin_cap : 0.006;",
         "  default_leakage_power_density : 0;",
-        f"  default_max_capacitance : {_number(MAX_CAPACITANCE)};",
         "  default_max_fanout : 8;",
-        f"  default_max_transition : {_number(MAX_TRANSITION)};",
         "  default_output_pin_cap : 0;",
         "  input_threshold_pct_fall : 50;",
         "  input_threshold_pct_rise : 50;",
@@ -81,111 +113,104 @@ def write_library(corner, timings):
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {name};",
-        "  lu_table_template (delay_5x5) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_index(SLEWS)}");',
-        f'    index_2 ("{_index(LOADS)}");',
-        "  }",
-        "  power_lut_template (energy_5x5) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_index(SLEWS)}");',
-        f'    index_2 ("{_index(LOADS)}");',
-        "  }",
-        "  lu_table_template (constraint_4x4) {",
-        "    variable_1 : constrained_pin_transition;",
-        "    variable_2 : related_pin_transition;",
-        f'    index_1 ("{_index(CONSTRAINT_SLEWS)}");',
-        f'    index_2 ("{_index(CONSTRAINT_SLEWS)}");',
-        "  }",
-        "  lu_table_template (pulse_4) {",
-        "    variable_1 : constrained_pin_transition;",
-        f'    index_1 ("{_index(CONSTRAINT_SLEWS)}");',
-        "  }",
-        "  power_lut_template (passive_5) {",
-        "    variable_1 : input_transition_time;",
-        f'    index_1 ("{_index(SLEWS)}");',
-        "  }",
     ]
-    for timing in sorted(timings, key=lambda timing: timing.cell):
-        lines += _latch_cell(timing)
+    lines += templates.lines()
+    lines += cells
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def _latch_cell(timing):
-    latch = timing.latch
-    data, enable, output = latch.data, latch.enable, latch.output
-    names = (enable, data, output)
-    leakage = [power for _, power in timing.leakage]
+def _storage(timing):
+    function = timing.function
+    if isinstance(function, Latch):
+        return ["    latch (IQ,IQN) {", f'      data_in : "{function.data}";', f'      enable : "{function.enable}";',
+                "    }"]
+    if isinstance(function, Flop):
+        lines = ["    ff (IQ,IQN) {", f'      next_state : "{function.data}";', f'      clocked_on : "{function.clock}";']
+        if function.clear:
+            lines.append(f'      clear : "!{function.clear}";')
+        return lines + ["    }"]
+    if isinstance(function, Slice):
+        return ["    ff (IQ,IQN) {", f'      next_state : "{function.data[0]}";',
+                f'      clocked_on : "{function.clock}";', "    }"]
+    return []
+
+
+def _cell(timing, templates):
     lines = [
         f"  cell ({timing.cell}) {{",
         f"    area : {_number(timing.area)};",
-        f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};",
+        f"    cell_leakage_power : {_number(timing.mean_leakage)};",
     ]
-    for state, power in timing.leakage:
-        lines += ["    leakage_power () {", f"      value : {_number(power)};",
-                  f'      when : "{_when(names, state)}";', "    }"]
-    lines += [
-        "    latch (IQ,IQN) {",
-        f'      data_in : "{data}";',
-        f'      enable : "{enable}";',
-        "    }",
-        f"    pin ({output}) {{",
-        "      direction : output;",
-        '      function : "IQ";',
-        f"      max_capacitance : {_number(MAX_CAPACITANCE)};",
-    ]
-    for related, arc, sense, kind in ((data, "data", "positive_unate", "combinational"),
-                                      (enable, "enable", "non_unate", "rising_edge")):
-        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
-                  f"        timing_type : {kind};"]
+    for when, power in timing.leakage:
+        lines += ["    leakage_power () {", f"      value : {_number(power)};"]
+        if when:
+            lines.append(f'      when : "{when}";')
+        lines.append("    }")
+    lines += _storage(timing)
+    for pin in timing.pins:
+        if pin.direction == "output":
+            lines += _output(timing, pin, templates)
+    for pin in timing.pins:
+        if pin.direction == "input":
+            lines += _input(timing, pin, templates)
+    lines.append("  }")
+    return lines
+
+
+def _output(timing, pin, templates):
+    lines = [f"    pin ({pin.name}) {{", "      direction : output;", f'      function : "{pin.function}";']
+    if pin.max_capacitance is not None:
+        lines.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
+    arcs = [arc for arc in timing.arcs if arc.output == pin.name]
+    for arc in arcs:
+        lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
+                  f"        timing_type : {arc.timing_type};"]
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            lines += _table(key, "delay_5x5", timing.arcs[arc][key], 8)
+            lines += _table(key, "delay", arc.tables[key], templates, 8)
         lines.append("      }")
-    for related, arc in ((data, "data"), (enable, "enable")):
-        lines += ["      internal_power () {", f'        related_pin : "{related}";']
+    for arc in arcs:
+        lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
         for key in ("rise_power", "fall_power"):
-            lines += _table(key, "energy_5x5", timing.arcs[arc][key], 8)
+            lines += _table(key, "energy", arc.tables[key], templates, 8)
         lines.append("      }")
     lines.append("    }")
+    return lines
 
-    rise, fall = timing.capacitance["data"]
+
+def _input(timing, pin, templates):
+    rise, fall = pin.capacitance
+    lines = [f"    pin ({pin.name}) {{", "      direction : input;"]
+    if pin.clock:
+        lines.append("      clock : true;")
     lines += [
-        f"    pin ({data}) {{",
-        "      direction : input;",
         f"      capacitance : {_number((rise + fall) / 2)};",
         f"      rise_capacitance : {_number(rise)};",
         f"      fall_capacitance : {_number(fall)};",
-        f"      max_transition : {_number(MAX_TRANSITION)};",
     ]
-    for kind, prefix in (("setup_falling", "setup"), ("hold_falling", "hold")):
-        lines += ["      timing () {", f'        related_pin : "{enable}";', f"        timing_type : {kind};"]
-        lines += _table("rise_constraint", "constraint_4x4", timing.constraints[f"{prefix}_rise"], 8)
-        lines += _table("fall_constraint", "constraint_4x4", timing.constraints[f"{prefix}_fall"], 8)
+    if pin.max_transition is not None:
+        lines.append(f"      max_transition : {_number(pin.max_transition)};")
+    for constraint in timing.constraints:
+        if constraint.pin != pin.name:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
+                  f"        timing_type : {constraint.timing_type};"]
+        lines += _table("rise_constraint", "constraint", constraint.rise, templates, 8)
+        lines += _table("fall_constraint", "constraint", constraint.fall, templates, 8)
         lines.append("      }")
-    lines += ["      internal_power () {", f'        when : "!{enable}";']
-    lines += _row("rise_power", "passive_5", SLEWS, timing.passive["data"][0], 8)
-    lines += _row("fall_power", "passive_5", SLEWS, timing.passive["data"][1], 8)
-    lines += ["      }", "    }"]
-
-    rise, fall = timing.capacitance["enable"]
-    lines += [
-        f"    pin ({enable}) {{",
-        "      direction : input;",
-        "      clock : true;",
-        f"      capacitance : {_number((rise + fall) / 2)};",
-        f"      rise_capacitance : {_number(rise)};",
-        f"      fall_capacitance : {_number(fall)};",
-        f"      max_transition : {_number(MAX_TRANSITION)};",
-        "      timing () {",
-        f'        related_pin : "{enable}";',
-        "        timing_type : min_pulse_width;",
-    ]
-    lines += _row("rise_constraint", "pulse_4", CONSTRAINT_SLEWS, timing.pulse, 8)
-    lines += ["      }", "      internal_power () {", f'        when : "!{data}&!{output}";']
-    lines += _row("rise_power", "passive_5", SLEWS, timing.passive["enable"][0], 8)
-    lines += _row("fall_power", "passive_5", SLEWS, timing.passive["enable"][1], 8)
-    lines += ["      }", "    }", "  }"]
+    for pulse in timing.pulses:
+        if pulse.pin != pin.name:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{pin.name}";', "        timing_type : min_pulse_width;"]
+        if pulse.high is not None:
+            lines += _table("rise_constraint", "pulse", pulse.high, templates, 8)
+        if pulse.low is not None:
+            lines += _table("fall_constraint", "pulse", pulse.low, templates, 8)
+        lines.append("      }")
+    if pin.passive is not None:
+        lines += ["      internal_power () {", f'        when : "{pin.passive.when}";']
+        lines += _table("rise_power", "passive", pin.passive.rise, templates, 8)
+        lines += _table("fall_power", "passive", pin.passive.fall, templates, 8)
+        lines.append("      }")
+    lines.append("    }")
     return lines

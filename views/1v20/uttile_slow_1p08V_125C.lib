@@ -14,9 +14,7 @@ library (uttile_slow_1p08V_125C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : 0.3;
   default_max_fanout : 8;
-  default_max_transition : 2.5074;
   default_output_pin_cap : 0;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
@@ -48,19 +46,19 @@ library (uttile_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
-  lu_table_template (constraint_4x4) {
+  lu_table_template (constraint_3x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.51636, 1.263");
+    index_2 ("0.0186, 0.51636");
   }
-  lu_table_template (pulse_4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (passive_5) {
+  power_lut_template (passive_4) {
     variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+  }
+  lu_table_template (pulse_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636");
   }
   cell (uttile_idice_lat) {
     area : 58.0608;
@@ -105,33 +103,33 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.250666, 0.573974, 1.13068, 2.67558, 4.28577", \
-            "0.282239, 0.606114, 1.1626, 2.70826, 4.30985", \
-            "0.371145, 0.695106, 1.25243, 2.79671, 4.40246", \
-            "0.63272, 0.97002, 1.52915, 3.07582, 4.68549", \
-            "0.854638, 1.21485, 1.77482, 3.3225, 4.93216" \
+            "0.250666, 0.573974, 1.1307, 2.67558, 4.28577", \
+            "0.282239, 0.606114, 1.1626, 2.70826, 4.31644", \
+            "0.371145, 0.695106, 1.25243, 2.79671, 4.40404", \
+            "0.63272, 0.97002, 1.52915, 3.07582, 4.68544", \
+            "0.854638, 1.21485, 1.77482, 3.3225, 4.93188" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0756297, 0.474943, 1.23568, 3.35463, 5.56117", \
-            "0.0757739, 0.475011, 1.23586, 3.35469, 5.56173", \
-            "0.0762272, 0.47503, 1.23579, 3.35481, 5.56176", \
-            "0.0959628, 0.478336, 1.2366, 3.35475, 5.56199", \
-            "0.127168, 0.484285, 1.23895, 3.35588, 5.56219" \
+            "0.0756297, 0.474943, 1.23572, 3.35463, 5.56117", \
+            "0.0757739, 0.475011, 1.23586, 3.35469, 5.56151", \
+            "0.0762272, 0.47503, 1.23579, 3.35481, 5.56159", \
+            "0.095963, 0.478336, 1.2366, 3.35475, 5.56214", \
+            "0.127168, 0.484285, 1.23895, 3.35588, 5.56212" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.286676, 0.563327, 0.999023, 2.20348, 3.45693", \
+            "0.286676, 0.563327, 0.999024, 2.20348, 3.45693", \
             "0.313782, 0.591585, 1.02741, 2.23262, 3.47869", \
-            "0.391305, 0.669448, 1.10639, 2.31204, 3.56468", \
+            "0.391305, 0.669448, 1.10639, 2.31204, 3.56472", \
             "0.619983, 0.917182, 1.35718, 2.56544, 3.82059", \
-            "0.804212, 1.12835, 1.56992, 2.78124, 4.03734" \
+            "0.804212, 1.12835, 1.56992, 2.78124, 4.03732" \
           );
         }
         fall_transition (delay_5x5) {
@@ -141,7 +139,7 @@ library (uttile_slow_1p08V_125C) {
             "0.0768686, 0.367201, 0.936048, 2.53294, 4.19654", \
             "0.0770879, 0.367256, 0.935902, 2.53309, 4.19666", \
             "0.0776067, 0.367313, 0.935991, 2.53301, 4.19629", \
-            "0.0990154, 0.375062, 0.938406, 2.53333, 4.19678", \
+            "0.0990159, 0.375062, 0.938406, 2.53333, 4.19678", \
             "0.128976, 0.385917, 0.943084, 2.53603, 4.19757" \
           );
         }
@@ -154,44 +152,44 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.217479, 0.540687, 1.09734, 2.6439, 4.25338", \
-            "0.247376, 0.571017, 1.12747, 2.67182, 4.27773", \
-            "0.340979, 0.664871, 1.22253, 2.7661, 4.37419", \
-            "0.590208, 0.933426, 1.49271, 3.03928, 4.64906", \
-            "0.787304, 1.16545, 1.72499, 3.2724, 4.88182" \
+            "0.217057, 0.54038, 1.09688, 2.64346, 4.25294", \
+            "0.246959, 0.570716, 1.12703, 2.67138, 4.27729", \
+            "0.340536, 0.664563, 1.22208, 2.76565, 4.3738", \
+            "0.589668, 0.932952, 1.49208, 3.03865, 4.64842", \
+            "0.786262, 1.16474, 1.72432, 3.27174, 4.88117" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.076188, 0.475051, 1.23578, 3.35443, 5.56134", \
-            "0.0762609, 0.475023, 1.23591, 3.35465, 5.5614", \
-            "0.0773942, 0.475029, 1.23579, 3.35497, 5.562", \
-            "0.112061, 0.479515, 1.23666, 3.35487, 5.56201", \
-            "0.157042, 0.487242, 1.23968, 3.35565, 5.56171" \
+            "0.0761806, 0.475052, 1.23579, 3.35444, 5.56134", \
+            "0.0762562, 0.475028, 1.23591, 3.35464, 5.56142", \
+            "0.0774195, 0.475029, 1.23578, 3.35495, 5.56199", \
+            "0.112144, 0.479532, 1.23666, 3.35486, 5.562", \
+            "0.157188, 0.487142, 1.23968, 3.35566, 5.56171" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.309426, 0.585809, 1.02315, 2.22941, 3.48325", \
-            "0.343927, 0.620883, 1.05549, 2.25496, 3.50318", \
-            "0.423078, 0.700381, 1.13719, 2.34367, 3.59646", \
-            "0.597292, 0.873058, 1.30966, 2.51925, 3.7764", \
-            "0.743072, 1.01947, 1.45533, 2.66424, 3.92226" \
+            "0.309172, 0.585629, 1.02287, 2.22913, 3.48298", \
+            "0.34383, 0.620813, 1.05538, 2.25483, 3.50294", \
+            "0.42306, 0.700367, 1.13717, 2.34365, 3.59645", \
+            "0.597292, 0.873057, 1.30966, 2.51925, 3.7764", \
+            "0.743074, 1.01947, 1.45533, 2.66424, 3.92226" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0772468, 0.367388, 0.935962, 2.53278, 4.19591", \
-            "0.0771871, 0.36738, 0.935961, 2.53277, 4.19653", \
-            "0.077141, 0.367351, 0.93602, 2.53317, 4.19642", \
-            "0.0774204, 0.366327, 0.936169, 2.53348, 4.19707", \
-            "0.0803231, 0.367105, 0.93465, 2.53336, 4.1981" \
+            "0.0772551, 0.36739, 0.935961, 2.53277, 4.19591", \
+            "0.0771912, 0.36738, 0.935964, 2.53277, 4.19653", \
+            "0.0771413, 0.367351, 0.93602, 2.53317, 4.19642", \
+            "0.0774203, 0.366327, 0.936169, 2.53348, 4.19707", \
+            "0.0803229, 0.366896, 0.93465, 2.53336, 4.1981" \
           );
         }
       }
@@ -201,22 +199,22 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.016648, 0.0170796, 0.0171221, 0.0177698, 0.0165825", \
-            "0.0163723, 0.0167912, 0.0168409, 0.0171324, 0.0155444", \
-            "0.0159686, 0.016402, 0.0165988, 0.0158013, 0.0157523", \
-            "0.0161246, 0.0165043, 0.0166695, 0.0171812, 0.015374", \
-            "0.0175193, 0.0178433, 0.0180299, 0.0184546, 0.0178515" \
+            "0.016648, 0.0170796, 0.0171559, 0.0177698, 0.0165825", \
+            "0.0163723, 0.0167912, 0.0168409, 0.0171324, 0.0156503", \
+            "0.0159686, 0.016402, 0.0165988, 0.0158013, 0.0159229", \
+            "0.0161272, 0.0165077, 0.0166695, 0.0171812, 0.0160836", \
+            "0.0175193, 0.0178433, 0.0180299, 0.0184546, 0.0186259" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0244417, 0.0250256, 0.025066, 0.025375, 0.0255588", \
-            "0.0241737, 0.0247198, 0.0247999, 0.0254828, 0.0247591", \
-            "0.0238554, 0.0243894, 0.0246138, 0.0245861, 0.0244749", \
-            "0.0241932, 0.0246057, 0.024841, 0.0254615, 0.0248658", \
-            "0.025708, 0.0260222, 0.0262338, 0.0265573, 0.0264768" \
+            "0.0244109, 0.0250272, 0.0252618, 0.0251807, 0.0257616", \
+            "0.0241679, 0.0247198, 0.0248421, 0.0254784, 0.0247732", \
+            "0.023857, 0.0243893, 0.0246259, 0.0245831, 0.0244362", \
+            "0.0241923, 0.0246057, 0.0248411, 0.0254719, 0.0248645", \
+            "0.0257093, 0.0260288, 0.0262353, 0.0265607, 0.0264786" \
           );
         }
       }
@@ -226,116 +224,112 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0180132, 0.0186013, 0.0186943, 0.0201566, 0.0181733", \
-            "0.0173327, 0.0177508, 0.0178369, 0.0173635, 0.0163015", \
-            "0.0168552, 0.0172731, 0.0173384, 0.0170303, 0.0170105", \
-            "0.0191831, 0.0195454, 0.0197325, 0.0196793, 0.0187144", \
-            "0.0237546, 0.024052, 0.0242196, 0.0241289, 0.0236792" \
+            "0.0179358, 0.0184208, 0.0182989, 0.0197397, 0.0177673", \
+            "0.0173085, 0.0177351, 0.017809, 0.017329, 0.0162885", \
+            "0.0168329, 0.0172585, 0.0173304, 0.0170551, 0.0170655", \
+            "0.0191712, 0.0195386, 0.0197203, 0.0196544, 0.0187069", \
+            "0.0237598, 0.0240246, 0.0241768, 0.0241073, 0.023663" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0202197, 0.0208839, 0.0207647, 0.0206549, 0.0221126", \
-            "0.0197564, 0.0202596, 0.020569, 0.0207135, 0.0203493", \
-            "0.0196119, 0.020122, 0.0203541, 0.020187, 0.0196387", \
-            "0.0211937, 0.0216673, 0.0217144, 0.0221973, 0.0215967", \
-            "0.0236829, 0.0241934, 0.0241201, 0.0240415, 0.0238954" \
+            "0.0201968, 0.0208649, 0.0207275, 0.0206342, 0.0220484", \
+            "0.0197478, 0.0202235, 0.0205623, 0.0206639, 0.020315", \
+            "0.0196115, 0.0201215, 0.0203325, 0.0202827, 0.019673", \
+            "0.0211944, 0.0216679, 0.0217153, 0.0221999, 0.0215882", \
+            "0.0235228, 0.0242094, 0.0241211, 0.0240429, 0.0238802" \
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00831569;
-      rise_capacitance : 0.00831268;
+      capacitance : 0.00831508;
+      rise_capacitance : 0.00831146;
       fall_capacitance : 0.0083187;
-      max_transition : 2.5074;
+      max_transition : 1.263;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "0.184, 0.36511, 0.566029, 0.790494", \
-            "0.371519, 0.524389, 0.707264, 0.922017", \
-            "0.560219, 0.681105, 0.854879, 1.06803", \
-            "0.774384, 0.86804, 1.03226, 1.25122" \
+            "0.196579, 0.376105", \
+            "0.382926, 0.532109", \
+            "0.587133, 0.68942" \
           );
         }
-        fall_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "0.174, 0.113938, 0.108307, 0.114307", \
-            "0.340057, 0.266057, 0.246057, 0.250307", \
-            "0.49962, 0.411113, 0.371009, 0.35973", \
-            "0.665309, 0.563809, 0.507809, 0.47673" \
+            "0.186109, 0.114017", \
+            "0.339469, 0.271841", \
+            "0.509676, 0.440818" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "-0.182, -0.36325, -0.565741, -0.788799", \
-            "-0.369387, -0.522695, -0.706091, -0.919498", \
-            "-0.559825, -0.680337, -0.853573, -1.06742", \
-            "-0.772765, -0.865206, -1.03186, -1.24953" \
+            "-0.181282, -0.353982", \
+            "-0.364692, -0.506771", \
+            "-0.559175, -0.654949" \
           );
         }
-        fall_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "-0.172, -0.111298, -0.107504, -0.111504", \
-            "-0.337192, -0.265192, -0.245192, -0.249504", \
-            "-0.498067, -0.410088, -0.368848, -0.358538", \
-            "-0.663555, -0.560617, -0.506617, -0.475538" \
+            "-0.171593, -0.107683", \
+            "-0.323304, -0.254851", \
+            "-0.485405, -0.402486" \
           );
         }
       }
       internal_power () {
         when : "!CLK";
-        rise_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("-0.00317244, -0.0032283, -0.00324453, -0.00325652, -0.00326021");
+        rise_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("-0.00317244, -0.00323503, -0.0032465, -0.00326021");
         }
-        fall_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00331248, 0.00335349, 0.0033617, 0.00337192, 0.00337414");
+        fall_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.00334354, 0.00334758, 0.0033617, 0.00337414");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0115744;
-      rise_capacitance : 0.0115699;
+      capacitance : 0.011575;
+      rise_capacitance : 0.011571;
       fall_capacitance : 0.0115789;
-      max_transition : 2.5074;
+      max_transition : 0.51636;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (pulse_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.208, 0.54525, 1.15511, 2.1783");
+        rise_constraint (pulse_2) {
+          index_1 ("0.0186, 0.51636");
+          values ("0.212282, 0.575333");
         }
       }
       internal_power () {
         when : "!D&!Q";
-        rise_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.000333958, 2.29926e-05, 0.000130606, 0.00158973, 0.00399078");
+        rise_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.000387324, 3.32375e-05, 0.000127604, 0.00398806");
         }
-        fall_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0103032, 0.0100248, 0.0101428, 0.0115349, 0.0138629");
+        fall_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.0103032, 0.0100248, 0.0101428, 0.0138629");
         }
       }
     }
@@ -384,10 +378,10 @@ library (uttile_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
             "0.16231, 0.316072, 0.581683, 1.32088, 2.08914", \
-            "0.197468, 0.351852, 0.617613, 1.35534, 2.11836", \
-            "0.293468, 0.448162, 0.714555, 1.45159, 2.22025", \
-            "0.528049, 0.697689, 0.96426, 1.70181, 2.46962", \
-            "0.71331, 0.907812, 1.17519, 1.91227, 2.67966" \
+            "0.197468, 0.351852, 0.617613, 1.35534, 2.12327", \
+            "0.293468, 0.448162, 0.714555, 1.45159, 2.21462", \
+            "0.528049, 0.697689, 0.96426, 1.70181, 2.47001", \
+            "0.71331, 0.907812, 1.17519, 1.91227, 2.67972" \
           );
         }
         rise_transition (delay_5x5) {
@@ -395,10 +389,10 @@ library (uttile_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
             "0.0610398, 0.259858, 0.634176, 1.68573, 2.78163", \
-            "0.0611101, 0.259847, 0.63425, 1.68587, 2.78191", \
-            "0.0632429, 0.260044, 0.634208, 1.68552, 2.78189", \
-            "0.0940127, 0.269192, 0.63636, 1.68614, 2.78193", \
-            "0.129816, 0.287613, 0.640483, 1.68789, 2.78264" \
+            "0.0611101, 0.259847, 0.63425, 1.68587, 2.78188", \
+            "0.0632429, 0.260044, 0.634208, 1.68552, 2.78193", \
+            "0.0940128, 0.269192, 0.63636, 1.68614, 2.78193", \
+            "0.129816, 0.287613, 0.640483, 1.68789, 2.78258" \
           );
         }
         cell_fall (delay_5x5) {
@@ -432,33 +426,33 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.139836, 0.294199, 0.559857, 1.29823, 2.06577", \
-            "0.171, 0.325817, 0.591554, 1.32709, 2.09072", \
-            "0.258876, 0.415071, 0.681481, 1.41921, 2.18905", \
-            "0.448308, 0.623963, 0.890619, 1.6283, 2.39617", \
-            "0.591003, 0.796204, 1.06273, 1.79978, 2.56752" \
+            "0.139836, 0.294199, 0.559856, 1.29823, 2.06577", \
+            "0.171, 0.325817, 0.591553, 1.32709, 2.0907", \
+            "0.258876, 0.415071, 0.681481, 1.41923, 2.18904", \
+            "0.448308, 0.623963, 0.890619, 1.6283, 2.39618", \
+            "0.591003, 0.796205, 1.06271, 1.79978, 2.56751" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0602701, 0.259795, 0.634019, 1.68567, 2.78189", \
+            "0.06027, 0.259795, 0.634019, 1.68567, 2.78189", \
             "0.0603392, 0.259762, 0.634231, 1.68554, 2.78196", \
             "0.0668852, 0.260367, 0.634147, 1.6859, 2.78192", \
-            "0.108625, 0.273317, 0.638452, 1.68695, 2.78192", \
-            "0.147038, 0.296619, 0.643305, 1.68966, 2.78396" \
+            "0.108624, 0.273317, 0.638452, 1.68695, 2.78192", \
+            "0.147038, 0.29648, 0.643306, 1.68966, 2.78396" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.196776, 0.343474, 0.578428, 1.22465, 1.89913", \
+            "0.196776, 0.343474, 0.578427, 1.22465, 1.89912", \
             "0.232877, 0.37991, 0.614536, 1.26064, 1.9307", \
             "0.324581, 0.471925, 0.707587, 1.35751, 2.03196", \
             "0.512034, 0.659257, 0.893348, 1.54189, 2.21821", \
-            "0.657444, 0.807488, 1.04261, 1.68992, 2.3651" \
+            "0.657444, 0.807564, 1.04261, 1.68992, 2.3651" \
           );
         }
         fall_transition (delay_5x5) {
@@ -468,8 +462,8 @@ library (uttile_slow_1p08V_125C) {
             "0.0648313, 0.224917, 0.529841, 1.402, 2.31266", \
             "0.0648144, 0.224905, 0.529729, 1.40226, 2.31292", \
             "0.0646604, 0.224968, 0.529939, 1.40214, 2.31288", \
-            "0.0675447, 0.223983, 0.5269, 1.40095, 2.31279", \
-            "0.0741488, 0.227008, 0.529149, 1.39876, 2.30979" \
+            "0.0675446, 0.223983, 0.5269, 1.40095, 2.31279", \
+            "0.0741488, 0.226808, 0.529148, 1.39876, 2.30979" \
           );
         }
       }
@@ -479,22 +473,22 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00643943, 0.00679037, 0.00710051, 0.00863701, 0.00923773", \
-            "0.00636105, 0.00669931, 0.00709087, 0.00810768, 0.00912744", \
-            "0.00632949, 0.00663379, 0.00698421, 0.00775737, 0.00905792", \
-            "0.00686174, 0.00712425, 0.00750631, 0.00850638, 0.0094149", \
-            "0.00802896, 0.0081529, 0.00851509, 0.00958536, 0.0106667" \
+            "0.00643943, 0.00679037, 0.00710051, 0.00863701, 0.00920209", \
+            "0.00636105, 0.00669898, 0.00709087, 0.00810768, 0.00922248", \
+            "0.00632949, 0.00663379, 0.00698421, 0.00775737, 0.009086", \
+            "0.00687509, 0.00712501, 0.00750631, 0.00850638, 0.00951102", \
+            "0.00802894, 0.0081529, 0.00851509, 0.00958536, 0.0107412" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0118702, 0.012235, 0.0123712, 0.0132695, 0.0138904", \
-            "0.0117928, 0.0121328, 0.0123496, 0.012874, 0.0140228", \
-            "0.011767, 0.0120996, 0.0123958, 0.0132825, 0.0139784", \
-            "0.0123059, 0.012556, 0.0128507, 0.0136865, 0.0147188", \
-            "0.0134259, 0.0135279, 0.0138278, 0.0146949, 0.0156333" \
+            "0.011861, 0.0122358, 0.0124317, 0.0132024, 0.0139485", \
+            "0.011791, 0.0121328, 0.012358, 0.0128821, 0.0140307", \
+            "0.0117674, 0.0120995, 0.0123992, 0.0132877, 0.0139677", \
+            "0.0122891, 0.012556, 0.0128507, 0.013686, 0.0147233", \
+            "0.0134263, 0.0135791, 0.0138283, 0.014696, 0.0156324" \
           );
         }
       }
@@ -504,116 +498,112 @@ library (uttile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00631762, 0.0067516, 0.00711811, 0.00857869, 0.00922693", \
-            "0.00595219, 0.00632141, 0.006689, 0.00753528, 0.00864792", \
-            "0.00589302, 0.00623926, 0.00656279, 0.00735237, 0.00853628", \
-            "0.00719941, 0.00751521, 0.00785451, 0.00886062, 0.0100683", \
-            "0.00936921, 0.0097365, 0.0101127, 0.01112, 0.0122435" \
+            "0.00629546, 0.00668659, 0.0069667, 0.00842101, 0.00907141", \
+            "0.00595252, 0.00632152, 0.00668814, 0.00753312, 0.00865116", \
+            "0.00589424, 0.00624369, 0.00656808, 0.00736533, 0.0085784", \
+            "0.00720878, 0.00751294, 0.00785451, 0.00885846, 0.0100715", \
+            "0.00942754, 0.00974579, 0.010126, 0.0111179, 0.0122402" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00997098, 0.0103268, 0.0105024, 0.0113561, 0.0120153", \
-            "0.00997685, 0.0102585, 0.0105035, 0.0109234, 0.0115289", \
-            "0.0102711, 0.0105727, 0.0108594, 0.0116004, 0.0124186", \
-            "0.0115853, 0.0119082, 0.0122043, 0.0131075, 0.0142041", \
-            "0.0135, 0.0139191, 0.0142233, 0.0151528, 0.0162787" \
+            "0.00997121, 0.0103244, 0.0104995, 0.0113559, 0.0120121", \
+            "0.00997708, 0.0102474, 0.0105014, 0.0109635, 0.0115363", \
+            "0.0102713, 0.0105737, 0.0108501, 0.0117258, 0.0124557", \
+            "0.0115856, 0.0119087, 0.0122037, 0.0131007, 0.0142146", \
+            "0.01369, 0.0139336, 0.0142227, 0.0151499, 0.0162818" \
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00212298;
-      rise_capacitance : 0.00212164;
-      fall_capacitance : 0.00212432;
-      max_transition : 2.5074;
+      capacitance : 0.00212286;
+      rise_capacitance : 0.00212429;
+      fall_capacitance : 0.00212143;
+      max_transition : 1.263;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "0.134, 0.26, 0.350563, 0.439711", \
-            "0.328839, 0.437055, 0.524724, 0.615221", \
-            "0.501309, 0.591587, 0.680455, 0.781821", \
-            "0.687639, 0.767271, 0.856684, 0.973468" \
+            "0.132843, 0.264366", \
+            "0.336029, 0.441418", \
+            "0.514818, 0.605485" \
           );
         }
-        fall_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "0.134, 0.099875, 0.0998748, 0.111875", \
-            "0.317157, 0.255157, 0.247157, 0.259875", \
-            "0.472157, 0.393446, 0.37008, 0.37408", \
-            "0.62719, 0.54119, 0.51119, 0.50408" \
+            "0.144234, 0.098838", \
+            "0.32039, 0.268283", \
+            "0.49824, 0.392711" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "-0.132, -0.258547, -0.349503, -0.439038", \
-            "-0.327443, -0.435133, -0.522376, -0.613911", \
-            "-0.499075, -0.590255, -0.680011, -0.780987", \
-            "-0.68657, -0.764674, -0.855561, -0.971896" \
+            "-0.121453, -0.251147", \
+            "-0.320028, -0.418185", \
+            "-0.490303, -0.575211" \
           );
         }
-        fall_constraint (constraint_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (constraint_3x2) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636");
           values ( \
-            "-0.132, -0.097875, -0.0989409, -0.110941", \
-            "-0.313534, -0.253534, -0.245534, -0.256941", \
-            "-0.471034, -0.392284, -0.368906, -0.372906", \
-            "-0.626016, -0.540016, -0.510016, -0.502906" \
+            "-0.132843, -0.093347", \
+            "-0.305134, -0.253378", \
+            "-0.454915, -0.372042" \
           );
         }
       }
       internal_power () {
         when : "!CLK";
-        rise_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.000349951, 0.000246494, 0.000350506, 0.00118295, 0.0024785");
+        rise_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.000349951, 0.000244365, 0.000349883, 0.0024785");
         }
-        fall_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00248429, 0.00241891, 0.00252231, 0.00332452, 0.00459256");
+        fall_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.0024933, 0.00241722, 0.00252231, 0.00459256");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00426559;
-      rise_capacitance : 0.00426384;
+      capacitance : 0.00426594;
+      rise_capacitance : 0.00426454;
       fall_capacitance : 0.00426733;
-      max_transition : 2.5074;
+      max_transition : 0.51636;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (pulse_4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.144, 0.503, 1.1155, 2.15112");
+        rise_constraint (pulse_2) {
+          index_1 ("0.0186, 0.51636");
+          values ("0.154703, 0.512924");
         }
       }
       internal_power () {
         when : "!D&!Q";
-        rise_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.000209466, 2.04205e-05, 6.87118e-05, 0.000802222, 0.00200952");
+        rise_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.000232866, 2.46923e-05, 6.74602e-05, 0.0020082");
         }
-        fall_power (passive_5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00475053, 0.00458276, 0.00463442, 0.00531911, 0.00647664");
+        fall_power (passive_4) {
+          index_1 ("0.0186, 0.0966, 0.3294, 2.5074");
+          values ("0.00475053, 0.00458276, 0.00463442, 0.00647664");
         }
       }
     }

@@ -1,0 +1,373 @@
+import pytest
+
+from uttile.circuits import Combinational, Constant, Flop, Latch
+from uttile.compare import latch_figures, parse
+from uttile.liberty import library_name, write_library
+from uttile.timing import Arc, CellTiming, Constraint, Corner, Passive, Pin, Pulse, Table
+
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+DATA_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+CLOCK_SLEWS = (0.0186, 0.51636, 1.263)
+PASSIVE_SLEWS = (0.0186, 0.0966, 0.3294, 2.5074)
+CORNER = Corner("typ_1p20V_25C", "typ", 1.2, 25.0)
+ARC_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+# timing builders
+
+def table(offset, index_1=SLEWS, index_2=LOADS):
+    """Entries offset + 0.1 * row + 0.01 * column. The tests give each table its own whole offset, so that no two
+    entries of a cell are equal."""
+    if not index_2:
+        return Table(index_1, (), [[offset + 0.1 * row for row in range(len(index_1))]])
+    return Table(index_1, index_2, [[offset + 0.1 * row + 0.01 * column for column in range(len(index_2))]
+                                    for row in range(len(index_1))])
+
+
+def arc_tables(offset, index_1=SLEWS, index_2=LOADS):
+    return {key: table(offset + number, index_1, index_2) for number, key in enumerate(ARC_KEYS)}
+
+
+def constraints(pin, edge, offset):
+    return [Constraint(pin, "CLK", f"setup_{edge}", table(offset, DATA_SLEWS, CLOCK_SLEWS),
+                       table(offset + 1, DATA_SLEWS, CLOCK_SLEWS)),
+            Constraint(pin, "CLK", f"hold_{edge}", table(offset + 2, DATA_SLEWS, CLOCK_SLEWS),
+                       table(offset + 3, DATA_SLEWS, CLOCK_SLEWS))]
+
+
+def passive(when, offset):
+    return Passive(when, table(offset, PASSIVE_SLEWS, ()), table(offset + 1, PASSIVE_SLEWS, ()))
+
+
+def latch_timing(data_capacitance=(0.002, 0.003)):
+    pins = [Pin("D", "input", capacitance=data_capacitance, max_transition=2.5074, passive=passive("!CLK", 50)),
+            Pin("CLK", "input", capacitance=(0.004, 0.005), clock=True, max_transition=1.263,
+                passive=passive("!D&!Q", 52)),
+            Pin("Q", "output", function="IQ", max_capacitance=0.3)]
+    timing = CellTiming("uttile_latch", CORNER, Latch("D", "CLK", "Q"), 12.5, pins,
+                        leakage=[("!CLK&!D&!Q", 100.0), ("!CLK&D&!Q", 200.0), ("CLK&D&Q", 400.0),
+                                 ("!CLK&!D&Q", 500.0)])
+    timing.arcs = [Arc("Q", "D", "combinational", "positive_unate", arc_tables(10)),
+                   Arc("Q", "CLK", "rising_edge", "non_unate", arc_tables(20))]
+    timing.constraints = constraints("D", "falling", 30)
+    timing.pulses = [Pulse("CLK", high=table(40, CLOCK_SLEWS, ()))]
+    return timing
+
+
+def flop_timing(clear=None):
+    pins = [Pin("D", "input", capacitance=(0.002, 0.003), max_transition=2.5074, passive=passive("CLK", 50)),
+            Pin("CLK", "input", capacitance=(0.004, 0.005), clock=True, max_transition=1.263,
+                passive=passive("!D&!Q", 52))]
+    if clear:
+        pins.append(Pin(clear, "input", capacitance=(0.001, 0.0015), max_transition=2.5074))
+    pins.append(Pin("Q", "output", function="IQ", max_capacitance=0.3))
+    timing = CellTiming("uttile_flop", CORNER, Flop("D", "CLK", "Q", clear), 20.0, pins,
+                        leakage=[("!CLK&!D&!Q", 100.0), ("CLK&D&Q", 300.0)])
+    timing.arcs = [Arc("Q", "CLK", "rising_edge", "non_unate", arc_tables(20))]
+    timing.constraints = constraints("D", "rising", 30)
+    timing.pulses = [Pulse("CLK", high=table(40, CLOCK_SLEWS, ()), low=table(41, CLOCK_SLEWS, ()))]
+    return timing
+
+
+def buffer_timing():
+    function = Combinational("CK", (("CLK", "CK"), ("CLKB", "!CK")))
+    pins = [Pin("CK", "input", capacitance=(0.002, 0.003), max_transition=2.5074),
+            Pin("CLK", "output", function="CK", max_capacitance=0.3),
+            Pin("CLKB", "output", function="!CK", max_capacitance=0.3)]
+    timing = CellTiming("uttile_clock_buffer", CORNER, function, 8.0, pins, leakage=[("!CK", 60.0), ("CK", 80.0)])
+    timing.arcs = [Arc("CLK", "CK", "combinational", "positive_unate", arc_tables(10)),
+                   Arc("CLKB", "CK", "combinational", "negative_unate", arc_tables(20))]
+    return timing
+
+
+def tie_timing():
+    return CellTiming("uttile_tiehi", CORNER, Constant((("HI", 1),)), 3.0, [Pin("HI", "output", function="1")],
+                      leakage=[("", 7.0)])
+
+
+def decap_timing():
+    return CellTiming("uttile_decap", CORNER, Constant(), 4.0, [], leakage=[("", 9.0)])
+
+
+# library readers
+
+def library(tmp_path, *timings):
+    path = tmp_path / f"{library_name(CORNER)}.lib"
+    path.write_text(write_library(CORNER, timings))
+    return parse(path)
+
+
+def child(parent, kind, *arguments, **attributes):
+    """The one group of that kind under parent with these arguments and attributes."""
+    found = [group for group in parent.children(kind)
+             if (not arguments or group.arguments == list(arguments))
+             and all(group.attributes.get(name) == value for name, value in attributes.items())]
+    assert len(found) == 1, f"{len(found)} {kind} groups match {arguments} {attributes}"
+    return found[0]
+
+
+def pin(liberty, cell, name):
+    return child(child(liberty, "cell", cell), "pin", name)
+
+
+def numbers(text):
+    return [float(value) for value in text.replace(",", " ").split()]
+
+
+def entries(group, kind):
+    return [value for row in child(group, kind).attributes["values"] for value in numbers(row)]
+
+
+def flat(table):
+    return [value for row in table.values for value in row]
+
+
+def groups(parent):
+    for group in parent.groups:
+        yield group
+        yield from groups(group)
+
+
+# latch
+
+def test_latch_data_arc_holds_its_tables(tmp_path):
+    timing = latch_timing()
+    arc = child(pin(library(tmp_path, timing), "uttile_latch", "Q"), "timing", related_pin="D")
+
+    assert arc.attributes["timing_type"] == "combinational"
+    assert arc.attributes["timing_sense"] == "positive_unate"
+    for key in ARC_KEYS[:4]:
+        assert entries(arc, key) == pytest.approx(flat(timing.arc("D", "Q").tables[key])), key
+
+
+def test_latch_clock_arc_holds_its_tables(tmp_path):
+    timing = latch_timing()
+    arc = child(pin(library(tmp_path, timing), "uttile_latch", "Q"), "timing", related_pin="CLK")
+
+    assert arc.attributes["timing_type"] == "rising_edge"
+    assert arc.attributes["timing_sense"] == "non_unate"
+    for key in ARC_KEYS[:4]:
+        assert entries(arc, key) == pytest.approx(flat(timing.arc("CLK", "Q").tables[key])), key
+
+
+def test_latch_rise_and_fall_power_are_not_swapped(tmp_path):
+    timing = latch_timing()
+    output = pin(library(tmp_path, timing), "uttile_latch", "Q")
+
+    for related in ("D", "CLK"):
+        power = child(output, "internal_power", related_pin=related)
+        assert entries(power, "rise_power") == pytest.approx(flat(timing.arc(related, "Q").tables["rise_power"]))
+        assert entries(power, "fall_power") == pytest.approx(flat(timing.arc(related, "Q").tables["fall_power"]))
+
+
+def test_latch_setup_and_hold_fall_on_the_falling_edge(tmp_path):
+    timing = latch_timing()
+    data = pin(library(tmp_path, timing), "uttile_latch", "D")
+
+    for kind in ("setup_falling", "hold_falling"):
+        group = child(data, "timing", timing_type=kind)
+        assert group.attributes["related_pin"] == "CLK"
+        assert entries(group, "rise_constraint") == pytest.approx(flat(timing.constraint("D", kind).rise))
+        assert entries(group, "fall_constraint") == pytest.approx(flat(timing.constraint("D", kind).fall))
+
+
+def test_latch_pulse_width_is_the_high_pulse(tmp_path):
+    timing = latch_timing()
+    clock = pin(library(tmp_path, timing), "uttile_latch", "CLK")
+
+    group = child(clock, "timing", timing_type="min_pulse_width")
+    assert group.attributes["related_pin"] == "CLK"
+    assert entries(group, "rise_constraint") == pytest.approx(flat(timing.pulse("CLK").high))
+    assert not group.children("fall_constraint")
+
+
+def test_thresholds_are_mid_rail_and_slews_twenty_to_eighty(tmp_path):
+    liberty = library(tmp_path, latch_timing())
+
+    for edge in ("rise", "fall"):
+        assert liberty.attributes[f"input_threshold_pct_{edge}"] == "50"
+        assert liberty.attributes[f"output_threshold_pct_{edge}"] == "50"
+        assert liberty.attributes[f"slew_lower_threshold_pct_{edge}"] == "20"
+        assert liberty.attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
+
+
+@pytest.mark.parametrize("rise, fall", [(0.002, 0.004), (0.004, 0.002)])
+def test_input_capacitance_is_the_mean_of_rise_and_fall(tmp_path, rise, fall):
+    data = pin(library(tmp_path, latch_timing((rise, fall))), "uttile_latch", "D")
+
+    assert float(data.attributes["capacitance"]) == pytest.approx(0.003)
+    assert float(data.attributes["rise_capacitance"]) == pytest.approx(rise)
+    assert float(data.attributes["fall_capacitance"]) == pytest.approx(fall)
+
+
+def test_leakage_is_the_mean_and_each_state_has_its_when(tmp_path):
+    timing = latch_timing()
+    cell = child(library(tmp_path, timing), "cell", "uttile_latch")
+
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(300.0)
+    written = [(group.attributes["when"], float(group.attributes["value"])) for group in cell.children("leakage_power")]
+    assert written == timing.leakage
+
+
+def test_pin_limits_are_written(tmp_path):
+    liberty = library(tmp_path, latch_timing())
+
+    assert pin(liberty, "uttile_latch", "D").attributes["max_transition"] == "2.5074"
+    assert pin(liberty, "uttile_latch", "CLK").attributes["max_transition"] == "1.263"
+    assert pin(liberty, "uttile_latch", "Q").attributes["max_capacitance"] == "0.3"
+
+
+def test_latch_group_names_data_and_enable(tmp_path):
+    cell = child(library(tmp_path, latch_timing()), "cell", "uttile_latch")
+
+    latch = child(cell, "latch", "IQ", "IQN")
+    assert latch.attributes == {"data_in": "D", "enable": "CLK"}
+    assert child(cell, "pin", "CLK").attributes["clock"] == "true"
+
+
+def test_passive_energy_has_its_when(tmp_path):
+    timing = latch_timing()
+    clock = pin(library(tmp_path, timing), "uttile_latch", "CLK")
+
+    power = child(clock, "internal_power", when="!D&!Q")
+    assert entries(power, "rise_power") == pytest.approx(flat(timing.pin("CLK").passive.rise))
+    assert entries(power, "fall_power") == pytest.approx(flat(timing.pin("CLK").passive.fall))
+
+
+def test_latch_figures_read_the_written_library(tmp_path):
+    figures = latch_figures(library(tmp_path, latch_timing()), "uttile_latch")
+
+    # At slew 0.0966 and load 0.0234 the CLK arc reads cell_rise 20.11, cell_fall 21.11, rise_power 24.11 and
+    # fall_power 25.11; the clock's passive tables read 52.1 and 53.1 at slew 0.0966. Energies are pJ, figures fJ.
+    assert figures == pytest.approx({"area_um2": 12.5, "clock_to_output_ns": 20.61, "writing_edge_fj": 24610.0,
+                                     "clock_edge_fj": 52600.0})
+
+
+# flop
+
+@pytest.mark.parametrize("clear", [None, "RESET_B"])
+def test_flop_group_has_a_clear_only_with_a_clear_pin(tmp_path, clear):
+    cell = child(library(tmp_path, flop_timing(clear)), "cell", "uttile_flop")
+
+    flop = child(cell, "ff", "IQ", "IQN")
+    expected = {"next_state": "D", "clocked_on": "CLK"}
+    if clear:
+        expected["clear"] = "!RESET_B"
+    assert flop.attributes == expected
+
+
+def test_flop_setup_and_hold_take_the_rising_edge(tmp_path):
+    timing = flop_timing("RESET_B")
+    data = pin(library(tmp_path, timing), "uttile_flop", "D")
+
+    for kind in ("setup_rising", "hold_rising"):
+        group = child(data, "timing", timing_type=kind)
+        assert entries(group, "rise_constraint") == pytest.approx(flat(timing.constraint("D", kind).rise))
+        assert entries(group, "fall_constraint") == pytest.approx(flat(timing.constraint("D", kind).fall))
+
+
+def test_flop_pulse_widths_are_high_then_low(tmp_path):
+    timing = flop_timing("RESET_B")
+    clock = pin(library(tmp_path, timing), "uttile_flop", "CLK")
+
+    group = child(clock, "timing", timing_type="min_pulse_width")
+    assert entries(group, "rise_constraint") == pytest.approx(flat(timing.pulse("CLK").high))
+    assert entries(group, "fall_constraint") == pytest.approx(flat(timing.pulse("CLK").low))
+
+
+def test_flop_clear_pin_has_no_timing(tmp_path):
+    clear = pin(library(tmp_path, flop_timing("RESET_B")), "uttile_flop", "RESET_B")
+
+    assert clear.attributes["direction"] == "input"
+    assert float(clear.attributes["capacitance"]) == pytest.approx(0.00125)
+    assert not clear.children("timing")
+
+
+# combinational
+
+def test_buffer_outputs_follow_and_invert_with_their_own_tables(tmp_path):
+    timing = buffer_timing()
+    liberty = library(tmp_path, timing)
+
+    for output, function, sense in (("CLK", "CK", "positive_unate"), ("CLKB", "!CK", "negative_unate")):
+        group = pin(liberty, "uttile_clock_buffer", output)
+        assert group.attributes["function"] == function
+        arc = child(group, "timing", related_pin="CK")
+        assert arc.attributes["timing_sense"] == sense
+        assert arc.attributes["timing_type"] == "combinational"
+        for key in ARC_KEYS[:4]:
+            assert entries(arc, key) == pytest.approx(flat(timing.arc("CK", output).tables[key])), (output, key)
+        power = child(group, "internal_power", related_pin="CK")
+        assert entries(power, "rise_power") == pytest.approx(flat(timing.arc("CK", output).tables["rise_power"]))
+
+
+# constant
+
+def test_tie_cell_has_its_level_and_no_timing(tmp_path):
+    cell = child(library(tmp_path, tie_timing()), "cell", "uttile_tiehi")
+
+    assert child(cell, "pin", "HI").attributes == {"direction": "output", "function": "1"}
+    assert not [group for group in groups(cell) if group.kind in ("timing", "internal_power")]
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(7.0)
+    assert child(cell, "leakage_power").attributes == {"value": "7"}
+
+
+def test_cell_without_outputs_has_only_its_leakage(tmp_path):
+    cell = child(library(tmp_path, decap_timing()), "cell", "uttile_decap")
+
+    assert [group.kind for group in cell.groups] == ["leakage_power"]
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(9.0)
+
+
+# library
+
+def test_library_of_every_kind_parses_with_its_cells_in_order(tmp_path):
+    liberty = library(tmp_path, tie_timing(), latch_timing(), decap_timing(), buffer_timing(), flop_timing("RESET_B"))
+
+    assert liberty.arguments == ["uttile_typ_1p20V_25C"]
+    assert [cell.arguments[0] for cell in liberty.children("cell")] == [
+        "uttile_clock_buffer", "uttile_decap", "uttile_flop", "uttile_latch", "uttile_tiehi"]
+    assert liberty.attributes["nom_voltage"] == "1.2"
+    assert liberty.attributes["nom_temperature"] == "25"
+
+
+def test_library_name_takes_the_prefix():
+    assert library_name(CORNER) == "uttile_typ_1p20V_25C"
+    assert library_name(CORNER, "trim") == "trim_typ_1p20V_25C"
+
+
+# templates
+
+def test_grids_of_one_size_get_their_own_templates(tmp_path):
+    timing = latch_timing()
+    timing.arcs[1].tables = arc_tables(20, index_1=tuple(2 * slew for slew in SLEWS))
+    output = pin(library(tmp_path, timing), "uttile_latch", "Q")
+
+    data = child(child(output, "timing", related_pin="D"), "cell_rise")
+    clock = child(child(output, "timing", related_pin="CLK"), "cell_rise")
+    assert data.arguments != clock.arguments
+
+
+def test_every_table_names_a_declared_template_of_its_grid(tmp_path):
+    timing = latch_timing()
+    timing.arcs[1].tables = arc_tables(20, index_1=tuple(2 * slew for slew in SLEWS))
+    liberty = library(tmp_path, timing, flop_timing("RESET_B"), buffer_timing(), tie_timing(), decap_timing())
+    templates = {group.arguments[0]: group for kind in ("lu_table_template", "power_lut_template")
+                 for group in liberty.children(kind)}
+    first_variable = {"cell_rise": "input_net_transition", "cell_fall": "input_net_transition",
+                      "rise_transition": "input_net_transition", "fall_transition": "input_net_transition",
+                      "rise_power": "input_transition_time", "fall_power": "input_transition_time",
+                      "rise_constraint": "constrained_pin_transition", "fall_constraint": "constrained_pin_transition"}
+
+    tables = [group for group in groups(liberty) if "values" in group.attributes]
+    assert tables
+    for group in tables:
+        template = templates[group.arguments[0]]
+        axes = [axis for axis in ("index_1", "index_2") if axis in group.attributes]
+        assert [template.attributes.get(axis) for axis in axes] == [group.attributes[axis] for axis in axes]
+        assert "index_2" in template.attributes or len(axes) == 1
+        variables = [template.attributes.get(f"variable_{number}") for number in range(1, len(axes) + 2)]
+        assert variables[0] == first_variable[group.kind]
+        assert None not in variables[:-1] and variables[-1] is None
+        assert (template.kind == "power_lut_template") == group.kind.endswith("_power")
