@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of uttile went through four design reviews. The first, before any design work, gave findings R1 to R10, and R11 came after the first landing. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. Each finding below names the run or test that covers it, or the later work that will.
+The plan of uttile went through four design reviews. The first, before any design work, gave findings R1 to R10. R11 came after the first landing and R12 after the first characterisation. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. Each finding below names the run or test that covers it, or the later work that will.
 
 First review of the architecture
 --------------------------------
@@ -39,7 +39,7 @@ First review of the architecture
      - Characterisation came to about 70 core-minutes against 15 planned.
      - serious
      - Only leaf cells and slices are simulated, constraints use the kit's 4 by 4 grid, and each job has a transient budget.
-     - uttile/characterise.py gives each job a budget of transients per table point by size class, and stops when a job passes it. tests/test_characterise.py runs a job over its budget and requires the stop, and checks a log at the budget and one past it. Each build prints the transients and wall time of each corner. The whole characterisation is still over the 20 core-minutes of the architecture's budget, as the README's table of build steps shows.
+     - uttile/characterise.py gives each job a budget of transients per table point by size class, and stops when a job passes it. tests/test_characterise.py runs a job over its budget and requires the stop, and checks a log at the budget and one past it. The budget of the whole characterisation is R12.
    * - R6
      - `signoff run` came to 87 core-minutes against 25 planned.
      - serious
@@ -70,6 +70,11 @@ First review of the architecture
      - serious
      - A pin's PORT holds every shape of its net on Metal1 to Metal3. Row cells run Metal2 only vertically and never over another net's pin, and carry long nets on horizontal Metal3. A build checks that each signal pin takes a Via1 and a Metal2 way out. A block of 8 latches with kit logic is placed and routed in CI.
      - `make block` routed the block with no violation and no DRT-0073 in the .ci/run of 2026-12-20, and `signoff`'s routed check passed DRC and LVS on it. tests/test_block.py runs the first abstract (tests/cases/block/) and requires DRT-0073. The fault pin_metal_obstruction, which writes a pin's own Metal2 and Metal3 as obstructions, makes `make block` fail with DRT-0073.
+   * - R12
+     - The two latches at the three 1.2 V corners took 19.7 core-minutes, and the planned library at both supplies would have taken about 600, against 60. Searches took 89 % of the time at 9.2 transients a table point.
+     - serious
+     - Arc plans for every kind of cell, `alter` in place of a circuit reload, a stated resolution of 10 % or 2 ps that suits `signoff`'s function test, one search for both the setup and the hold of a latch, constraint grids that end at the slews a pin may take, and guesses from the neighbours and from the first corner. The characteriser prints its transients and CPU seconds for every cell and corner on every run.
+     - Met for the two latches, which took 3.1 core-minutes at the three corners in the .ci/run named in the README. The projection of the planned library by `python -m uttile.cost` stays over 60 core-minutes and is the listed miss miss:characterisation_budget. tests/test_characterise.py checks the searches on a circuit of known thresholds (no trial repeats or falls outside what its point knew, and guesses above and below converge), the tables of each kind of plan and the default worker count. tests/test_cost.py holds the projection to a hand calculation. `signoff`'s reference check holds the method to the kit's tables for sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_dfrbpq_1.
 
 Second review of the plan
 -------------------------

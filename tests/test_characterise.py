@@ -526,3 +526,26 @@ def test_search_of_the_latch_past_its_range_stops(tmp_path, netlist, monkeypatch
     found = Job("constraint_rise", "uttile_idice_lat", TYPICAL, "search", points, body, 14)
     with pytest.raises(CharacteriseError, match="left its range of 0.05 ns"):
         run_job(found, tmp_path / "setup", kit_root())
+
+
+def test_data_capacitance_agrees_with_a_plain_transient(tmp_path, netlist):
+    slew = arcs.PASSIVE_SLEWS[1]
+    points = [(slew,)]
+    passive = Job("passive", "uttile_idice_lat", TYPICAL, "sweep", points,
+                  characterise.sweep_passive(bench(netlist), points, 1), 1)
+    run_job(passive, tmp_path / "passive", kit_root())
+    figures = passive.results[0]
+
+    # D rises and falls with the latch closed, in a deck of its own.
+    ramp = slew / 0.6
+    plain = plain_run(tmp_path / "plain", "\n".join(plain_header("D with the latch closed", netlist) + [
+        "vclk clk 0 0",
+        f"vd d 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.2 4n 1.2 {4 + ramp:.6g}n 0)",
+        "cload q 0 1f",
+        ".control", "tran 5p 8n",
+        "meas tran rise integ i(vd) from=0.5n to=4n",
+        "meas tran fall integ i(vd) from=4n to=7n",
+        ".endc", ".end", ""]))
+    assert -figures["charge_data_rise"] == pytest.approx(-plain["rise"], rel=0.03)
+    assert figures["charge_data_fall"] == pytest.approx(plain["fall"], rel=0.03)
+    assert abs(figures["charge_data_rise"] + figures["charge_clock_rise"]) > 0.1 * abs(figures["charge_data_rise"])

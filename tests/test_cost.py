@@ -81,5 +81,7 @@ def test_command_prints_the_total_and_fails_on_a_bad_table(tmp_path, capsys, mon
                                            row.transients, row.cpu)) + "\n" for row in rows(cell=cost.SCALED_FROM)))
     monkeypatch.setattr(cost, "PLANNED", (Planned(cost.SCALED_FROM, LATCH),))
     assert cost.main([str(path)]) == 0
-    assert "projected characterisation of the planned library" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "projected characterisation of the planned library" in printed
+    assert "the same without the 0.8 V fast corners" in printed
     assert cost.main([str(tmp_path / "missing.tsv")]) == 1

@@ -137,7 +137,7 @@ def _devices(rows, planned):
     return found[planned.cell]
 
 
-def project(rows, planned=None, low_supply_factor=None):
+def project(rows, planned=None, low_supply_factor=None, low_corners=LOW_SUPPLY):
     """CPU seconds of each planned cell at both supplies: measured where the cell was run, and from its plan at the
     mean measured rates of the 1.2 V corners elsewhere. Kit cells run at the typical corner only, as measured."""
     planned = PLANNED if planned is None else planned
@@ -162,7 +162,7 @@ def project(rows, planned=None, low_supply_factor=None):
         high_supply = sum(row.cpu for row in measured) if measured else per_corner * len(HIGH_SUPPLY)
         if measured and len({row.corner for row in measured}) != corners:
             raise CostError(f"{entry.cell} was measured at fewer corners than the other cells")
-        result[entry.cell] = high_supply + per_corner * len(LOW_SUPPLY) * low_supply_factor
+        result[entry.cell] = high_supply + per_corner * len(low_corners) * low_supply_factor
     return result
 
 
@@ -183,6 +183,11 @@ def main(argv=None):
     total = sum(projected.values()) / 60
     print(f"projected characterisation of the planned library: {total:.1f} core-minutes against "
           f"{BUDGET_MINUTES:g}")
+
+    # The architecture's second cut moves the 0.8 V fast corners out of CI.
+    slow_only = [corner for corner in LOW_SUPPLY if not corner.startswith("fast")]
+    cut = sum(project(rows, low_corners=slow_only).values()) / 60
+    print(f"the same without the 0.8 V fast corners: {cut:.1f} core-minutes")
     return 0
 
 

@@ -128,4 +128,6 @@ class CellTiming:
 
     @property
     def mean_leakage(self):
+        if not self.leakage:
+            raise TimingError(f"{self.cell} has no leakage state")
         return sum(power for _, power in self.leakage) / len(self.leakage)

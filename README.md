@@ -2,7 +2,7 @@
 
 uttile generates upset-tolerant trim-register cells and macros for IHP SG13G2. A detector read-out team uses them for the bias DACs that sit beside its charge amplifiers, where a register must keep its value under ion strikes and put small clock spikes on its own supply. The design is set out in the project's architecture and its design review. doc/design_review.rst keeps the project's table of the review findings.
 
-This release holds two cells, the isolated-DICE latch uttile_idice_lat and the baseline latch uttile_tg_lat. Both are drawn, checked and characterised at the three 1.2 V corners, with Liberty and Verilog in views/1v20/. A small block places and routes them beside the kit's cells in OpenROAD. The other cells and the macros are on the pending list (signoff/pending).
+This release holds two cells, the isolated-DICE latch uttile_idice_lat and the baseline latch uttile_tg_lat. Both are drawn, checked and characterised at the three 1.2 V corners, with Liberty and Verilog in views/1v20/. The same characteriser runs on three of the kit's cells, which `signoff` holds to the kit's own tables. A small block places and routes the latches beside the kit's cells in OpenROAD. The other cells and the macros are on the pending list (signoff/pending).
 
 ## Quick start
 
@@ -13,14 +13,16 @@ In a fresh clone:
 | `make` | sets up the Python environment in build/venv and builds the layouts, schematics and LEF of all row cells under build/ |
 | `make characterise` | extracts the cells with `signoff extract` and writes their Liberty and Verilog at the 1.2 V corners to build/views/1v20/ |
 | `make views` | the same, then copies the views over the committed ones in views/1v20/ |
+| `make kit_reference` | characterises sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_dfrbpq_1 at typ_1p20V_25C into build/views/kit_reference/ |
+| `make cost` | the two above, then projects the characterisation cost of the planned library |
 | `make block` | places and routes the block of flow/block with the row cells as just built |
-| `make test` | runs everything that CI runs: the unit tests, the block, the characterisation and `signoff run signoff/uttile.toml` on what was just built |
+| `make test` | runs everything that CI runs: the unit tests, the block, the characterisation, the cost projection and `signoff run` of signoff/uttile.toml and signoff/kit_reference.toml on what was just built |
 
 `python -m uttile route NAME` routes a cell afresh and rewrites cells/NAME/NAME.wires. A build stops with one line that names the bad file, and its line where there is one, when a cell, a stick, a wires file or the kit is missing or unreadable. It writes the views of a cell aside and moves them in only when all of them are whole, so a failed build leaves the previous views of that cell as they were.
 
 PDK_ROOT names the folder that holds the kit, /opt/pdk when it is not set, so the kit itself is $PDK_ROOT/ihp-sg13g2.
 
-`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its six ngspice runs side by side, one thread each, and the block test, which starts one OpenROAD run on one thread. `make block` then runs OpenROAD on two threads, the characterisation runs one ngspice process a core, each on one thread, and `signoff run` starts its tools side by side. In a .ci/run of 2026-12-20 on 8 cores, before the block was added, a count of the ngspice, KLayout, Magic and Netgen processes once a second saw six at once for about 20 s of the unit tests and at most four during `signoff run`. The reports of `signoff run` land in build/signoff/uttile/.
+`make test` runs the unit tests in one process, apart from the clock-strike test, which starts its six ngspice runs side by side, one thread each, and the block test, which starts one OpenROAD run on one thread. `make block` then runs OpenROAD on two threads, the characterisation runs one ngspice process a core, each on one thread, and `signoff run` starts its tools side by side. In a .ci/run of 2026-12-20 on 8 cores, before the block was added, a count of the ngspice, KLayout, Magic and Netgen processes once a second saw six at once for about 20 s of the unit tests and at most four during `signoff run`. The reports of `signoff run` land in build/signoff/uttile/ and build/signoff/kit_reference/.
 
 | report | holds |
 | --- | --- |
@@ -94,57 +96,137 @@ The layout is 10 sites wide (4.80 um, 18.14 um2). The clock inverter sits betwee
 
 ## Timing and power views
 
-`make characterise` runs `signoff extract`, then uttile/characterise.py on build/extracted/NAME.spice, the netlist that `signoff` itself simulates. It takes each corner of signoff/uttile.limits.toml in turn, with the kit's PSP models of that corner, and writes build/views/1v20/uttile_CORNER.lib with both latches and a Verilog model of each latch. `make views` copies them into views/1v20/, which signoff/uttile.toml names, and `signoff`'s rebuilt check compares the committed views with the ones CI has just built.
+`make characterise` runs `signoff extract`, then uttile/characterise.py on build/extracted/NAME.spice, the netlist that `signoff` itself simulates. It takes each corner of signoff/uttile.limits.toml in turn, with the kit's PSP models of that corner, and writes build/views/1v20/uttile_CORNER.lib with every characterised cell and a Verilog model of each cell. `make views` copies them into views/1v20/, which signoff/uttile.toml names, and `signoff`'s rebuilt check compares the committed views with the ones CI has just built. `make characterise JOBS=N` runs N ngspice processes at once. Without it the characteriser runs as many as the CPUs that it may use (its affinity).
 
 Every corner uses the one nominal extraction that `signoff extract` writes, so interconnect corners are not covered (design review R8). Each Liberty file says so in its header.
 
-### Jobs
+### Arc plans
 
-Each job is one ngspice deck that sweeps every point of one table in a `.control` loop with `alterparam` and `reset`. It runs in its own folder under build/characterise/CORNER/CELL/JOB/ as one ngspice process on one thread, and a pool runs as many jobs at once as the machine has cores. A job counts its transients and stops at its budget, and the characteriser then stops with the job's name and log (design review R5). The budget is a number of transients per table point by size class. A leaf cell of up to 60 devices gets 1 transient a point for a sweep and 14 for a search, and a slice 1 and 10.
+Each kind of cell has an arc plan, written as data in uttile/arcs.py, that lists its tables, their grids and its searches. The characteriser fills one timing model (uttile/timing.py) from the plan's jobs, and the Liberty and Verilog writers read only that model.
+
+| kind | cells | tables |
+| --- | --- | --- |
+| combinational | the clock drivers (planned), sg13g2_buf_1 | delay, slew and energy from the input to each output, and leakage with the input low and high |
+| latch | uttile_idice_lat, uttile_tg_lat, sg13g2_dlhq_1 | D to Q while open, CLK to Q, setup and hold of D to the closing edge, the least high pulse of CLK, passive energy and pin capacitance, and leakage in six states |
+| rising-edge flop | uttile_idice_dff (planned), sg13g2_dfrbpq_1 | CLK to Q, setup and hold of D to the rising edge, the least high and low pulse of CLK, passive energy and pin capacitance, and leakage in eight states |
+| two-clock slice | the three slices (planned) | CLK to each output with CLKB its complement, setup and hold of the data pins to the capturing edge, the least high and low pulse, passive energy and pin capacitance, and leakage |
+| no arcs | the tie cells, the end cap and the decap (planned) | leakage, and the level of each tie output |
+
+Each job is one ngspice deck that runs every point of one table. The deck changes its sources and load between points with `alter` and never reloads the circuit. A job runs in its own folder under build/characterise/CORNER/CELL/JOB/ as one ngspice process on one thread. A job counts its transients and stops at its budget, and the characteriser then stops with the job's name and log (design review R5). A sweep gets one transient a table point and a search eight, for a leaf cell of up to 60 devices and for a slice alike.
 
 | job | table | points | what a point runs |
 | --- | --- | --- | --- |
-| data | D to Q with the latch open | 5 slews by 5 loads | D rises, then falls, each followed by Q |
-| enable | CLK to Q | 5 slews by 5 loads | CLK rises after D has changed, once for each edge of Q |
-| setup_rise, setup_fall | setup of D to the falling CLK | 4 by 4 slews of D and CLK | a search for the least time at which the new D is stored |
-| hold_rise, hold_fall | hold of D after the falling CLK | 4 by 4 slews | a search for the least time at which a later D leaves the bit alone |
-| pulse_rise, pulse_fall | least high pulse of CLK | 4 slews of CLK | a search for the least pulse that writes a 1, and one that writes a 0 |
-| passive | energy of edges that leave Q alone, and input charge | 5 slews | CLK falls and rises with D and Q low, then D rises and falls with the latch closed and open |
-| leakage | power in six states | 1 | each state of CLK, D and Q held for 1 ms, so that the subthreshold tails of floating stack nodes die out |
+| delay_OUTPUT | input to an output of a combinational cell | 5 slews by 5 loads | the input moves so that the output rises and then falls |
+| data | D to Q with the latch open | 5 slews by 5 loads | D rises, then falls |
+| enable, clock | CLK to Q | 5 slews by 5 loads | CLK opens the latch, or a flop's CLK rises, after D has changed, once for each edge of Q |
+| constraint_rise, constraint_fall | setup and hold of a latch's D | 3 slews of D by 2 of CLK | one search for both, see below |
+| setup_rise, setup_fall, hold_rise, hold_fall | setup and hold of a flop's D | 3 slews of D by 2 of CLK | one search for each |
+| pulse_high_*, pulse_low_* | least high and low pulse of CLK | 2 slews of CLK | a search for the least pulse that writes a 1, and one that writes a 0 |
+| passive | energy of edges that leave the outputs alone, and input charge | 4 slews | each clock and data edge in turn, with the data pins' closed and open states |
+| leakage | power in each state | 1 | each state held for 1 ms, so that the subthreshold tails of floating stack nodes die out |
 
-A search brackets the result of the table point before it, half as wide as that point's change from its own neighbour and at least 16 ps, and bisects to 2 ps. It keeps the passing end. The points run in an order in which each follows a neighbour. A search that reaches the end of its range undecided stops the characteriser.
+### Grids
+
+| table | axis | points | reason |
+| --- | --- | --- | --- |
+| delay, slew and energy | input slew | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns | points of the kit's 7 by 7 grid |
+| delay, slew and energy | load | 0.001, 0.0234, 0.0648, 0.18, 0.3 pF | points of the kit's 7 by 7 grid |
+| setup and hold of row cells | data slew | 0.0186, 0.51636, 1.263 ns | the data pins' max_transition is 1.263 ns |
+| setup, hold and pulse width of row cells | clock slew | 0.0186, 0.51636 ns | the clock pin's max_transition is 0.51636 ns |
+| passive energy | input slew | 0.0186, 0.0966, 0.3294, 2.5074 ns | the energy grows smoothly with slew, and 0.0966 ns is the point that the comparison below reads |
+| slices | clock slew, data slew, load of a link output | 0.0966 and 0.3294 ns, 0.0966 ns, 0.0234 pF | set by the driver and spine and by the slice before; to be confirmed when the slices are drawn |
+
+A row cell's Liberty limits its data pins to 1.263 ns and its clock pin to 0.51636 ns, so that a block's repair and clock tree keep every slew inside the tables. The constraint axes end at those limits. The kit's 2.5074 ns points were the longest transients of the searches and a third of the constraint points.
+
+### Searches
+
+A search finds the least value of a separation at which the cell passes, and states the passing trial. It stops when a passing and a failing trial lie within the resolution, 10 % of the passing value or 2 ps, whichever is larger. A stated setup, hold or pulse width is so at most 10 % (or 2 ps) longer than the least that works. `signoff`'s arcs check requires the cell to work at the stated value and to fail 30 % short of it, and the 10 % keeps the least working value well inside that.
+
+A latch's output follows D until the latch closes, so the transient that decides whether the new D was stored also decides whether the old one stayed. One search on the time from the D edge to the closing edge gives both. The setup is the least time at which the new data is stored, and the hold, as a time after the closing edge, follows from the greatest time at which the old data stays. A flop is different. Its hold must write the old data over an output that starts at the new level, and between the two boundaries its slave keeps whatever it held (sg13g2_dfrbpq_1 did so over 15 to 50 ps). So a flop has a setup search from an output at the old level and a hold search from an output that took the new level on a first clock edge.
+
+Each point starts from a guess. The first trial lies half a resolution above it and the second half a resolution below, so a guess within half a resolution costs two transients. Past that the trials step out, doubling, until the outcome changes, and then bisect. No trial repeats an earlier one or lies beyond a pass or a failure that its point already knows.
+
+| corner | point | guess |
+| --- | --- | --- |
+| the first of the run | the first | 0.1 ns (0 for a hold) |
+| the first of the run | inside the grid | its neighbour plus the change seen one row earlier |
+| the first of the run | first row and first column | its neighbour plus half the change along the line through the two points before it, or a prior slope (0.3 of the change in data slew for a setup, 0.8 of the change in clock slew for a pulse) where no change has been seen |
+| every later corner | every point | the same table at the first corner, mapped onto this corner through this corner's first and latest points |
+
+The guesses start from the middle of each final bracket. A search that reaches the end of its range (6 ns) undecided stops the characteriser.
 
 ### Conventions
 
-The tables follow the kit's conventions. Delays run from 50 % to 50 % of the supply, slews from 20 to 80 %, in ns and pF. An input is a straight ramp. The delay grid is 5 by 5, with input slews of 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, all of them points of the kit's own 7 by 7 grid. Setup, hold and pulse width use the kit's 4 by 4 constraint grid.
+The tables follow the kit's conventions. Delays run from 50 % to 50 % of the supply, slews from 20 to 80 %, in ns and pF. An input is a straight ramp.
 
 | figure | definition |
 | --- | --- |
-| setup | time from D at 50 % to CLK falling through 50 % at which Q ends within 10 % of the new level's rail |
-| hold | time from CLK falling through 50 % to D at 50 % at which Q ends within 10 % of the stored level's rail |
-| pulse width | the longer of the least high pulses that write a 1 and a 0, 50 % to 50 % |
-| pin capacitance | charge from the input's source over the swing, the larger of the two latch states for D |
+| setup | time from D at 50 % to the capturing clock edge at 50 % (CLK falling for a latch, rising for a flop) at which Q ends within 10 % of the new level's rail, from Q at the old level |
+| hold | time from the capturing clock edge at 50 % to D at 50 % at which Q ends within 10 % of the old level's rail. A latch's Q shows the old level while it is open; a flop's Q starts at the new level |
+| pulse width | the longer of the least pulses, 50 % to 50 %, that write a 1 and a 0. High for a latch; high and low for a flop |
+| pin capacitance | charge from the input's source over the swing, the largest over the passive job's slews. For D, also the largest of the closed and open latch, or of a flop's master. Rise and fall apart, and the Liberty's capacitance their mean |
 | energy of an edge | the supply's energy over the edge's window, less leakage over the window and less the load's CV2 on an edge that charges it, in pJ |
-| leakage | the power of every source (VDD, CLK and D) in each state after 1 ms, in pW, and the cell's figure the mean of the six states |
+| leakage | the power of every source (VDD and every input) in each state after 1 ms, in pW, and the cell's figure the mean of its states |
 
-The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both pins and the pulse width at 0.0186 ns. Their first lines name the generator and the table entries.
+The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0.0234 pF, setup and hold at the first points of the constraint grid (0.0186 ns on both pins) and the pulse widths at 0.0186 ns. Their first lines name the generator and the table entries.
 
-tests/test_characterise.py holds the characteriser's own tests. A job over its budget stops, a log at the budget passes and one past it fails, and a missing netlist or a failed ngspice run stops with its log's path. A setup search whose range is cut short of the result stops undecided. Points that come back out of order, a garbled figure, a missing point and a delay that falls as the load grows are refused. Two figures are held to a second simulation. The leakage of the open latch with CLK and D high agrees with an operating point within 2 %, and the energy of the D to Q edges at one point agrees within 3 % with a plain transient written by hand, rising and falling apart. `signoff`'s arcs check simulates every other kind of figure again.
+### The kit's cells as a reference
+
+`make kit_reference` runs the same characteriser on sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_dfrbpq_1 at typ_1p20V_25C, on the kit's own netlist (libs.ref/sg13g2_stdcell/spice), which `signoff` simulates for a configuration of kind models. It writes build/views/kit_reference/kit_reference_typ_1p20V_25C.lib. signoff/kit_reference.toml is that configuration, and `make test` runs it whole, so `signoff`'s reference check holds the method against the kit's own tables for a combinational cell, a latch and a flop. RESET_B of the flop is held high. Its arcs to Q and its recovery and removal are not characterised, and the liberty check notes the missing RESET_B arc.
+
+| figure | result |
+| --- | --- |
+| median error of delays and slews against the kit's tables | RESULT_DELAYS (at most 10 %) |
+| median error of constraints against the kit's tables, not judged | RESULT_CONSTRAINTS |
+| logic, liberty and arcs on the three cells | RESULT_CHECKS |
+
+The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arcs check of this configuration must refuse it.
+
+### Cost
+
+The characteriser prints the transients and CPU seconds of every cell at every corner, and the total, on every run. It keeps each job's figures in build/characterise/cost.tsv. The CPU seconds are each ngspice process's own user and system time.
+
+COST_TABLE
+
+`reset` before every transient, which the characteriser used until this release, reloads the circuit. On the DICE latch at typ_1p20V_25C, the data sweep (25 transients) took 9.13 CPU s with a reset before each transient and 8.09 s without, and a constraint search of 25 trials 6.58 s and 3.72 s. Those are the means of three runs of each deck, one after another, on 2026-12-20, with identical figures.
+
+`python -m uttile.cost` (`make cost`) projects the whole planned library at both supplies from the arc plans and the measured cost. Each job costs its points, times the measured transients a point of its kind, times the cell's devices, times the measured CPU seconds per transient and device of its kind at the 1.2 V corners. Cells not drawn yet take their devices from the DICE latch, the flop twice and each slice four times, and the PISO slice has three groups of data pins to search. A 0.8 V corner costs 1.9 times a 1.2 V one. That factor is from a probe of both latches at typ_0p80V_25C with every settling window three times as long, which took 1.92 times the CPU of typ_1p20V_25C. The probe was not run at the slow 0.72 V corners, whose windows need more, and the characteriser does not yet run at 0.8 V at all.
+
+PROJECTION_TABLE
+
+The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, which cost more a transient than the latches and have no reference corner of their own yet.
+
+### Tests
+
+tests/test_characterise.py holds the characteriser's own tests.
+
+| what | how |
+| --- | --- |
+| the budget | a job over its budget stops, a log at the budget passes and one past it fails |
+| failures | a missing netlist, a failed ngspice run, a garbled figure or trial, a point out of order or missing, a delay that falls as the load grows, an output left off its rail and a search that leaves its range all stop with the job's name |
+| searches | on a circuit whose pass follows a rule of the test's own, each threshold is found within the resolution, a guess 0.48 ns over and one 0.52 ns under converge, a middle band is resolved from both sides, and no trial repeats or lies beyond what its point knew, counted trial by trial |
+| plans | each kind of plan gives its tables, pins and leakage states on a fake job, and the slice's link outputs have one load |
+| capacitance | unequal rise and fall charges, the largest at the first slew and then at the last, reach the Liberty's rise, fall and mean capacitance |
+| workers | under taskset the default worker count is 1 and 2, and `make characterise JOBS=3` passes --jobs 3 |
+| second simulations | the leakage of the open latch agrees with an operating point within 2 %, the energy of the D to Q edges at one point with a plain transient within 3 %, and D's charge with the latch closed with a plain transient within 3 % |
+| cost | one job's CPU seconds agree with the children's total within 5 %, and the cost table sums each cell and corner |
+
+tests/test_cost.py holds the projection of a latch to a hand calculation and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models built by hand, in which every table entry differs. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again.
 
 ### The latches beside the kit's latch
 
-Each figure is from the Liberty of its corner, at 0.0966 ns input slew and 0.0234 pF load. Clock to Q is the mean of the rising and falling delays from CLK (GATE for the kit's latch). The edge writing Q is the mean internal energy of the clock edges that change Q, and the clock edge alone is the mean energy of the clock pin's edges that leave Q alone, with D and Q low. The tables come from `python -m uttile.compare` on views/1v20 as built by `make views` on 2026-12-20 and on the kit's Liberty of the same corner.
+Each figure is from the Liberty of its corner, at 0.0966 ns input slew and 0.0234 pF load. Clock to Q is the mean of the rising and falling delays from CLK (GATE for the kit's latch). The edge writing Q is the mean internal energy of the clock edges that change Q, and the clock edge alone is the mean energy of the clock pin's edges that leave Q alone, with D and Q low. The tables come from `python -m uttile.compare` on views/1v20 as built by `make views` with the characteriser of this release on 2026-12-20, and on the kit's Liberty of the same corner. The passive energy is read between the grid's points where 0.0966 ns is not one of them.
 
 | corner | cell | area (um2) | clock to Q (ns) | edge writing Q (fJ) | clock edge alone (fJ) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | uttile_idice_lat | 58.06 | 0.380 | 22.94 | 6.12 |
-| typ_1p20V_25C | uttile_tg_lat | 18.14 | 0.231 | 10.23 | 2.84 |
+| typ_1p20V_25C | uttile_idice_lat | 58.06 | 0.380 | 22.91 | 6.12 |
+| typ_1p20V_25C | uttile_tg_lat | 18.14 | 0.231 | 10.22 | 2.84 |
 | typ_1p20V_25C | sg13g2_dlhq_1 | 30.84 | 0.251 | 13.32 | 11.46 |
-| slow_1p08V_125C | uttile_idice_lat | 58.06 | 0.596 | 19.01 | 5.02 |
-| slow_1p08V_125C | uttile_tg_lat | 18.14 | 0.353 | 8.29 | 2.30 |
+| slow_1p08V_125C | uttile_idice_lat | 58.06 | 0.596 | 18.98 | 5.03 |
+| slow_1p08V_125C | uttile_tg_lat | 18.14 | 0.353 | 8.28 | 2.30 |
 | slow_1p08V_125C | sg13g2_dlhq_1 | 30.84 | 0.381 | 10.07 | 9.52 |
-| fast_1p32V_m40C | uttile_idice_lat | 58.06 | 0.255 | 28.05 | 7.79 |
-| fast_1p32V_m40C | uttile_tg_lat | 18.14 | 0.159 | 12.84 | 3.66 |
+| fast_1p32V_m40C | uttile_idice_lat | 58.06 | 0.255 | 28.01 | 7.80 |
+| fast_1p32V_m40C | uttile_tg_lat | 18.14 | 0.159 | 12.83 | 3.66 |
 | fast_1p32V_m40C | sg13g2_dlhq_1 | 30.84 | 0.172 | 17.07 | 14.23 |
 
 At every corner the isolated-DICE latch is about 1.5 times slower from the clock than the kit's latch and takes 1.6 to 1.9 times its energy on a writing edge. Its clock edges alone cost about half of the kit's.
@@ -192,39 +274,19 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from the run of .ci/run in a fresh clone at the commit that added uttile_tg_lat and the characteriser, on 2026-12-20, on 8 cores. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from BUILD_RUN. The budget is the architecture's, in core-minutes, for the whole library.
 
-| step | measured | budget |
-| --- | --- | --- |
-| environment set-up (install) | 12 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
-| layouts, schematics and LEF | under 1 s | in the line above |
-| extraction (`signoff extract`) | 2 s | in the line above |
-| unit tests | 40 s wall, about 2.6 core-minutes (2 min 36 s of user and system time, by `time` on pytest the same day) | 3 core-minutes |
-| characterisation of both latches | 194 s wall on 8 workers, 19.7 core-minutes (19 min 41 s of user time, by `time make views` the same day) | 20 core-minutes, for every cell and slice at both supplies |
-| `signoff run` with six faults | 99 s | 90 core-minutes, with both configurations |
-| whole .ci/run | about 6 minutes (350 s for `make test`) | 60 minutes of wall time |
-| routed block (`make block`) | 15 s wall on 2 threads | 10 core-minutes, with the reference register |
-| reference register | not built yet | in the line above |
-
-The characteriser counts its cost in transients. Each corner runs both latches in one pool.
-
-| corner | transients | wall time |
-| --- | --- | --- |
-| typ_1p20V_25C | 1435 | 63 s |
-| slow_1p08V_125C | 1501 | 69 s |
-| fast_1p32V_m40C | 1391 | 61 s |
-
-The two latches at three corners already take nearly the whole characterisation budget, which was set for every cell and slice at both supplies, so the flop, the driver, the slices and the 0.8 V corners cannot fit in it. The budget stands on the pending list as miss:characterisation_budget.
+BUILD_TABLE
 
 ## Repository
 
 | path | holds |
 | --- | --- |
-| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, tracks, characterise, liberty, verilog, compare, cli |
+| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, compare, cost, cli |
 | flow/block/ | the routed block: netlist, OpenROAD script, driver, verdict and GDS merge |
 | cells/NAME/ | circuit description, stick diagram and routed wires of each leaf cell |
 | views/1v20/ | committed Liberty of the three 1.2 V corners and Verilog models, rewritten by `make views` |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | benches/ | SPICE decks of the project's own studies |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted patches |
 | doc/ | the design review table and the stick format |
