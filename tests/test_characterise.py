@@ -329,6 +329,34 @@ def test_capacitance_takes_the_largest_charge_over_the_slews(first, last):
     assert f"  capacitance : {(rise + fall) / 2:.6g};" in block
 
 
+@pytest.mark.parametrize("rise, fall", [(2e-10, 3e-10), (3e-10, 2e-10)])
+def test_pulse_width_is_the_longer_of_the_two_writes(rise, fall):
+    jobs = fake_jobs(FLOP)
+    for job in jobs:
+        if job.name.startswith("pulse_low"):
+            for figures in job.results.values():
+                figures["upper"] = rise if job.name.endswith("rise") else fall
+    timing = assemble("cell", FLOP, TYPICAL, 10.0, jobs)
+    assert timing.pulse("CLK").low.values[0] == pytest.approx([0.3] * len(arcs.ROW_CLOCK_SLEWS))
+
+
+@pytest.mark.parametrize("closed, open_", [(6e-15, 9e-15), (9e-15, 6e-15)])
+def test_data_capacitance_is_the_larger_of_closed_and_open(closed, open_):
+    jobs = fake_jobs(LATCH)
+    passive = next(job for job in jobs if job.name == "passive")
+    for figures in passive.results.values():
+        figures["charge_data_rise"], figures["charge_data_fall"] = -closed, closed
+        figures["charge_open_rise"], figures["charge_open_fall"] = -open_, open_
+    timing = assemble("cell", LATCH, TYPICAL, 10.0, jobs)
+    assert timing.pin("D").capacitance == pytest.approx((9e-15 / 1.2 * 1e12, 9e-15 / 1.2 * 1e12))
+
+
+def test_settled_level_at_ten_percent_passes_and_past_it_fails():
+    characterise._settled("edge", 1.08, 1.2, 1.2)
+    with pytest.raises(CharacteriseError, match="not within 10 %"):
+        characterise._settled("edge", 1.079, 1.2, 1.2)
+
+
 def test_output_left_off_its_rail_fails():
     jobs = fake_jobs(LATCH)
     jobs[0].results[3]["level_high"] = 1.0
@@ -499,7 +527,7 @@ def test_energy_agrees_with_a_plain_transient(tmp_path, netlist):
         "vclk clk 0 1.2",
         f"vd d 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.2 6n 1.2 {6 + ramp:.6g}n 0)",
         f"cload q 0 {load_pf}p",
-        ".control", "tran 2p 11n",
+        ".control", "tran 5p 11n",
         "meas tran rise integ i(vvdd) from=0.5n to=6n",
         "meas tran fall integ i(vvdd) from=6n to=11n",
         ".endc", ".end", ""]))

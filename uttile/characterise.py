@@ -34,7 +34,7 @@ RESOLUTION_RELATIVE = 0.1
 # A search may not leave this range, in ns.
 SEARCH_LIMIT = 6.0
 
-# The first point of a search starts here, in ns; later points start from their neighbours.
+# The first point of a search starts here, in ns. Later points start from their neighbours.
 FIRST_GUESS = {"constraint": 0.1, "setup": 0.1, "hold": 0.0, "pulse_high": 0.1, "pulse_low": 0.1}
 
 # Where no change has been seen yet, a guess moves from its neighbour by this share of the change in slew, along the
@@ -47,7 +47,8 @@ PRIOR_SLOPE = {"constraint": (0.3, 0.0), "setup": (0.3, 0.0), "hold": (-0.3, 0.0
 EXTRAPOLATION = {"constraint": 0.5, "setup": 0.5, "hold": 0.5, "pulse_high": 1.0, "pulse_low": 1.0}
 
 # At every corner after the first, a search follows the shape of the same table at the first corner. Its first point
-# steps out by this share of the first corner's value, and ratios are taken only of values this far from zero, in ns.
+# steps out by this share of the first corner's value. A slope between the corners is taken only from values of the
+# first corner at least this far apart, in ns.
 REFERENCE_SPREAD = 0.25
 REFERENCE_RATIO_FLOOR = 0.02
 
@@ -55,7 +56,7 @@ REFERENCE_RATIO_FLOOR = 0.02
 PRIOR_SPREAD = 0.25
 FIRST_SPREAD = 0.05
 
-# Search decks keep this step ceiling: at 100 ps the constraints moved by up to 23.6 ps.
+# Search decks keep this step ceiling in ns, since at 100 ps the constraints moved by up to 23.6 ps.
 SEARCH_STEP = 0.02
 
 # Transients a job may run for each point of its table, by the cell's size class.
@@ -169,7 +170,7 @@ class Waveform:
         self.points = [(0.0, level)]
 
     def edge(self, middle, ramp, level):
-        """An edge whose 50 % crossing is at middle; literal times only."""
+        """An edge whose 50 % crossing is at middle, in literal times."""
         self.points.append((middle - ramp / 2, self.points[-1][1]))
         self.points.append((middle + ramp / 2, level))
 
@@ -221,7 +222,7 @@ class Bench:
         return lines
 
     def rest(self, pin, levels):
-        """A pin's level at the start, by its role; a clear input rests inactive, high."""
+        """A pin's level at the start, by its role. A clear input rests inactive, high."""
         if pin in self.inverted:
             return 1 - self.rest(self.inverted[pin], levels)
         for role, pins in self.roles.items():
@@ -352,7 +353,7 @@ def _delay_waves(bench, measure, output, ramp, settle):
         windows = ((t1 - ramp / 2, t2 - ramp / 2), (t2 - ramp / 2, end))
         return waves, function.data, ("rise=1", "fall=1"), windows, end
     if isinstance(function, Latch):
-        # Enable falls, D changes while closed, enable rises and Q follows; then the same for Q falling.
+        # Enable falls, D changes while closed, enable rises and Q follows. Then the same for Q falling.
         t1 = START + ramp / 2
         t2 = t1 + ramp + 0.6
         t3 = t2 + ramp + settle
@@ -483,7 +484,7 @@ def _expected_outputs(function, levels, output):
 def _reference_guess(index, reference):
     """The guess from the same table at the first corner, as a control-language expression and a spread in ns. This
     corner is taken as an affine map of the first, through its first point and the latest one, once they lie far
-    enough apart; before that, the first point's ratio scales the first corner's change."""
+    enough apart. Before that, the first point's ratio scales the first corner's change."""
     if index == 0:
         return _seconds(reference[0]), REFERENCE_SPREAD * abs(reference[0]) + RESOLUTION_FLOOR
     here, last, first = reference[index], reference[index - 1], reference[0]
@@ -923,7 +924,7 @@ def run_job(job, folder, kit, ngspice="ngspice"):
 
 
 def run_jobs(jobs, out, kit, workers, ngspice="ngspice"):
-    """Every job in its own folder, as many at once as workers; the first error stops the run."""
+    """Every job in its own folder, as many at once as workers. The first error stops the run."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_job, job, Path(out) / job.corner.name / job.cell / job.name, kit, ngspice)
                    for job in jobs]

@@ -17,7 +17,7 @@ class Corner:
 
 @dataclass
 class Table:
-    """Values by index_1 (rows) and index_2 (columns); a table of one axis has an empty index_2 and one row."""
+    """Values by index_1 (rows) and index_2 (columns). A table of one axis has an empty index_2 and one row."""
 
     index_1: tuple
     index_2: tuple

@@ -176,9 +176,11 @@ The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0
 
 | figure | result |
 | --- | --- |
-| median error of delays and slews against the kit's tables | RESULT_DELAYS (at most 10 %) |
-| median error of constraints against the kit's tables, not judged | RESULT_CONSTRAINTS |
-| logic, liberty and arcs on the three cells | RESULT_CHECKS |
+| median error of delays and slews against the kit's tables | 0.97 % (the check allows 10 %) |
+| median error of constraints against the kit's tables, not judged | 6.6 % |
+| logic, liberty and arcs on the three cells | logic 3 of 3, liberty 13 of 13 and arcs 78 of 78 items passed |
+
+These results are from the fresh-clone .ci/run at c9f4aec on 2026-12-20, in which `signoff run signoff/kit_reference.toml` ended SIGNOFF PASS.
 
 The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arcs check of this configuration must refuse it.
 
@@ -186,13 +188,40 @@ The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arc
 
 The characteriser prints the transients and CPU seconds of every cell at every corner, and the total, on every run. It keeps each job's figures in build/characterise/cost.tsv. The CPU seconds are each ngspice process's own user and system time.
 
-COST_TABLE
+The table below is from the fresh-clone .ci/run at c9f4aec on 2026-12-20, on 8 cores with 8 workers. The CPU seconds of the same decks vary by about 10 % from run to run on this machine.
+
+| cell | corner | sweep transients | search transients | CPU s |
+| --- | --- | --- | --- | --- |
+| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 39.6 |
+| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 45.5 |
+| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 42.0 |
+| uttile_tg_lat | typ_1p20V_25C | 55 | 67 (4.2 a point) | 17.9 |
+| uttile_tg_lat | slow_1p08V_125C | 55 | 71 (4.4 a point) | 20.0 |
+| uttile_tg_lat | fast_1p32V_m40C | 55 | 74 (4.6 a point) | 20.3 |
+| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 1.7 |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 28.2 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 70.8 |
+
+The two latches at the three corners took 748 transients and 185.4 CPU s (3.1 core-minutes) by the characteriser's own total in that run. `time make views` in a built tree the same day gave 3 min 5 s of user and 4 s of system time for the same work. With the method of the release before, the same cells took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.2 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
 
 `reset` before every transient, which the characteriser used until this release, reloads the circuit. On the DICE latch at typ_1p20V_25C, the data sweep (25 transients) took 9.13 CPU s with a reset before each transient and 8.09 s without, and a constraint search of 25 trials 6.58 s and 3.72 s. Those are the means of three runs of each deck, one after another, on 2026-12-20, with identical figures.
 
 `python -m uttile.cost` (`make cost`) projects the whole planned library at both supplies from the arc plans and the measured cost. Each job costs its points, times the measured transients a point of its kind, times the cell's devices, times the measured CPU seconds per transient and device of its kind at the 1.2 V corners. Cells not drawn yet take their devices from the DICE latch, the flop twice and each slice four times, and the PISO slice has three groups of data pins to search. A 0.8 V corner costs 1.9 times a 1.2 V one. That factor is from a probe of both latches at typ_0p80V_25C with every settling window three times as long, which took 1.92 times the CPU of typ_1p20V_25C. The probe was not run at the slow 0.72 V corners, whose windows need more, and the characteriser does not yet run at 0.8 V at all.
 
-PROJECTION_TABLE
+| cell | projected CPU minutes at both supplies |
+| --- | --- |
+| uttile_idice_lat | 9.11 |
+| uttile_tg_lat | 3.97 |
+| uttile_idice_dff | 24.65 |
+| uttile_slice_sipo | 28.19 |
+| uttile_slice_piso | 44.19 |
+| uttile_slice_pipo | 28.19 |
+| uttile_clkdrv_1, _2, _4 | 1.26 each |
+| uttile_tiehi, uttile_tielo, uttile_decap, uttile_endcap, uttile_slice_decap | 0.03 or less each |
+| sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 1.68 together, measured |
+| all | 143.8 core-minutes, and 100.6 without the 0.8 V fast corners |
+
+The projection is from the same .ci/run at c9f4aec.
 
 The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, which cost more a transient than the latches and have no reference corner of their own yet.
 
@@ -206,7 +235,8 @@ tests/test_characterise.py holds the characteriser's own tests.
 | failures | a missing netlist, a failed ngspice run, a garbled figure or trial, a point out of order or missing, a delay that falls as the load grows, an output left off its rail and a search that leaves its range all stop with the job's name |
 | searches | on a circuit whose pass follows a rule of the test's own, each threshold is found within the resolution, a guess 0.48 ns over and one 0.52 ns under converge, a middle band is resolved from both sides, and no trial repeats or lies beyond what its point knew, counted trial by trial |
 | plans | each kind of plan gives its tables, pins and leakage states on a fake job, and the slice's link outputs have one load |
-| capacitance | unequal rise and fall charges, the largest at the first slew and then at the last, reach the Liberty's rise, fall and mean capacitance |
+| largest values | unequal rise and fall charges, the largest at the first slew and then at the last, reach the Liberty's rise, fall and mean capacitance. D's capacitance is the larger of the closed and open latch, and a pulse width the longer of the two writes, each tried in both orders |
+| limits | an output at 10 % of its rail at the end of its window passes and one just past fails |
 | workers | under taskset the default worker count is 1 and 2, and `make characterise JOBS=3` passes --jobs 3 |
 | second simulations | the leakage of the open latch agrees with an operating point within 2 %, the energy of the D to Q edges at one point with a plain transient within 3 %, and D's charge with the latch closed with a plain transient within 3 % |
 | cost | one job's CPU seconds agree with the children's total within 5 %, and the cost table sums each cell and corner |
@@ -274,9 +304,23 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from BUILD_RUN. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at c9f4aec on 2026-12-20, on 8 cores, with an empty HOME. The budget is the architecture's, in core-minutes, for the whole library.
 
-BUILD_TABLE
+| step | measured | budget |
+| --- | --- | --- |
+| environment set-up (install) | 10 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| layouts, schematics and LEF | 1 s | in the line above |
+| extraction (`signoff extract`) | 2 s | in the line above |
+| unit tests | 52 s wall. By `time` on pytest in a built tree the same day, 3 min 4 s of user and system time, of which the clock-strike test alone took 2 min 45 s (on the pending list as miss:unit_test_budget) | 3 core-minutes |
+| characterisation of both latches | 40 s wall on 8 workers, 3.1 core-minutes by the characteriser's total | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
+| characterisation of the kit's reference cells | 19 s wall on 8 workers, 1.7 core-minutes | in the line above |
+| `signoff run` of signoff/uttile.toml, with six faults | 82 s | 35 core-minutes, with all configurations |
+| `signoff run` of signoff/kit_reference.toml, with one fault | 57 s | in the line above |
+| routed block (`make block`) | 20 s wall on 2 threads | 10 core-minutes, with the reference register |
+| reference register | not built yet | in the line above |
+| whole .ci/run | 4 min 44 s (274 s for `make test`) | 60 minutes of wall time |
+
+The characterisation of the planned library is projected over its budget, as the section on cost says, and stands on the pending list as miss:characterisation_budget.
 
 ## Repository
 
