@@ -121,31 +121,19 @@ def fake_search(tmp_path, step, thresholds, two_sided=False, budget=40):
     return found
 
 
-def replay(found, two_sided):
-    """Every trial lies strictly inside what its point knew so far; gives the trials of each point."""
-    counts = {}
-    known = {}
-    for index, trial, upper, lower in found.trials:
-        up, notup, low, notlow = known.get(index, (None, None, None, None))
-        assert up is None or trial < up, f"point {index} tried {trial} at or above a known pass {up}"
-        assert notup is None or not two_sided and trial > notup or two_sided, \
-            f"point {index} tried {trial} at or below a known failure {notup}"
-        assert notlow is None or trial < notlow or not two_sided or up is None or notup is None or \
-            up - notup > characterise.RESOLUTION_FLOOR * 1e-9
-        if upper:
-            up = trial if up is None else min(up, trial)
-        else:
-            notup = trial if notup is None else max(notup, trial)
-        if lower:
-            low = trial if low is None else max(low, trial)
-        else:
-            notlow = trial if notlow is None else min(notlow, trial)
-        known[index] = (up, notup, low, notlow)
-        counts[index] = counts.get(index, 0) + 1
-    for index in counts:
-        trials = [trial for number, trial, _, _ in found.trials if number == index]
-        assert len(trials) == len(set(trials)), f"point {index} simulated a trial twice: {trials}"
-    return counts
+def replay(found):
+    """Every trial lies where no earlier trial of its point decided the outcome: below every pass and above every
+    trial that kept the old state. Gives the count of trials of each point."""
+    seen = {}
+    for index, trial, passed, kept in found.trials:
+        earlier = seen.setdefault(index, [])
+        assert trial not in [value for value, _, _ in earlier], f"point {index} simulated {trial} twice"
+        passes = [value for value, up, _ in earlier if up]
+        keeps = [value for value, _, low in earlier if low]
+        assert not passes or trial < min(passes), f"point {index} tried {trial} above a known pass"
+        assert not keeps or trial > max(keeps), f"point {index} tried {trial} below a known failure"
+        earlier.append((trial, passed, kept))
+    return {index: len(trials) for index, trials in seen.items()}
 
 
 def resolution(value_ns):
@@ -159,14 +147,14 @@ def test_search_finds_each_threshold_within_its_resolution(tmp_path):
     for index, (threshold, _) in enumerate(thresholds):
         upper = found.results[index]["upper"] * 1e9
         assert threshold < upper <= threshold + resolution(upper)
-    replay(found, False)
+    replay(found)
 
 
 def test_search_never_simulates_an_end_it_knows(tmp_path):
     step = Step("constraint_rise", "constraint", (0.0186, 0.51636, 1.263), (0.0186, 0.51636))
     thresholds = [(0.1 + 0.3 * row + 0.2 * column, 0.1 + 0.3 * row + 0.2 * column) for row, column in step.points]
     found = fake_search(tmp_path, step, thresholds, two_sided=True)
-    counts = replay(found, True)
+    counts = replay(found)
     assert sum(counts.values()) == found.transients
     assert found.transients < 6 * len(step.points)
 
@@ -178,7 +166,7 @@ def test_a_guess_that_overshoots_or_undershoots_converges(tmp_path, monkeypatch,
     found = fake_search(tmp_path, step, [(0.1234, 0)])
     upper = found.results[0]["upper"] * 1e9
     assert 0.1234 < upper <= 0.1234 + resolution(upper)
-    replay(found, False)
+    replay(found)
     assert found.transients <= 14
 
 
@@ -188,7 +176,7 @@ def test_two_sided_search_resolves_both_sides_of_a_middle_band(tmp_path):
     upper, lower = found.results[0]["upper"] * 1e9, found.results[0]["lower"] * 1e9
     assert 0.2 < upper <= 0.2 + resolution(upper)
     assert 0.12 - resolution(lower) <= lower < 0.12
-    replay(found, True)
+    replay(found)
 
 
 def test_search_past_the_range_stops(tmp_path, monkeypatch):

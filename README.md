@@ -144,7 +144,7 @@ A search finds the least value of a separation at which the cell passes, and sta
 
 A latch's output follows D until the latch closes, so the transient that decides whether the new D was stored also decides whether the old one stayed. One search on the time from the D edge to the closing edge gives both. The setup is the least time at which the new data is stored, and the hold, as a time after the closing edge, follows from the greatest time at which the old data stays. A flop is different. Its hold must write the old data over an output that starts at the new level, and between the two boundaries its slave keeps whatever it held (sg13g2_dfrbpq_1 did so over 15 to 50 ps). So a flop has a setup search from an output at the old level and a hold search from an output that took the new level on a first clock edge.
 
-Each point starts from a guess. The first trial lies half a resolution above it and the second half a resolution below, so a guess within half a resolution costs two transients. Past that the trials step out, doubling, until the outcome changes, and then bisect. No trial repeats an earlier one or lies beyond a pass or a failure that its point already knows.
+Each point starts from a guess. The first trial lies half a resolution above it and the second half a resolution below, so a guess within half a resolution costs two transients. Past that the trials step out, doubling, until the outcome changes, and then bisect. No trial repeats an earlier one or lies where an earlier trial of its point already decided the outcome.
 
 | corner | point | guess |
 | --- | --- | --- |
@@ -233,7 +233,7 @@ tests/test_characterise.py holds the characteriser's own tests.
 | --- | --- |
 | the budget | a job over its budget stops, a log at the budget passes and one past it fails |
 | failures | a missing netlist, a failed ngspice run, a garbled figure or trial, a point out of order or missing, a delay that falls as the load grows, an output left off its rail and a search that leaves its range all stop with the job's name |
-| searches | on a circuit whose pass follows a rule of the test's own, each threshold is found within the resolution, a guess 0.48 ns over and one 0.52 ns under converge, a middle band is resolved from both sides, and no trial repeats or lies beyond what its point knew, counted trial by trial |
+| searches | on a circuit whose pass follows a rule of the test's own, each threshold is found within the resolution, a guess 0.48 ns over and one 0.52 ns under converge, a middle band is resolved from both sides, and no trial repeats or lies where an earlier trial of its point decided the outcome, counted trial by trial |
 | plans | each kind of plan gives its tables, pins and leakage states on a fake job, and the slice's link outputs have one load |
 | largest values | unequal rise and fall charges, the largest at the first slew and then at the last, reach the Liberty's rise, fall and mean capacitance. D's capacitance is the larger of the closed and open latch, and a pulse width the longer of the two writes, each tried in both orders |
 | limits | an output at 10 % of its rail at the end of its window passes and one just past fails |
