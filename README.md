@@ -134,7 +134,7 @@ Each job is one ngspice deck that runs every point of one table. The deck change
 | setup and hold of row cells | data slew | 0.0186, 0.51636, 1.263 ns | the data pins' max_transition is 1.263 ns |
 | setup, hold and pulse width of row cells | clock slew | 0.0186, 0.51636 ns | the clock pin's max_transition is 0.51636 ns |
 | passive energy | input slew | 0.0186, 0.0966, 0.3294, 2.5074 ns | the energy grows smoothly with slew, and 0.0966 ns is the point that the comparison below reads |
-| slices | clock slew, data slew, load of a link output | 0.0966 and 0.3294 ns, 0.0966 ns, 0.0234 pF | set by the driver and spine and by the slice before; to be confirmed when the slices are drawn |
+| slices | clock slew, data slew, load of a link output | 0.0966 and 0.3294 ns, 0.0966 ns, 0.0234 pF | set by the driver and spine and by the slice before. To be confirmed when the slices are drawn |
 
 A row cell's Liberty limits its data pins to 1.263 ns and its clock pin to 0.51636 ns, so that a block's repair and clock tree keep every slew inside the tables. The constraint axes end at those limits. The kit's 2.5074 ns points were the longest transients of the searches and a third of the constraint points.
 
@@ -162,8 +162,8 @@ The tables follow the kit's conventions. Delays run from 50 % to 50 % of the sup
 | figure | definition |
 | --- | --- |
 | setup | time from D at 50 % to the capturing clock edge at 50 % (CLK falling for a latch, rising for a flop) at which Q ends within 10 % of the new level's rail, from Q at the old level |
-| hold | time from the capturing clock edge at 50 % to D at 50 % at which Q ends within 10 % of the old level's rail. A latch's Q shows the old level while it is open; a flop's Q starts at the new level |
-| pulse width | the longer of the least pulses, 50 % to 50 %, that write a 1 and a 0. High for a latch; high and low for a flop |
+| hold | time from the capturing clock edge at 50 % to D at 50 % at which Q ends within 10 % of the old level's rail. A latch's Q shows the old level while it is open, and a flop's Q starts at the new level |
+| pulse width | the longer of the least pulses, 50 % to 50 %, that write a 1 and a 0. High for a latch, high and low for a flop |
 | pin capacitance | charge from the input's source over the swing, the largest over the passive job's slews. For D, also the largest of the closed and open latch, or of a flop's master. Rise and fall apart, and the Liberty's capacitance their mean |
 | energy of an edge | the supply's energy over the edge's window, less leakage over the window and less the load's CV2 on an edge that charges it, in pJ |
 | leakage | the power of every source (VDD and every input) in each state after 1 ms, in pW, and the cell's figure the mean of its states |
@@ -188,21 +188,21 @@ The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arc
 
 The characteriser prints the transients and CPU seconds of every cell at every corner, and the total, on every run. It keeps each job's figures in build/characterise/cost.tsv. The CPU seconds are each ngspice process's own user and system time.
 
-The table below is from the fresh-clone .ci/run at c9f4aec on 2026-12-20, on 8 cores with 8 workers. The CPU seconds of the same decks vary by about 10 % from run to run on this machine.
+The table below is from two fresh-clone runs of .ci/run on 2026-12-20, at c9f4aec and at 4c6cbcc, on 8 cores with 8 workers. Both made the same transients, and in both the rebuilt check found the committed Liberty and Verilog equal to the ones just built. The CPU seconds of the same decks differed by up to 30 % between the two runs on this machine, so the transient counts are the steadier measure.
 
-| cell | corner | sweep transients | search transients | CPU s |
-| --- | --- | --- | --- | --- |
-| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 39.6 |
-| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 45.5 |
-| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 42.0 |
-| uttile_tg_lat | typ_1p20V_25C | 55 | 67 (4.2 a point) | 17.9 |
-| uttile_tg_lat | slow_1p08V_125C | 55 | 71 (4.4 a point) | 20.0 |
-| uttile_tg_lat | fast_1p32V_m40C | 55 | 74 (4.6 a point) | 20.3 |
-| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 1.7 |
-| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 28.2 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 70.8 |
+| cell | corner | sweep transients | search transients | CPU s at c9f4aec | CPU s at 4c6cbcc |
+| --- | --- | --- | --- | --- | --- |
+| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 39.6 | 33.0 |
+| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 45.5 | 32.3 |
+| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 42.0 | 33.2 |
+| uttile_tg_lat | typ_1p20V_25C | 55 | 67 (4.2 a point) | 17.9 | 15.8 |
+| uttile_tg_lat | slow_1p08V_125C | 55 | 71 (4.4 a point) | 20.0 | 14.3 |
+| uttile_tg_lat | fast_1p32V_m40C | 55 | 74 (4.6 a point) | 20.3 | 14.2 |
+| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 1.7 | 1.3 |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 28.2 | 20.0 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 70.8 | 48.8 |
 
-The two latches at the three corners took 748 transients and 185.4 CPU s (3.1 core-minutes) by the characteriser's own total in that run. `time make views` in a built tree the same day gave 3 min 5 s of user and 4 s of system time for the same work. With the method of the release before, the same cells took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.2 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
+The two latches at the three corners took 748 transients and 185.4 CPU s (3.1 core-minutes) by the characteriser's own total in the first run, and 142.8 CPU s (2.4 core-minutes) in the second. `time make views` in a built tree the same day gave 3 min 5 s of user and 4 s of system time for the same work. With the method of the release before, the same cells took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.2 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
 
 `reset` before every transient, which the characteriser used until this release, reloads the circuit. On the DICE latch at typ_1p20V_25C, the data sweep (25 transients) took 9.13 CPU s with a reset before each transient and 8.09 s without, and a constraint search of 25 trials 6.58 s and 3.72 s. Those are the means of three runs of each deck, one after another, on 2026-12-20, with identical figures.
 
@@ -221,9 +221,9 @@ The two latches at the three corners took 748 transients and 185.4 CPU s (3.1 co
 | sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 1.68 together, measured |
 | all | 143.8 core-minutes, and 100.6 without the 0.8 V fast corners |
 
-The projection is from the same .ci/run at c9f4aec.
+The projection is from the run at c9f4aec. The run at 4c6cbcc, with its lower CPU seconds, projected 102.6 core-minutes, and 71.8 without the 0.8 V fast corners.
 
-The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, which cost more a transient than the latches and have no reference corner of their own yet.
+The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, whose transients cost two and four times those of the DICE latch by the device counts assumed.
 
 ### Tests
 
@@ -304,21 +304,21 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at c9f4aec on 2026-12-20, on 8 cores, with an empty HOME. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at 4c6cbcc on 2026-12-20, on 8 cores, with an empty HOME. The budget is the architecture's, in core-minutes, for the whole library.
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install) | 10 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
-| layouts, schematics and LEF | 1 s | in the line above |
+| environment set-up (install) | 13 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| layouts, schematics and LEF | under 1 s | in the line above |
 | extraction (`signoff extract`) | 2 s | in the line above |
-| unit tests | 52 s wall. By `time` on pytest in a built tree the same day, 3 min 4 s of user and system time, of which the clock-strike test alone took 2 min 45 s (on the pending list as miss:unit_test_budget) | 3 core-minutes |
-| characterisation of both latches | 40 s wall on 8 workers, 3.1 core-minutes by the characteriser's total | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
-| characterisation of the kit's reference cells | 19 s wall on 8 workers, 1.7 core-minutes | in the line above |
-| `signoff run` of signoff/uttile.toml, with six faults | 82 s | 35 core-minutes, with all configurations |
-| `signoff run` of signoff/kit_reference.toml, with one fault | 57 s | in the line above |
-| routed block (`make block`) | 20 s wall on 2 threads | 10 core-minutes, with the reference register |
+| unit tests | 49 s wall. By `time` on pytest in a built tree the same day, 3 min 4 s of user and system time, of which the clock-strike test alone took 2 min 45 s (on the pending list as miss:unit_test_budget) | 3 core-minutes |
+| characterisation of both latches | 31 s wall on 8 workers, 2.4 core-minutes by the characteriser's total (3.1 in the run at c9f4aec) | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
+| characterisation of the kit's reference cells | 15 s wall on 8 workers, 1.2 core-minutes (1.7 at c9f4aec) | in the line above |
+| `signoff run` of signoff/uttile.toml, with six faults | 75 s | 35 core-minutes, with all configurations |
+| `signoff run` of signoff/kit_reference.toml, with one fault | 54 s | in the line above |
+| routed block (`make block`) | 18 s wall on 2 threads | 10 core-minutes, with the reference register |
 | reference register | not built yet | in the line above |
-| whole .ci/run | 4 min 44 s (274 s for `make test`) | 60 minutes of wall time |
+| whole .ci/run | 4 min 16 s (244 s for `make test`) | 60 minutes of wall time |
 
 The characterisation of the planned library is projected over its budget, as the section on cost says, and stands on the pending list as miss:characterisation_budget.
 
