@@ -1,7 +1,7 @@
 import pytest
 
-from tests.test_liberty import (LOADS, SLEWS, arc_tables, buffer_timing, constraints, decap_timing, flop_timing,
-                                latch_timing, table, tie_timing)
+from tests.timings import (LOADS, SLEWS, arc_tables, buffer_timing, constraints, decap_timing, flop_timing,
+                           latch_timing, table, tie_timing)
 from uttile.timing import Constraint, TimingError
 from uttile.verilog import write_model
 
