@@ -74,7 +74,7 @@ First review of the architecture
      - The two latches at the three 1.2 V corners took 19.7 core-minutes, and the planned library at both supplies would have taken about 600, against 60. Searches took 89 % of the time at 9.2 transients a table point.
      - serious
      - Arc plans for every kind of cell, `alter` in place of a circuit reload, a stated resolution of 10 % or 2 ps that suits `signoff`'s function test, one search for both the setup and the hold of a latch, constraint grids that end at the slews a pin may take, and guesses from the neighbours and from the first corner. The characteriser prints its transients and CPU seconds for every cell and corner on every run.
-     - Met for the two latches, which took 3.1 and 2.4 core-minutes at the three corners in the fresh-clone runs of .ci/run at c9f4aec and 4c6cbcc on 2026-12-20. The projection of the planned library by `python -m uttile.cost` stays over 60 core-minutes and is the listed miss miss:characterisation_budget. tests/test_characterise.py checks the searches on a circuit of known thresholds (no trial repeats or falls outside what its point knew, and guesses above and below converge), the tables of each kind of plan and the default worker count. tests/test_cost.py holds the projection to a hand calculation. `signoff`'s reference check holds the method to the kit's tables for sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_dfrbpq_1.
+     - Met for the two latches, which took 3.1 and 2.4 core-minutes at the three corners in the fresh-clone runs of .ci/run at c9f4aec and 4c6cbcc on 2026-12-20. The projection of the planned library by `python -m uttile.cost` stays over 60 core-minutes and is the listed miss miss:characterisation_budget. tests/test_characterise.py checks the searches on a circuit of known thresholds (no trial repeats or falls outside what its point knew, and guesses above and below converge), the tables of each kind of plan and the default worker count. tests/test_cost.py holds the projection to a figure worked out step by step in its comments. `signoff`'s reference check holds the method to the kit's tables for sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_dfrbpq_1.
 
 Second review of the plan
 -------------------------

@@ -22,6 +22,7 @@ FLOP = Flop("D", "CLK", "Q", clear="RESET_B")
 DRIVER = Combinational("CK", (("CLK", "CK"), ("CLKB", "!CK")))
 SLICE = Slice(("SIA", "SIB"), "CLK", "CLKB", ("Q", "SOA", "SOB"), links=("SOA", "SOB"))
 TIE = Constant((("HI", 1),))
+LEAKAGE = Step("leakage", "leakage")
 
 
 @pytest.fixture
@@ -364,6 +365,16 @@ def test_ports_that_do_not_fit_the_function_fail(netlist):
         Bench("cell", LATCH, ["CK", "CLK", "Q", "VDD", "VSS"], TYPICAL, netlist, kit_root())
 
 
+def test_clear_rests_inactive_and_other_pins_low(netlist):
+    flop = Bench("cell", FLOP, ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"], TYPICAL, netlist, kit_root())
+    assert flop.rest("RESET_B", {"clock": 0, "data": 0}) == 1
+    assert flop.rest("RESET_B", {"clear": 0}) == 0
+    assert flop.rest("D", {}) == 0
+    both = Bench("cell", SLICE, ["SIA", "SIB", "CLK", "CLKB", "Q", "SOA", "SOB", "VDD", "VSS"], TYPICAL, netlist,
+                 kit_root())
+    assert (both.rest("CLK", {"clock": 1}), both.rest("CLKB", {"clock": 1})) == (1, 0)
+
+
 # runs
 
 def test_job_over_its_budget_stops(tmp_path, netlist):
@@ -376,7 +387,7 @@ def test_job_over_its_budget_stops(tmp_path, netlist):
 
 
 def test_missing_netlist_stops_with_the_log(tmp_path):
-    body = sweep_leakage(bench(tmp_path / "nothing.spice"), 1)
+    body = sweep_leakage(bench(tmp_path / "nothing.spice"), LEAKAGE, [()], 1)
     missing = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], body, 1)
     with pytest.raises(CharacteriseError, match=re.escape(str(tmp_path / "leakage" / "run.log"))):
         run_job(missing, tmp_path / "leakage", kit_root())
@@ -449,7 +460,7 @@ def test_make_passes_jobs_on():
 
 
 def test_job_cpu_agrees_with_the_children_total(tmp_path, netlist):
-    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], sweep_leakage(bench(netlist), 1), 1)
+    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], sweep_leakage(bench(netlist), LEAKAGE, [()], 1), 1)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_job(leakage, tmp_path / "leakage", kit_root())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -486,7 +497,7 @@ def plain_run(folder, text):
 
 
 def test_leakage_agrees_with_an_operating_point(tmp_path, netlist):
-    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], sweep_leakage(bench(netlist), 1), 1)
+    leakage = Job("leakage", "uttile_idice_lat", TYPICAL, "sweep", [()], sweep_leakage(bench(netlist), LEAKAGE, [()], 1), 1)
     run_job(leakage, tmp_path / "leakage", kit_root())
     transparent = next(index for index, levels, expected in leakage_states(LATCH)
                        if levels == {"clock": 1, "data": 1})
@@ -548,7 +559,7 @@ def test_data_capacitance_agrees_with_a_plain_transient(tmp_path, netlist):
     slew = arcs.PASSIVE_SLEWS[1]
     points = [(slew,)]
     passive = Job("passive", "uttile_idice_lat", TYPICAL, "sweep", points,
-                  characterise.sweep_passive(bench(netlist), points, 1), 1)
+                  characterise.sweep_passive(bench(netlist), Step("passive", "passive", (slew,)), points, 1), 1)
     run_job(passive, tmp_path / "passive", kit_root())
     figures = passive.results[0]
 

@@ -1,4 +1,4 @@
-"""Timing models built by hand for the writers' tests, with every table entry different."""
+"""Timing models written out for the writers' tests, with every table entry different."""
 
 from uttile.circuits import Combinational, Constant, Flop, Latch
 from uttile.timing import Arc, CellTiming, Constraint, Corner, Passive, Pin, Pulse, Table

@@ -30,6 +30,11 @@ SLICE_CLOCK_MAX_TRANSITION = 0.3294
 SLICE_LINK_LOADS = (0.0234,)
 
 
+# Measures that a search finds, and among them those of a data pin to its clock.
+CONSTRAINTS = ("constraint", "setup", "hold")
+SEARCHES = CONSTRAINTS + ("pulse_high", "pulse_low")
+
+
 @dataclass(frozen=True)
 class Step:
     """One job: a sweep of one transient a point, or a search of several."""
@@ -43,7 +48,7 @@ class Step:
 
     @property
     def kind(self):
-        return "search" if self.measure in ("constraint", "setup", "hold", "pulse_high", "pulse_low") else "sweep"
+        return "search" if self.measure in SEARCHES else "sweep"
 
     @property
     def points(self):
@@ -97,7 +102,7 @@ def _sequential(clock_arcs, data_slews, clock_slews, flop):
 def plan(function):
     if isinstance(function, Combinational):
         steps = tuple(Step(f"delay_{output}", "delay", SLEWS, LOADS, output=output) for output, _ in function.outputs)
-        return Plan("combinational", steps + (Step("leakage", "leakage"),))
+        return Plan("combinational", steps + (Step("leakage", "leakage"),), data_max_transition=SLEWS[-1])
     if isinstance(function, Latch):
         arcs = (Step("data", "transparent", SLEWS, LOADS, output=function.output),
                 Step("enable", "clock", SLEWS, LOADS, output=function.output))
@@ -115,6 +120,13 @@ def plan(function):
         return Plan("none", (Step("leakage", "leakage"),))
     raise CircuitError(f"no arc plan for a function of type {type(function).__name__}")
 
+
+# The kit's cells of the reference configuration, characterised on the kit's own netlist.
+KIT_CELLS = {
+    "sg13g2_buf_1": Combinational("A", (("X", "A"),)),
+    "sg13g2_dlhq_1": Latch("D", "GATE", "Q"),
+    "sg13g2_dfrbpq_1": Flop("D", "CLK", "Q", clear="RESET_B"),
+}
 
 # Passive windows, from the levels at the start: (role, new level, energy figure, charge figure).
 # Every window leaves the outputs alone unless its energy figure is None.
@@ -169,6 +181,10 @@ LEAKAGE = {
     "none": ({}, "constant", ()),
 }
 LEAKAGE["slice"] = LEAKAGE["flop"]
+
+
+# A role rests at 0 unless named here: a clear input rests inactive, high.
+RESTING = {"clear": 1}
 
 
 def roles(function):

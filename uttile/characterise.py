@@ -1,6 +1,7 @@
 """ngspice characterisation of cells on the netlists that signoff simulates."""
 
 import argparse
+import functools
 import os
 import re
 import shutil
@@ -15,6 +16,7 @@ from pathlib import Path
 from uttile import arcs
 from uttile.arcs import LOADS, PASSIVE_LOAD, SLEWS
 from uttile.circuits import CircuitError, Combinational, Constant, Flop, Latch, Slice, load
+from uttile.cost import COLUMNS
 from uttile.rules import RuleError, kit_root
 from uttile.timing import (Arc, CellTiming, Constraint, Corner, Passive, Pin, Pulse, Table, TimingError)
 
@@ -164,7 +166,7 @@ def _control_end():
 
 
 class Waveform:
-    """Piecewise-linear levels of one source, as (time in ns, level in V), times possibly control-language names."""
+    """Piecewise-linear levels of one source, as (time in ns, level in V)."""
 
     def __init__(self, level):
         self.points = [(0.0, level)]
@@ -226,10 +228,8 @@ class Bench:
         if pin in self.inverted:
             return 1 - self.rest(self.inverted[pin], levels)
         for role, pins in self.roles.items():
-            if pin in pins and role in levels:
-                return levels[role]
-        if isinstance(self.function, Flop) and pin == self.function.clear:
-            return 1
+            if pin in pins:
+                return levels.get(role, arcs.RESTING.get(role, 0))
         return 0
 
     def alter(self, waves):
@@ -275,8 +275,8 @@ SWEEP_FIGURES = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_r
                  "input_rise", "input_fall", "level_high", "level_low"]
 
 
-def _output_measures(bench, trigger, rise_edge, fall_edge, out, windows, source):
-    """Delay from the trigger's edges, slews, supply and input charge over each window and settled levels of out.
+def _output_measures(bench, trigger, rise_edge, fall_edge, out, windows):
+    """Delay from the trigger's edges, slews, supply and trigger charge over each window and settled levels of out.
     The output's last crossings are taken, since a flop may first fall when it takes its starting 0."""
     vdd = bench.vdd
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
@@ -288,8 +288,8 @@ def _output_measures(bench, trigger, rise_edge, fall_edge, out, windows, source)
         f"meas tran slew_fall trig v({out}) val={high:g} fall=last targ v({out}) val={low:g} fall=last",
         f"meas tran charge_rise integ i(vvdd) from={_seconds(rise_start)} to={_seconds(rise_end)}",
         f"meas tran charge_fall integ i(vvdd) from={_seconds(fall_start)} to={_seconds(fall_end)}",
-        f"meas tran input_rise integ i(v{source}) from={_seconds(rise_start)} to={_seconds(rise_end)}",
-        f"meas tran input_fall integ i(v{source}) from={_seconds(fall_start)} to={_seconds(fall_end)}",
+        f"meas tran input_rise integ i(v{trigger}) from={_seconds(rise_start)} to={_seconds(rise_end)}",
+        f"meas tran input_fall integ i(v{trigger}) from={_seconds(fall_start)} to={_seconds(fall_end)}",
         f"meas tran level_high find v({out}) at={_seconds(rise_end - 0.001)}",
         f"meas tran level_low find v({out}) at={_seconds(fall_end - 0.001)}",
     ]
@@ -313,8 +313,7 @@ def sweep_delay(bench, step_plan, points, budget):
         ramp = slew * RAMP
         settle = _settle(load)
         waves, trigger, edges, windows, stop = _delay_waves(bench, measure, output, ramp, settle)
-        measures = _output_measures(bench, trigger.lower(), edges[0], edges[1], output.lower(), windows,
-                                    trigger.lower())
+        measures = _output_measures(bench, trigger.lower(), edges[0], edges[1], output.lower(), windows)
         control += [f"* point {index}: slew {slew} ns, load {load} pF"]
         control += _sweep_point(bench, index, waves, output, load, _step(ramp, settle, load), stop, measures,
                                 SWEEP_FIGURES)
@@ -334,24 +333,18 @@ def _delay_waves(bench, measure, output, ramp, settle):
     function = bench.function
     fast = SLEWS[0] * RAMP
     waves = bench.role_waves(_delay_rest(bench, measure, output))
-    if measure == "delay":
-        first = 1 if function.sense(output) == "positive_unate" else 0
+    if measure in ("delay", "transparent"):
+        # The input moves once each way, first so that the output rises.
+        role, trigger = ("input", function.input) if measure == "delay" else ("data", function.data)
+        first = 0 if measure == "delay" and function.sense(output) == "negative_unate" else 1
         t1 = START + ramp / 2
         t2 = t1 + ramp + settle
         end = t2 + ramp / 2 + settle
-        bench.move(waves, "input", t1, ramp, first)
-        bench.move(waves, "input", t2, ramp, 1 - first)
+        bench.move(waves, role, t1, ramp, first)
+        bench.move(waves, role, t2, ramp, 1 - first)
         edges = ("rise=1", "fall=1") if first else ("fall=1", "rise=1")
         windows = ((t1 - ramp / 2, t2 - ramp / 2), (t2 - ramp / 2, end))
-        return waves, function.input, edges, windows, end
-    if measure == "transparent":
-        t1 = START + ramp / 2
-        t2 = t1 + ramp + settle
-        end = t2 + ramp / 2 + settle
-        bench.move(waves, "data", t1, ramp, 1)
-        bench.move(waves, "data", t2, ramp, 0)
-        windows = ((t1 - ramp / 2, t2 - ramp / 2), (t2 - ramp / 2, end))
-        return waves, function.data, ("rise=1", "fall=1"), windows, end
+        return waves, trigger, edges, windows, end
     if isinstance(function, Latch):
         # Enable falls, D changes while closed, enable rises and Q follows. Then the same for Q falling.
         t1 = START + ramp / 2
@@ -387,7 +380,7 @@ def _delay_waves(bench, measure, output, ramp, settle):
     return waves, clock, ("rise=2", "rise=3"), windows, end
 
 
-def sweep_passive(bench, points, budget):
+def sweep_passive(bench, step_plan, points, budget):
     """Supply energy and input charge of edges that leave the outputs alone, at each slew."""
     rest, windows = arcs.PASSIVE[arcs.plan(bench.function).kind]
     windows = [window for window in windows if window[0] in bench.roles]
@@ -419,29 +412,25 @@ def sweep_passive(bench, points, budget):
     return "\n".join(lines + control + _control_end())
 
 
-def sweep_leakage(bench, budget):
+def sweep_leakage(bench, step_plan, points, budget):
     """Power of all sources in each state, each held a millisecond."""
-    kind = arcs.plan(bench.function).kind
-    rest, first_output, moves = arcs.LEAKAGE[kind]
+    rest = arcs.LEAKAGE[arcs.plan(bench.function).kind][0]
     lines = bench.header("leakage", rest)
     waves = bench.role_waves(rest)
-    states = [(dict(rest), first_output)]
-    levels = dict(rest)
-    for index, (role, level, output) in enumerate(moves):
-        start = (index + 1) * LEAKAGE_HOLD
-        bench.move(waves, role, start + LEAKAGE_EDGE, LEAKAGE_EDGE, level)
-        levels[role] = level
-        states.append((dict(levels), output))
+    sequence = _leakage_sequence(bench.function)
+    for index, move, _, _ in sequence[1:]:
+        role, level = move
+        bench.move(waves, role, index * LEAKAGE_HOLD + LEAKAGE_EDGE, LEAKAGE_EDGE, level)
     power = "-(v(vdd)*i(vvdd)" + "".join(f"+v({pin.lower()})*i(v{pin.lower()})" for pin in bench.inputs) + ")"
     control = _control_start(budget)
     control.append("option method=gear")
     control += _count()
     control += bench.alter(waves)
-    control.append(f"tran {_seconds(LEAKAGE_HOLD / 100)} {_seconds(len(states) * LEAKAGE_HOLD)}")
+    control.append(f"tran {_seconds(LEAKAGE_HOLD / 100)} {_seconds(len(sequence) * LEAKAGE_HOLD)}")
     control.append(f"let power_vector = {power}")
     names = []
-    for index, (_, output) in enumerate(states):
-        if output is None:
+    for index, _, _, expected in sequence:
+        if expected is None:
             continue
         end = (index + 1) * LEAKAGE_HOLD - 1000
         control.append(f"meas tran power_{index} find power_vector at={_seconds(end)}")
@@ -454,23 +443,27 @@ def sweep_leakage(bench, budget):
     return "\n".join(lines + control + _control_end())
 
 
-def leakage_states(function):
-    """Each reported state: the levels of the roles and of each output."""
-    kind = arcs.plan(function).kind
-    rest, first_output, moves = arcs.LEAKAGE[kind]
-    states = []
+def _leakage_sequence(function):
+    """Every state held in turn: its index, the move that reaches it, the levels of the roles, and the expected
+    outputs, or None for a state passed through on the way and not reported."""
+    rest, first_output, moves = arcs.LEAKAGE[arcs.plan(function).kind]
     levels = dict(rest)
-    sequence = [(None, None, first_output)] + list(moves)
-    for index, (role, level, output) in enumerate(sequence):
-        if role is not None:
-            levels[role] = level
-        if output is None:
-            continue
-        states.append((index, dict(levels), _expected_outputs(function, levels, output)))
-    return states
+    sequence = [(0, None, dict(levels), _expected_outputs(function, levels, first_output))]
+    for index, (role, level, output) in enumerate(moves, 1):
+        levels[role] = level
+        sequence.append((index, (role, level), dict(levels), _expected_outputs(function, levels, output)))
+    return sequence
+
+
+def leakage_states(function):
+    """Each reported state: its index, the levels of the roles and of each output."""
+    return [(index, levels, expected) for index, _, levels, expected in _leakage_sequence(function)
+            if expected is not None]
 
 
 def _expected_outputs(function, levels, output):
+    if output is None:
+        return None
     if isinstance(function, Combinational):
         value = levels["input"]
         return {pin: value if sense == function.input else 1 - value for pin, sense in function.outputs}
@@ -591,75 +584,16 @@ def search(step_plan, points, budget, trial_lines, judge, two_sided, lower, uppe
             "end",
             "destroy all",
             "set next = 0",
-
-            # no passing trial yet: step up
-            "if $up ge 0.5",
-            f"  if $notup ge {_seconds(upper)}",
-            f'    echo "search left its range at point {index}: $notup"',
-            "    quit",
-            "  end",
-            f"  let value = min($notup + $step, {_seconds(upper)})",
-            '  set trial = "$&value"',
-            "  let value = 2 * $step",
-            '  set step = "$&value"',
-            "  set next = 1",
-            "end",
-
-            # no failing trial yet: step down
-            "if $next eq 0",
-            "  if $notup le -0.5",
-            f"    if $up le {_seconds(lower)}",
-            f'      echo "search left its range at point {index}: $up"',
-            "      quit",
-            "    end",
-            f"    let value = max($up - $step, {_seconds(lower)})",
-            '    set trial = "$&value"',
-            "    let value = 2 * $step",
-            '    set step = "$&value"',
-            "    set next = 1",
-            "  end",
-            "end",
-
-            # both known: bisect to the resolution
-            "if $next eq 0",
-            f"  let res = max({_seconds(RESOLUTION_FLOOR)}, {RESOLUTION_RELATIVE} * abs($up))",
-            "  let gap = $up - $notup",
-            "  if gap gt res",
-            "    let value = ($up + $notup) / 2",
-            '    set trial = "$&value"',
-            "    set next = 1",
-            "  end",
-            "end",
         ]
+
+        # The passing side steps out from what is known until a trial passes and one fails, then bisects. A two-sided
+        # search then does the same for the side that keeps the old data, which an outcome on neither rail leaves
+        # apart from the passing side.
+        body += _narrow(index, "up", "notup", "step", "up", lower, upper)
         if two_sided:
-            # An outcome on neither rail leaves the old-data side apart from the passing side: it steps down from the
-            # least trial that did not keep the old data, and then bisects.
-            body += [
-                "if $next eq 0",
-                "  if $low le -0.5",
-                f"    if $notlow le {_seconds(lower)}",
-                f'      echo "search left its range at point {index}: $notlow"',
-                "      quit",
-                "    end",
-                f"    let value = max($notlow - $lowstep, {_seconds(lower)})",
-                '    set trial = "$&value"',
-                "    let value = 2 * $lowstep",
-                '    set lowstep = "$&value"',
-                "    set next = 1",
-                "  end",
-                "end",
-                "if $next eq 0",
-                f"  let res = max({_seconds(RESOLUTION_FLOOR)}, {RESOLUTION_RELATIVE} * abs($low))",
-                "  let gap = $notlow - $low",
-                "  if gap gt res",
-                "    let value = ($low + $notlow) / 2",
-                '    set trial = "$&value"',
-                "    set next = 1",
-                "  end",
-                "end",
-            ]
+            body += _narrow(index, "notlow", "low", "lowstep", "low", lower, upper)
         body += ["if $next eq 0", "  set searching = 0", "end"]
-        control += ["  " + line for line in body]
+        control += _indent(body)
         control += [
             "end",
             f'echo "result {index} upper=$up lower=$low notup=$notup"',
@@ -669,6 +603,43 @@ def search(step_plan, points, budget, trial_lines, judge, two_sided, lower, uppe
             f'set found_{index} = "$&value"',
         ]
     return control
+
+
+def _narrow(index, high, low, step, stated, lower, upper):
+    """The next trial of one side of a search, unless an earlier line chose one: above low while high is unknown,
+    below high while low is unknown, and between them while they lie further apart than the resolution of the stated
+    end. Unknown ends are the sentinels 1 and -1 s."""
+
+    def step_out(known, beyond, edge, trial):
+        return [
+            f"if ${known} {beyond} {_seconds(edge)}",
+            f'  echo "search left its range at point {index}: ${known}"',
+            "  quit",
+            "end",
+            f"let next_trial = {trial}",
+            'set trial = "$&next_trial"',
+            f"let next_step = 2 * ${step}",
+            f'set {step} = "$&next_step"',
+            "set next = 1",
+        ]
+
+    bisect = [
+        f"let res = max({_seconds(RESOLUTION_FLOOR)}, {RESOLUTION_RELATIVE} * abs(${stated}))",
+        f"if ${high} - ${low} gt res",
+        f"  let next_trial = (${high} + ${low}) / 2",
+        '  set trial = "$&next_trial"',
+        "  set next = 1",
+        "end",
+    ]
+    below = [f"if ${low} le -0.5"] + _indent(step_out(high, "le", lower, f"max(${high} - ${step}, {_seconds(lower)})")) + \
+        ["else"] + _indent(bisect) + ["end"]
+    above = [f"if ${high} ge 0.5"] + _indent(step_out(low, "ge", upper, f"min(${low} + ${step}, {_seconds(upper)})")) + \
+        ["else"] + _indent(below) + ["end"]
+    return ["if $next eq 0"] + _indent(above) + ["end"]
+
+
+def _indent(lines):
+    return ["  " + line for line in lines]
 
 
 def _judge(bench, after):
@@ -945,6 +916,8 @@ def default_workers():
 # plans to jobs
 
 BUILDERS = {
+    "passive": sweep_passive,
+    "leakage": sweep_leakage,
     "delay": sweep_delay,
     "transparent": sweep_delay,
     "clock": sweep_delay,
@@ -964,14 +937,10 @@ def plan_jobs(cell, function, devices, corner, netlist, ports, kit, reference=No
     for step in arcs.plan(function).steps:
         points = step.points
         count = len(points) * budget[step.kind]
-        if step.measure == "passive":
-            body = sweep_passive(bench, points, count)
-        elif step.measure == "leakage":
-            body = sweep_leakage(bench, count)
-        elif step.kind == "search":
-            body = BUILDERS[step.measure](bench, step, points, count, (reference or {}).get(step.name))
-        else:
-            body = BUILDERS[step.measure](bench, step, points, count)
+        build = BUILDERS[step.measure]
+        if step.kind == "search":
+            build = functools.partial(build, reference=(reference or {}).get(step.name))
+        body = build(bench, step, points, count)
         jobs.append(Job(step.name, cell, corner, step.kind, points, body, count, step.measure))
     return jobs
 
@@ -1073,7 +1042,7 @@ def assemble(cell, function, corner, area, jobs):
         rise = max(-charge for charge, _ in input_charges["delay"]) / vdd * 1e12
         fall = max(charge for _, charge in input_charges["delay"]) / vdd * 1e12
         timing.pins.append(Pin(function.input, "input", capacitance=(rise, fall),
-                               max_transition=SLEWS[-1]))
+                               max_transition=plan.data_max_transition))
         for output, expression in function.outputs:
             timing.pins.append(Pin(output, "output", function=expression, max_capacitance=LOADS[-1]))
         return timing
@@ -1237,31 +1206,21 @@ def own_targets(root, names=None):
     return targets
 
 
-# The kit's cells of the reference configuration, on the kit's own netlist, which signoff simulates for kind models.
-KIT_CELLS = {
-    "sg13g2_buf_1": Combinational("A", (("X", "A"),)),
-    "sg13g2_dlhq_1": Latch("D", "GATE", "Q"),
-    "sg13g2_dfrbpq_1": Flop("D", "CLK", "Q", clear="RESET_B"),
-}
-
-
 def kit_targets(kit, names=None):
+    """The kit's cells on the kit's own netlist, which signoff simulates for a configuration of kind models."""
     library = Path(kit) / "libs.ref" / "sg13g2_stdcell"
     targets = []
-    for name in names or KIT_CELLS:
-        if name not in KIT_CELLS:
+    for name in names or arcs.KIT_CELLS:
+        if name not in arcs.KIT_CELLS:
             raise CharacteriseError(f"{name} is not a kit cell of the reference configuration")
-        targets.append(Target(name, KIT_CELLS[name], library / "spice" / "sg13g2_stdcell.spice",
+        targets.append(Target(name, arcs.KIT_CELLS[name], library / "spice" / "sg13g2_stdcell.spice",
                               library / "lef" / "sg13g2_stdcell.lef"))
     return targets
 
 
-COST_COLUMNS = ("cell", "corner", "job", "measure", "devices", "points", "transients", "cpu_s")
-
-
 def report_cost(jobs, devices, out):
     """Transients and CPU seconds of each cell at each corner and in all, printed, and each job's kept in out."""
-    lines = ["\t".join(COST_COLUMNS)]
+    lines = ["\t".join(COLUMNS)]
     totals = {}
     for job in jobs:
         key = (job.cell, job.corner.name)

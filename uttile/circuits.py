@@ -39,7 +39,6 @@ class Latch:
     enable: str
     output: str
 
-    kind = "latch"
 
 
 @dataclass(frozen=True)
@@ -51,7 +50,6 @@ class Flop:
     output: str
     clear: str = None
 
-    kind = "flop"
 
 
 @dataclass(frozen=True)
@@ -65,7 +63,6 @@ class Slice:
     outputs: tuple
     links: tuple = ()
 
-    kind = "slice"
 
 
 @dataclass(frozen=True)
@@ -75,7 +72,6 @@ class Combinational:
     input: str
     outputs: tuple
 
-    kind = "combinational"
 
     def sense(self, output):
         function = dict(self.outputs)[output]
@@ -92,7 +88,6 @@ class Constant:
 
     outputs: tuple = ()
 
-    kind = "none"
 
 
 @dataclass

@@ -8,6 +8,7 @@ from pathlib import Path
 from uttile import arcs
 from uttile.circuits import Combinational, Constant, Flop, Latch, Slice
 
+# Columns of the cost table that the characteriser writes.
 COLUMNS = ("cell", "corner", "job", "measure", "devices", "points", "transients", "cpu_s")
 
 HIGH_SUPPLY = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
@@ -55,10 +56,7 @@ PLANNED = (
     Planned("uttile_decap", Constant(), devices=2),
     Planned("uttile_endcap", Constant(), devices=1),
     Planned("uttile_slice_decap", Constant(), devices=4),
-    Planned("sg13g2_buf_1", Combinational("A", (("X", "A"),)), kit=True),
-    Planned("sg13g2_dlhq_1", Latch("D", "GATE", "Q"), kit=True),
-    Planned("sg13g2_dfrbpq_1", Flop("D", "CLK", "Q", clear="RESET_B"), kit=True),
-)
+) + tuple(Planned(cell, function, kit=True) for cell, function in arcs.KIT_CELLS.items())
 SCALED_FROM = "uttile_idice_lat"
 
 
@@ -156,7 +154,7 @@ def project(rows, planned=None, low_supply_factor=None, low_corners=LOW_SUPPLY):
         devices = _devices(rows, entry)
         per_corner = 0.0
         for step in arcs.plan(entry.function).steps:
-            groups = entry.groups if step.measure in ("setup", "hold", "constraint") else 1
+            groups = entry.groups if step.measure in arcs.CONSTRAINTS else 1
             per_corner += groups * rates.job(step.measure, len(step.points), devices)
         measured = [row for row in high if row.cell == entry.cell]
         high_supply = sum(row.cpu for row in measured) if measured else per_corner * len(HIGH_SUPPLY)

@@ -44,7 +44,6 @@ class Arc:
     timing_type: str
     sense: str
     tables: dict
-    when: str = None
 
 
 @dataclass

@@ -234,14 +234,14 @@ tests/test_characterise.py holds the characteriser's own tests.
 | the budget | a job over its budget stops, a log at the budget passes and one past it fails |
 | failures | a missing netlist, a failed ngspice run, a garbled figure or trial, a point out of order or missing, a delay that falls as the load grows, an output left off its rail and a search that leaves its range all stop with the job's name |
 | searches | on a circuit whose pass follows a rule of the test's own, each threshold is found within the resolution, a guess 0.48 ns over and one 0.52 ns under converge, a middle band is resolved from both sides, and no trial repeats or lies where an earlier trial of its point decided the outcome, counted trial by trial |
-| plans | each kind of plan gives its tables, pins and leakage states on a fake job, and the slice's link outputs have one load |
+| plans | each kind of plan gives its tables, pins and leakage states on a fake job, the slice's link outputs have one load, and a clear input rests inactive while a complement clock rests opposite its clock |
 | largest values | unequal rise and fall charges, the largest at the first slew and then at the last, reach the Liberty's rise, fall and mean capacitance. D's capacitance is the larger of the closed and open latch, and a pulse width the longer of the two writes, each tried in both orders |
 | limits | an output at 10 % of its rail at the end of its window passes and one just past fails |
 | workers | under taskset the default worker count is 1 and 2, and `make characterise JOBS=3` passes --jobs 3 |
 | second simulations | the leakage of the open latch agrees with an operating point within 2 %, the energy of the D to Q edges at one point with a plain transient within 3 %, and D's charge with the latch closed with a plain transient within 3 % |
 | cost | one job's CPU seconds agree with the children's total within 5 %, and the cost table sums each cell and corner |
 
-tests/test_cost.py holds the projection of a latch to a hand calculation and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models built by hand, in which every table entry differs. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again.
+tests/test_cost.py holds the projection of a latch to the figure that its comments work out step by step, and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models written out in tests/timings.py, in which every table entry differs. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again.
 
 ### The latches beside the kit's latch
 
