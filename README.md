@@ -221,7 +221,7 @@ The two latches at the three corners took 748 transients and 185.4 CPU s (3.1 co
 | sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 1.68 together, measured |
 | all | 143.8 core-minutes, and 100.6 without the 0.8 V fast corners |
 
-The projection is from the run at c9f4aec. The run at 4c6cbcc, with its lower CPU seconds, projected 102.6 core-minutes, and 71.8 without the 0.8 V fast corners.
+The projection is from the run at c9f4aec. The runs at 4c6cbcc and d139a32, with their lower CPU seconds, projected 102.6 and 92.8 core-minutes, and 71.8 and 64.9 without the 0.8 V fast corners. In the run at d139a32 the two latches took 117.9 CPU s for the same 748 transients.
 
 The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, whose transients cost two and four times those of the DICE latch by the device counts assumed.
 
