@@ -156,3 +156,22 @@ def load(cell_dir):
     if circuit.name != path.parent.name:
         raise CircuitError(f"{path} describes {circuit.name}, not {path.parent.name}")
     return circuit
+
+
+def clock_driver(name, input_fingers, middle_fingers, output_fingers, nmos, pmos):
+    """CLK and CLKB from CK through an input inverter, a middle inverter on the CLKB side, and an output inverter
+    on each phase. CLK is two inversions from CK and CLKB three."""
+    c = Circuit(name, ports=["CK", "CLK", "CLKB", "VDD", "VSS"])
+    c.function = Combinational(input="CK", outputs=(("CLK", "CK"), ("CLKB", "!CK")))
+
+    def inverter(prefix, output, input, fingers):
+        for finger in range(1, fingers + 1):
+            suffix = f"_{finger}" if fingers > 1 else ""
+            c.pmos(f"TP{prefix}{suffix}", d=output, g=input, s="VDD", w=pmos)
+            c.nmos(f"TN{prefix}{suffix}", d=output, g=input, s="VSS", w=nmos)
+
+    inverter("1", "ckb", "CK", input_fingers)
+    inverter("2", "ck2", "ckb", middle_fingers)
+    inverter("3", "CLK", "ckb", output_fingers)
+    inverter("4", "CLKB", "ck2", output_fingers)
+    return c
