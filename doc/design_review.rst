@@ -19,7 +19,7 @@ First review of the architecture
      - One clock driver rated for 8 slices drove up to 64, with a far-end slew of 1.47 ns at ss 0.72 V.
      - serious
      - Three driver strengths rated for 8, 16 and 32 slices, picked from the bit count.
-     - Not built yet. The clock-driver bench comes with uttile_clkdrv.
+     - The bench of uttile/clock_driver.py loads each strength with its rated number of slices of spine and flop gates, and `signoff` runs it on the extracted drivers as the benches clkdrv_1, clkdrv_2 and clkdrv_4. The rows clkdrv_N_far_slew hold the far-end slew to 0.3294 ns at the slow corner and clkdrv_N_overlap the overlap to 50 ps at the fast corner. tests/test_clock_driver.py checks that 8, 16 and 32 bits pick _1, _2 and _4, that 9 and 17 pick the next strength up, that 1 and 33 are refused, and that the bench's overlap agrees with its own edges within 0.5 ps. The shift chain's hold and `signoff`'s logic check on uttile_sipo32 wait for the slices and macros.
    * - R2
      - A strike on the one link node between latches was written into both halves of the next latch at 40 fC.
      - serious

@@ -17,20 +17,24 @@ def run_block(out, *words):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def flop_lef(folder, rules, template):
+def built_lefs(folder, rules, template):
+    """LEF of the flop and the clock drivers as now drawn, which the block places beside the two kept abstracts."""
     from uttile.circuits import load
     from uttile.lef import write_lef
     from uttile.sticks import convert
-    cell = ROOT / "cells" / "uttile_idice_dff"
-    gds, lef = folder / "uttile_idice_dff.gds", folder / "uttile_idice_dff.lef"
-    convert(cell / "uttile_idice_dff.stk", gds, rules, template)
-    lef.write_text(write_lef(gds, load(cell), rules=rules))
-    return lef
+    lefs = []
+    for name in ("uttile_idice_dff", "uttile_clkdrv_1", "uttile_clkdrv_2", "uttile_clkdrv_4"):
+        cell = ROOT / "cells" / name
+        gds, lef = folder / f"{name}.gds", folder / f"{name}.lef"
+        convert(cell / f"{name}.stk", gds, rules, template)
+        lef.write_text(write_lef(gds, load(cell), rules=rules))
+        lefs.append(str(lef))
+    return lefs
 
 
 def test_metal2_bars_leave_no_access_point(tmp_path, rules, template):
     lefs = [str(CASES / "uttile_idice_lat_metal2_bars.lef"), str(CASES / "uttile_tg_lat.lef"),
-            str(flop_lef(tmp_path, rules, template))]
+            *built_lefs(tmp_path, rules, template)]
     done = run_block(tmp_path, "--lef", *lefs)
     assert done.returncode == 1, done.stdout + done.stderr
     assert done.stdout.startswith("block failed: [ERROR DRT-0073] No access point for latch")

@@ -61,6 +61,11 @@ FIRST_SPREAD = 0.05
 # Search decks keep this step ceiling in ns, since at 100 ps the constraints moved by up to 23.6 ps.
 SEARCH_STEP = 0.02
 
+# Delay sweeps take Gear integration and a tighter truncation tolerance. With the defaults, the output slews of the
+# clock drivers at 300 fF and input slews past 0.3 ns came out up to 17 % slow, since their outputs switch much faster
+# than their inputs.
+DELAY_OPTIONS = "method=gear trtol=0.15"
+
 # Transients a job may run for each point of its table, by the cell's size class.
 SIZE_CLASSES = (("leaf", 60), ("slice", 600))
 BUDGETS = {
@@ -132,7 +137,8 @@ def _settle(load):
 
 
 def _step(ramp, settle, load):
-    return min(max(max(ramp, settle) / 150, 0.002), 0.025 + 0.25 * load)
+    # An output at a light load may switch in 30 ps after an input ramp of 2 ns, so the ceiling follows the load.
+    return min(max(max(ramp, settle) / 150, 0.002), 0.005 + 0.25 * load)
 
 
 # control language
@@ -308,7 +314,7 @@ def sweep_delay(bench, step_plan, points, budget):
     """An arc's delay, slew and energy at each (slew, load): the output rises, then falls."""
     measure, output = step_plan.measure, step_plan.output
     lines = bench.header(f"{measure} arc to {output}", _delay_rest(bench, measure, output))
-    control = _control_start(budget)
+    control = _control_start(budget) + [f"option {DELAY_OPTIONS}"]
     for index, (slew, load) in enumerate(points):
         ramp = slew * RAMP
         settle = _settle(load)

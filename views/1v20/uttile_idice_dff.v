@@ -15,7 +15,7 @@ module uttile_idice_dff (D, CLK, Q);
   buf (Q, state);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.4167, 0.4542);
+    (posedge CLK => (Q +: D)) = (0.4166, 0.4537);
     $setuphold(posedge CLK, posedge D, 0.1113, -0.0927);
     $setuphold(posedge CLK, negedge D, 0.1675, -0.1365);
     $width(posedge CLK, 0.1925);

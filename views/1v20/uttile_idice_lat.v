@@ -16,8 +16,8 @@ module uttile_idice_lat (D, CLK, Q);
   buf (Q, state);
 
   specify
-    (D => Q) = (0.3872, 0.3725);
-    (posedge CLK => (Q +: D)) = (0.3676, 0.3924);
+    (D => Q) = (0.3872, 0.3724);
+    (posedge CLK => (Q +: D)) = (0.3676, 0.3917);
     $setuphold(negedge CLK, posedge D, 0.1175, -0.1113);
     $setuphold(negedge CLK, negedge D, 0.1113, -0.1050);
     $width(posedge CLK, 0.1300);

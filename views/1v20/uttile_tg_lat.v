@@ -16,8 +16,8 @@ module uttile_tg_lat (D, CLK, Q);
   buf (Q, state);
 
   specify
-    (D => Q) = (0.2321, 0.2382);
-    (posedge CLK => (Q +: D)) = (0.2158, 0.2462);
+    (D => Q) = (0.2321, 0.2383);
+    (posedge CLK => (Q +: D)) = (0.2156, 0.2461);
     $setuphold(negedge CLK, posedge D, 0.0862, -0.0800);
     $setuphold(negedge CLK, negedge D, 0.0862, -0.0800);
     $width(posedge CLK, 0.0925);

@@ -152,6 +152,65 @@ Our characteriser reads that flop 6 % faster from the clock, with a setup 14 % s
 
 tests/test_compare.py reads a flop of round figures, written in tests/cases/liberty/flop.lib with every entry different, and holds each figure to the entries worked out in its comments. It checks that Q_N's energy is left out, that the clock pin's group with D and Q low is taken whichever group comes first, and that a flop without its hold arc, a latch and a slew off the grid are refused.
 
+## The clock driver
+
+uttile_clkdrv_1, uttile_clkdrv_2 and uttile_clkdrv_4 make CLK and CLKB from CK for the spine of a macro. An input inverter makes ckb from CK. One output inverter drives CLK from ckb, and a middle inverter makes ck2 from ckb for the other output inverter, which drives CLKB. CLK is thus two inversions from CK and CLKB three. All devices are sg13_lv_nmos 0.72 um and sg13_lv_pmos 1.08 um wide a finger, at L = 0.13 um. The middle inverter is as strong as the input one and drives half of an output inverter, so CLKB lags CLK by about one inverter delay.
+
+| pin | direction | function |
+| --- | --- | --- |
+| CK | input | clock from the block |
+| CLK | output | CK, buffered, for the spine |
+| CLKB | output | the complement of CK, for the spine |
+| VDD, VSS | supply | rails of the kit's row template |
+
+| cell | rated slices | fingers (input, middle, output) | sites | area (um2) |
+| --- | --- | --- | --- | --- |
+| uttile_clkdrv_1 | 8 | 2, 2, 2 | 12 | 21.77 |
+| uttile_clkdrv_2 | 16 | 2, 2, 4 | 16 | 29.03 |
+| uttile_clkdrv_4 | 32 | 2, 4, 8 | 27 | 48.99 |
+
+`uttile.clock_driver.strength(bits)` picks the weakest driver rated for a macro of that many bits. It gives uttile_clkdrv_1 up to 8 bits, uttile_clkdrv_2 from 9 to 16 and uttile_clkdrv_4 from 17 to 32, and it refuses a count outside 2 to 32, or one that is no whole number, with a message that names it.
+
+### Layout
+
+The sticks are written by `python -m uttile.driver_sticks` from the circuit descriptions, and a test holds the committed sticks to its output. From left to right they hold the CLK inverter, the input inverter, the middle inverter and the CLKB inverter, so that each net keeps to one channel track. ckb and CLKB run on the lower track, ck2 and CLK on the upper one, and CK on the track above that. Every drain slot joins its NMOS and PMOS contacts with a Metal2 jumper and meets its track on Metal1. The input inverter's two drains lie outside its shared source, between two breaks, so that no jumper of ckb crosses the Metal1 of pin CK. The sticks need no router and have no Metal3.
+
+### Rating on the spine
+
+Each strength is rated on a bench of its own, `python -m uttile.clock_driver CELL`, which `signoff` runs as the benches clkdrv_1, clkdrv_2 and clkdrv_4 on the extracted driver. Until the slices exist, the bench loads both outputs with the spine that they will drive.
+
+| part of the bench | model |
+| --- | --- |
+| spine | one section a slice, 64 sites (30.72 um) of Metal2 at its least width of 0.2 um, 0.44 ohm/um and 73.2 aF/um to the substrate by the nominal style of Magic's extraction rules for the kit |
+| gates of a slice | on each phase, the eight clocked gates of a two-phase flop, those of uttile_idice_dff less its clock inverters, four sg13_lv_nmos 0.50 um and four sg13_lv_pmos 0.75 um, with source and drain on their own rail |
+| slices | as many as the rating, with the driver at one end |
+| CK | a straight ramp of 0.1 ns, rising at 1 ns and falling at 4 ns |
+
+The bench prints these figures over both edges of CK.
+
+| figure | definition |
+| --- | --- |
+| far_slew_ns | the largest 20 to 80 % slew of CLK and CLKB at the far end of the spine |
+| overlap_ps | the longest time that CLK and CLKB stand on the same side of half the supply, at either end |
+| crossing_low_pct, crossing_high_pct | the lowest and highest level at which CLK and CLKB cross, in % of the supply |
+| peak_current_ma | the largest current drawn from VDD on an edge |
+| delay_ns | the largest time from CK at 50 % to CLK or CLKB at 50 % at the far end |
+
+A strength's rating holds when its far-end slew at the slow corner is at most 0.3294 ns, the largest clock slew of the slices' Liberty, and its overlap at the fast corner, where the shift chain's hold is least, is at most 50 ps, a quarter of the 200 ps skew that upset a chain of three flops in design review R3. The rows clkdrv_N_far_slew and clkdrv_N_overlap of signoff/uttile.toml hold them. The figures below are from `signoff run signoff/uttile.toml` at RUN on 2026-12-20.
+
+| cell | slices | corner | far-end slew (ns) | overlap (ps) | crossing (% of supply) | peak current on an edge (mA) | delay to the far end (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| uttile_clkdrv_1 | 8 | slow_1p08V_125C | 0.256 | 54.0 | 42.7 to 50.7 | 0.263 | 0.306 |
+| uttile_clkdrv_1 | 8 | fast_1p32V_m40C | 0.121 | 23.2 | 43.4 to 50.1 | 0.803 | 0.146 |
+| uttile_clkdrv_2 | 16 | slow_1p08V_125C | 0.264 | 68.7 | 41.0 to 53.3 | 0.468 | 0.348 |
+| uttile_clkdrv_2 | 16 | fast_1p32V_m40C | 0.129 | 30.0 | 41.7 to 52.4 | 1.403 | 0.169 |
+| uttile_clkdrv_4 | 32 | slow_1p08V_125C | 0.295 | 56.9 | 43.1 to 52.3 | 0.871 | 0.429 |
+| uttile_clkdrv_4 | 32 | fast_1p32V_m40C | 0.172 | 26.7 | 44.1 to 52.5 | 2.483 | 0.225 |
+
+In every case CLK leads, so the overlap has both phases high on the rising edge of CK and both low on the falling edge. The bench leaves out the coupling of CLK to CLKB and to the neighbouring wires, since the spine's spacing and shields are drawn with the slices, and the hold of the shift chain, which needs the slices too. Both wait with the macros on the pending list, as does the driver's critical charge on CLK and CLKB, which must reach the 10x limit because a strike there clocks every bit.
+
+tests/test_clock_driver.py holds the figures to straight edges worked out by hand (30 ps of overlap crossing at 65 % of the supply, 10 ps crossing at 45 %), in both orders of the edges. It runs the bench once on the schematic of uttile_clkdrv_1 at the fast corner and compares its overlap with the largest gap between the 50 % times of CLK and CLKB read from the same waveforms, within 0.5 ps. It also holds the spine's resistance and capacitance to a hand calculation from a cut-down rule file and from the kit's, and checks that a garbled or missing rule file or waveform file fails.
+
 ## Timing and power views
 
 `make characterise` runs `signoff extract`, then uttile/characterise.py on build/extracted/NAME.spice, the netlist that `signoff` itself simulates. It takes each corner of signoff/uttile.limits.toml in turn, with the kit's PSP models of that corner, and writes build/views/1v20/uttile_CORNER.lib with every characterised cell and a Verilog model of each cell. `make views` copies them into views/1v20/, which signoff/uttile.toml names, and `signoff`'s rebuilt check compares the committed views with the ones CI has just built. `make characterise JOBS=N` runs N ngspice processes at once. Without it the characteriser runs as many as the CPUs that it may use (its affinity).
@@ -164,7 +223,7 @@ Each kind of cell has an arc plan, written as data in uttile/arcs.py, that lists
 
 | kind | cells | tables |
 | --- | --- | --- |
-| combinational | the clock drivers (planned), sg13g2_buf_1 | delay, slew and energy from the input to each output, and leakage with the input low and high |
+| combinational | uttile_clkdrv_1, uttile_clkdrv_2, uttile_clkdrv_4, sg13g2_buf_1 | delay, slew and energy from the input to each output, and leakage with the input low and high |
 | latch | uttile_idice_lat, uttile_tg_lat, sg13g2_dlhq_1 | D to Q while open, CLK to Q, setup and hold of D to the closing edge, the least high pulse of CLK, passive energy and pin capacitance, and leakage in six states |
 | rising-edge flop | uttile_idice_dff, sg13g2_dfrbpq_1 | CLK to Q, setup and hold of D to the rising edge, the least high and low pulse of CLK, passive energy and pin capacitance, and leakage in eight states |
 | two-clock slice | the three slices (planned) | CLK to each output with CLKB its complement, setup and hold of the data pins to the capturing edge, the least high and low pulse, passive energy and pin capacitance, and leakage |
@@ -215,7 +274,7 @@ The guesses start from the middle of each final bracket. A search that reaches t
 
 ### Conventions
 
-The tables follow the kit's conventions. Delays run from 50 % to 50 % of the supply, slews from 20 to 80 %, in ns and pF. An input is a straight ramp.
+The tables follow the kit's conventions. Delays run from 50 % to 50 % of the supply, slews from 20 to 80 %, in ns and pF. An input is a straight ramp. The delay sweeps take Gear integration with a truncation tolerance of 0.15, and a time step of at most 5 ps plus 0.25 ps a fF of load. With ngspice's defaults, the clock drivers' output slews at 300 fF and at input slews past 0.3 ns came out up to 17 % slow in `signoff`'s arcs check, since their outputs switch much faster than their inputs.
 
 | figure | definition |
 | --- | --- |
