@@ -2,7 +2,7 @@
 
 uttile generates upset-tolerant trim-register cells and macros for IHP SG13G2. A detector read-out team uses them for the bias DACs that sit beside its charge amplifiers, where a register must keep its value under ion strikes and put small clock spikes on its own supply. The design is set out in the project's architecture and its design review. doc/design_review.rst keeps the project's table of the review findings.
 
-This release holds three cells, the isolated-DICE latch uttile_idice_lat, the baseline latch uttile_tg_lat and the isolated-DICE flop uttile_idice_dff. All three are drawn, checked and characterised at the three 1.2 V corners, with Liberty and Verilog in views/1v20/. The same characteriser runs on three of the kit's cells, which `signoff` holds to the kit's own tables. A small block places and routes the cells beside the kit's cells in OpenROAD. The other cells and the macros are on the pending list (signoff/pending).
+This release holds the five cells of the first release. They are the isolated-DICE latch uttile_idice_lat, the baseline latch uttile_tg_lat, the isolated-DICE flop uttile_idice_dff, the clock driver in three strengths (uttile_clkdrv_1, uttile_clkdrv_2 and uttile_clkdrv_4) and the end cap uttile_endcap. All are drawn, checked and characterised at the three 1.2 V corners, with Liberty and Verilog in views/1v20/. The same characteriser runs on three of the kit's cells, which `signoff` holds to the kit's own tables. A small block places and routes the cells beside the kit's cells in OpenROAD. The other cells and the macros are on the pending list (signoff/pending).
 
 ## Quick start
 
