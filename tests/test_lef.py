@@ -99,3 +99,15 @@ def test_a_label_on_no_metal_fails(tmp_path, cases, rules, template):
     circuit.nmos("TN1", d="B", g="A", s="VSS", w=0.5)
     with pytest.raises(LefError, match="the label of port B lies on no Metal1"):
         write_lef(gds, circuit, rules=rules)
+
+
+def test_a_block_has_its_class_and_no_site(tmp_path, cases, rules, template):
+    gds = tmp_path / "inverter.gds"
+    convert(cases / "sticks" / "inverter.stk", gds, rules, template, route=True)
+    block = write_lef(gds, inverter(), rules=rules, macro_class="BLOCK")
+    core = write_lef(gds, inverter(), rules=rules)
+    assert "  CLASS BLOCK ;" in block and "SITE" not in block
+    assert "  CLASS CORE ;" in core and "  SITE CoreSite ;" in core
+    assert block.replace("CLASS BLOCK", "CLASS CORE") == core.replace("  SITE CoreSite ;\n", "")
+    with pytest.raises(LefError, match="LEF class PAD is neither CORE nor BLOCK"):
+        write_lef(gds, inverter(), rules=rules, macro_class="PAD")

@@ -1,4 +1,4 @@
-"""LEF abstracts of row cells, read back from their GDS."""
+"""LEF abstracts of leaf cells, read back from their GDS."""
 
 import klayout.db as db
 
@@ -76,7 +76,10 @@ def _nets(layout, cell, rules):
     return _Nets(layout, cell, rules)
 
 
-def write_lef(gds_path, circuit, site="CoreSite", rules=None):
+def write_lef(gds_path, circuit, site="CoreSite", rules=None, macro_class="CORE"):
+    """The abstract of a row cell (CORE, on the site) or of a cell placed only inside a macro (BLOCK, no site)."""
+    if macro_class not in ("CORE", "BLOCK"):
+        raise LefError(f"{circuit.name}: LEF class {macro_class} is neither CORE nor BLOCK")
     rules = rules or Rules()
     layout = db.Layout()
     layout.read(str(gds_path))
@@ -101,13 +104,14 @@ def write_lef(gds_path, circuit, site="CoreSite", rules=None):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {circuit.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {macro_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {circuit.name} 0 0 ;",
         f"  SIZE {boundary.width() * dbu:.3f} BY {boundary.height() * dbu:.3f} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {site} ;",
     ]
+    if macro_class == "CORE":
+        lines.append(f"  SITE {site} ;")
     used = {layer: db.Region() for layer in ABSTRACT}
     for port, direction in directions(circuit).items():
         if port not in nets.labels:
