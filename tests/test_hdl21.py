@@ -84,8 +84,7 @@ def parse(text):
         if device in devices:
             raise NetlistError(f"{device} is written twice")
         devices[device] = (device, *positional[1:], *values.values())
-    if not devices:
-        raise NetlistError(f"{name} has no devices")
+    # A netlist with no device is whole, since the end cap has none. The test of each cell counts its devices.
     return Netlist(name, tuple(ports), tuple(sorted(devices.values())))
 
 

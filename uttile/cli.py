@@ -7,15 +7,20 @@ import sys
 import tempfile
 from pathlib import Path
 
+from uttile import endcap
 from uttile.circuits import CircuitError, load
+from uttile.endcap import EndcapError
 from uttile.hdl21_writer import SchematicError, Writer
 from uttile.lef import LefError, write_lef
 from uttile.rules import RuleError, Rules
 from uttile.sticks import StickError, convert, write_wires
 from uttile.template import measure
 
-ERRORS = (CircuitError, LefError, RuleError, SchematicError, StickError)
+ERRORS = (CircuitError, EndcapError, LefError, RuleError, SchematicError, StickError)
 VIEWS = {"schematic": "spice", "gds": "gds", "lef": "lef"}
+
+# cells drawn by a generator of their own, not from a stick
+GENERATORS = {endcap.NAME: endcap}
 
 
 def cells(root):
@@ -33,8 +38,14 @@ def build_cell(root, name, out, rules, template, schematics):
     staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
     try:
         written = {view: staging / f"{name}.{suffix}" for view, suffix in VIEWS.items()}
-        convert(cell_dir / f"{name}.stk", written["gds"], rules, template)
-        written["lef"].write_text(write_lef(written["gds"], circuit, rules=rules))
+        generator = GENERATORS.get(name)
+        if generator:
+            generator.write(written["gds"], rules, template)
+            macro_class = generator.LEF_CLASS
+        else:
+            convert(cell_dir / f"{name}.stk", written["gds"], rules, template)
+            macro_class = "CORE"
+        written["lef"].write_text(write_lef(written["gds"], circuit, rules=rules, macro_class=macro_class))
         written["schematic"].write_text(schematics.spice(circuit, cell_dir))
         placed = []
         for view, path in written.items():
@@ -59,7 +70,7 @@ def build(root, names, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uttile")
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build", help="layout, schematic and LEF of row cells")
+    build_parser = commands.add_parser("build", help="layout, schematic and LEF of the leaf cells")
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--out", default="build")
     route_parser = commands.add_parser("route", help="route a cell's nets into cells/NAME/NAME.wires")
