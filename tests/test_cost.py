@@ -1,7 +1,7 @@
 import pytest
 
 from uttile import arcs, cost
-from uttile.circuits import Latch
+from uttile.circuits import Constant, Latch
 from uttile.cost import CostError, Planned, Row
 
 LATCH = Latch("D", "CLK", "Q")
@@ -47,6 +47,17 @@ def test_scaled_cell_takes_twice_the_devices_of_the_drawn_cell():
     assert projected["slice_like"] == pytest.approx(8 * 107 * 20 * 0.01)
 
 
+def test_a_cell_without_devices_keeps_its_cost_and_leaves_the_rates_alone():
+    # The end cap's leakage job, at 0.2 CPU s and no device, would make the leakage rate infinite.
+    endcap = [Row("endcap", corner, "leakage", "leakage", 0, 1, 1, 0.2) for corner in cost.HIGH_SUPPLY]
+    planned = (Planned("planned", LATCH, devices=20), Planned("endcap", Constant(), devices=1))
+    alone = cost.project(rows(), planned[:1], low_supply_factor=2.0)
+    projected = cost.project(rows() + endcap, planned, low_supply_factor=2.0)
+    assert projected["planned"] == pytest.approx(alone["planned"])
+    # 0.6 s measured at 1.2 V, and at 0.8 V one leakage transient of one device at 0.01 s, five corners at twice that
+    assert projected["endcap"] == pytest.approx(0.6 + 5 * 0.01 * 2)
+
+
 def test_cell_measured_at_fewer_corners_fails():
     measured = rows() + rows(corners=cost.HIGH_SUPPLY[:1], cell="partial")
     with pytest.raises(CostError, match="partial was measured at fewer corners"):
@@ -63,10 +74,12 @@ def test_table_reads_and_refuses_garbled_or_missing_input(tmp_path):
     header = "\t".join(cost.COLUMNS)
     good = write(tmp_path, f"{header}\ncell\ttyp_1p20V_25C\tdata\ttransparent\t28\t25\t25\t6.700\n")
     assert cost.read(good) == [Row("cell", "typ_1p20V_25C", "data", "transparent", 28, 25, 25, 6.7)]
+    empty = write(tmp_path, f"{header}\nendcap\ttyp_1p20V_25C\tleakage\tleakage\t0\t1\t1\t0.2\n")
+    assert cost.read(empty)[0].devices == 0
     with pytest.raises(CostError, match=r"cost.tsv:2: cannot read"):
         cost.read(write(tmp_path, f"{header}\ncell\ttyp\tdata\ttransparent\t28\t25\n"))
     with pytest.raises(CostError, match="a count or time out of range"):
-        cost.read(write(tmp_path, f"{header}\ncell\ttyp\tdata\ttransparent\t0\t25\t25\t6.7\n"))
+        cost.read(write(tmp_path, f"{header}\ncell\ttyp\tdata\ttransparent\t-1\t25\t25\t6.7\n"))
     with pytest.raises(CostError, match="not the header"):
         cost.read(write(tmp_path, "cell corner\n"))
     with pytest.raises(CostError, match="holds no job"):

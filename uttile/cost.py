@@ -89,7 +89,7 @@ def read(path):
             row = Row(cell, corner, job, measure, int(devices), int(points), int(transients), float(cpu))
         except ValueError:
             raise CostError(f"{path}:{number}: cannot read '{line}'") from None
-        if row.devices < 1 or row.points < 1 or row.transients < 0 or row.cpu < 0:
+        if row.devices < 0 or row.points < 1 or row.transients < 0 or row.cpu < 0:
             raise CostError(f"{path}:{number}: a count or time out of range in '{line}'")
         rows.append(row)
     if not rows:
@@ -106,6 +106,8 @@ class Rates:
 
     @classmethod
     def measure(cls, rows):
+        # A cell with no device, such as the end cap, costs nothing per device, so it stays out of the rates.
+        rows = [row for row in rows if row.devices > 0]
         cpu, trials = {}, {}
         for measure in sorted({row.measure for row in rows}):
             chosen = [row for row in rows if row.measure == measure]
