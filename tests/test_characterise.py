@@ -14,6 +14,7 @@ from uttile.circuits import Combinational, Constant, Flop, Latch, Slice, load, w
 from uttile.liberty import write_library
 from uttile.rules import kit_root
 from uttile.timing import Corner
+from uttile.verilog import write_model
 
 ROOT = Path(__file__).parent.parent
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
@@ -510,6 +511,23 @@ def test_leakage_agrees_with_an_operating_point(tmp_path, netlist):
         "let power = -(1.2*i(vvdd) + 1.2*i(vclk) + 1.2*i(vd))",
         "print power", ".endc", ".end", ""]))
     assert power == pytest.approx(figures["power"], rel=0.02)
+
+
+def test_a_cell_without_signal_pins_gives_its_leakage_and_views(tmp_path):
+    # 1.44 Gohm between the rails draws 1.2 V * 1.2 V / 1.44 Gohm = 1000 pW.
+    netlist = tmp_path / "uttile_endcap.spice"
+    netlist.write_text(".subckt uttile_endcap VDD VSS\nr1 VDD VSS 1.44g\n.ends\n")
+    cell_bench = Bench("uttile_endcap", Constant(), ["VDD", "VSS"], TYPICAL, netlist, kit_root())
+    leakage = Job("leakage", "uttile_endcap", TYPICAL, "sweep", [()], sweep_leakage(cell_bench, LEAKAGE, [()], 1), 1)
+    run_job(leakage, tmp_path / "leakage", kit_root())
+    timing = assemble("uttile_endcap", Constant(), TYPICAL, 7.2576, [leakage])
+    assert timing.pins == [] and timing.leakage == [("", pytest.approx(1000.0, rel=1e-3))]
+
+    liberty = write_library(TYPICAL, [timing])
+    cell = liberty[liberty.index("cell (uttile_endcap)"):]
+    assert "pin (" not in cell
+    assert float(re.search(r"cell_leakage_power : ([\d.e+-]+);", cell)[1]) == pytest.approx(1000.0, rel=1e-3)
+    assert "module uttile_endcap;\nendmodule" in write_model(timing, "uttile_typ_1p20V_25C.lib")
 
 
 def test_energy_agrees_with_a_plain_transient(tmp_path, netlist):
