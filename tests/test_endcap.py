@@ -86,7 +86,7 @@ def test_each_stack_holds_two_by_two_cuts_in_two_sites(endcap):
 
 # edges
 
-def test_inner_edge_carries_the_row_template_one_row_up(layout, rules, template, cases, tmp_path):
+def test_inner_edge_carries_the_row_template_half_a_row_up(layout, rules, template, cases, tmp_path):
     _, row_cell = convert(cases / "sticks" / "inverter.stk", None, rules, template, route=True)
     width, shift = outline(layout, rules).right, round(template.height * 1000) // 2
     for layer in ("Metal1", "NWell", "pSD", "Activ"):

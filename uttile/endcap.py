@@ -78,7 +78,7 @@ class Endcap:
         self.add("prBoundary.boundary", (0, 0, self.width, self.height))
         return self
 
-    # the row template, one row up, closed at the outer edge
+    # the row template half a row up, closed at the outer edge
     def _template(self):
         t, rule, keep_in = self.template, self.rule, self.keep_in
         width, offset = self.width, self.offset
