@@ -49,7 +49,7 @@ First review of the architecture
      - A one-row macro put half of each rail outside its outline, on the rails of the rows beside it.
      - serious
      - Macros are two rows tall with the rails and Metal3 straps inside.
-     - Not built yet. The end cap and the macros come later.
+     - The end cap uttile_endcap keeps its rails and Metal3 straps inside its 7.56 um outline, which tests/test_endcap.py checks, and it passed drc in a configuration of its own on 2026-12-20. The macros are not built yet.
    * - R8
      - The kit's res and cap corners select resistor and MIM models, not wiring, so parasitic corners cannot be made.
      - minor

@@ -2,7 +2,7 @@
 
 uttile generates upset-tolerant trim-register cells and macros for IHP SG13G2. A detector read-out team uses them for the bias DACs that sit beside its charge amplifiers, where a register must keep its value under ion strikes and put small clock spikes on its own supply. The design is set out in the project's architecture and its design review. doc/design_review.rst keeps the project's table of the review findings.
 
-This release holds three cells, the isolated-DICE latch uttile_idice_lat, the baseline latch uttile_tg_lat and the isolated-DICE flop uttile_idice_dff. All three are drawn, checked and characterised at the three 1.2 V corners, with Liberty and Verilog in views/1v20/. The same characteriser runs on three of the kit's cells, which `signoff` holds to the kit's own tables. A small block places and routes the cells beside the kit's cells in OpenROAD. The other cells and the macros are on the pending list (signoff/pending).
+This release holds three cells, the isolated-DICE latch uttile_idice_lat, the baseline latch uttile_tg_lat and the isolated-DICE flop uttile_idice_dff. All three are drawn, checked and characterised at the three 1.2 V corners, with Liberty and Verilog in views/1v20/. The same characteriser runs on three of the kit's cells, which `signoff` holds to the kit's own tables. A small block places and routes the cells beside the kit's cells in OpenROAD. The end cap uttile_endcap, the outer end of a macro row, is drawn and characterised too. It passed its drawn checks and its bench in a configuration of its own that is not kept, and it is not yet in signoff/uttile.toml. The other cells and the macros are on the pending list (signoff/pending).
 
 ## Quick start
 
@@ -10,7 +10,7 @@ In a fresh clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | sets up the Python environments in build/venv and build/hdl21 and builds the layouts, schematics and LEF of all row cells under build/ |
+| `make` | sets up the Python environments in build/venv and build/hdl21 and builds the layouts, schematics and LEF of all leaf cells under build/ |
 | `make characterise` | extracts the cells with `signoff extract` and writes their Liberty and Verilog at the 1.2 V corners to build/views/1v20/ |
 | `make views` | the same, then copies the views over the committed ones in views/1v20/ |
 | `make kit_reference` | characterises sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_dfrbpq_1 at typ_1p20V_25C into build/views/kit_reference/ |
@@ -152,6 +152,45 @@ Our characteriser reads that flop 6 % faster from the clock, with a setup 14 % s
 
 tests/test_compare.py reads a flop of round figures, written in tests/cases/liberty/flop.lib with every entry different, and holds each figure to the entries worked out in its comments. It checks that Q_N's energy is left out, that the clock pin's group with D and Q low is taken whichever group comes first, and that a flop without its hold arc, a latch and a slew off the grid are refused.
 
+## The end cap
+
+uttile_endcap closes each end of a macro's row. A macro is two CoreSite rows tall (7.56 um) with its slice row in the middle, so the slice row's VSS rail is centred on y = 1.89 um and its VDD rail on y = 5.67 um. The margins below and above the row carry the macro's Metal3 supply straps. The end cap carries the kit's row template 1.89 um up and joins each strap to its rail. Its right edge is the inner one, where a row cell or a slice abuts it as it abuts another row cell, and the macro mirrors it for the right end of the row. It has no transistors. Its LEF has CLASS BLOCK and no site, since it is placed only inside a macro.
+
+| pin | direction | function |
+| --- | --- | --- |
+| VDD | supply | rail centred on y = 5.67 um and Metal3 strap in the upper margin |
+| VSS | supply | rail centred on y = 1.89 um and Metal3 strap in the lower margin |
+
+### Layout
+
+uttile/endcap.py draws the cell with klayout.db. Each width, space and enclosure comes from the kit's rule value table by its rule name, and the template from uttile.template.measure(). The cell takes the fewest sites in which its stacks and its taps fit. That is 2 sites, 0.96 um by 7.56 um (7.26 um2).
+
+| item | value |
+| --- | --- |
+| Metal3 straps | 0.80 um wide across the whole width, centred on y = 0.80 um (VSS) and y = 6.76 um (VDD), so 0.40 um inside the outline and 0.47 um from the rail |
+| stacks | a Metal1 tab from each rail over its strap, 2 by 2 Via1 cuts, a 0.70 um square Metal2 pad and 2 by 2 Via2 cuts over the Via1 cuts |
+| inner edge | the rails, NWell, pSD and tap strips of the row template 1.89 um up, with NWell and pSD past the edge as a row cell draws them |
+| outer edge | NWell, pSD, Activ and Metal1 end half their own space rule inside the outline (0.31, 0.155, 0.105 and 0.09 um), so nothing of the cell reaches past it |
+| taps | an Activ strip under each rail from the outer edge's enclosures (0.185 um for VSS, 0.55 um for VDD) to the inner edge, with one contact on the site grid |
+
+Every cut keeps its layer's end-cap enclosure on all four sides. A stack needs at least two cuts on each via layer, so that one bad cut does not open it, and it holds as many as fit. The Metal2 of the cell is only the pads of its stacks. In one site no column of cuts fits, and the build stops with a message that names the stack.
+
+### Bench and sign-off
+
+The end cap has no logic, so the bench benches/endcap.sp stands in for `signoff`'s logic and arcs checks (benches/endcap.md). It puts the extracted cell between its supplies at each corner and prints the DC current from VDD to VSS and the capacitance between them.
+
+| corner | DC current (pA) | capacitance (fF) |
+| --- | --- | --- |
+| typ_1p20V_25C | -0 | 0.403 |
+| slow_1p08V_125C | -0 | 0.403 |
+| fast_1p32V_m40C | -0 | 0.403 |
+
+The extraction holds only the wiring capacitance and no diode of the NWell over the substrate, so the current is zero. The rows that bind the bench allow at most 1 pA, under 1 % of the 149 pA that uttile_tg_lat leaks at typ_1p20V_25C, and need at least 0.1 fF, so that a bench that never reached the cell fails.
+
+In a configuration of its own with row = false, which is not kept, `signoff run` passed drc, lvs, pex, lef, logic and liberty at the three 1.2 V corners on 2026-12-20. original was not applicable, since the cell has no device, and arcs was not applicable, since the bench stands in. Its area figure there was 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b.
+
+tests/test_endcap.py checks that the straps lie inside the outline, that each strap reaches its own rail through the stack and does not with either cut layer taken out, that the inner edge matches a converted row cell's edge 1.89 um up, that the outer edge keeps every layer inside, and that one site fails. tests/test_endcap_bench.py runs the bench on netlists of known leakage and capacitance, on an empty one and on a missing and a garbled one.
+
 ## Timing and power views
 
 `make characterise` runs `signoff extract`, then uttile/characterise.py on build/extracted/NAME.spice, the netlist that `signoff` itself simulates. It takes each corner of signoff/uttile.limits.toml in turn, with the kit's PSP models of that corner, and writes build/views/1v20/uttile_CORNER.lib with every characterised cell and a Verilog model of each cell. `make views` copies them into views/1v20/, which signoff/uttile.toml names, and `signoff`'s rebuilt check compares the committed views with the ones CI has just built. `make characterise JOBS=N` runs N ngspice processes at once. Without it the characteriser runs as many as the CPUs that it may use (its affinity).
@@ -168,7 +207,7 @@ Each kind of cell has an arc plan, written as data in uttile/arcs.py, that lists
 | latch | uttile_idice_lat, uttile_tg_lat, sg13g2_dlhq_1 | D to Q while open, CLK to Q, setup and hold of D to the closing edge, the least high pulse of CLK, passive energy and pin capacitance, and leakage in six states |
 | rising-edge flop | uttile_idice_dff, sg13g2_dfrbpq_1 | CLK to Q, setup and hold of D to the rising edge, the least high and low pulse of CLK, passive energy and pin capacitance, and leakage in eight states |
 | two-clock slice | the three slices (planned) | CLK to each output with CLKB its complement, setup and hold of the data pins to the capturing edge, the least high and low pulse, passive energy and pin capacitance, and leakage |
-| no arcs | the tie cells, the end cap and the decap (planned) | leakage, and the level of each tie output |
+| no arcs | uttile_endcap, and the tie cells and the decap (planned) | leakage, and the level of each tie output |
 
 Each job is one ngspice deck that runs every point of one table. The deck changes its sources and load between points with `alter` and never reloads the circuit. A job runs in its own folder under build/characterise/CORNER/CELL/JOB/ as one ngspice process on one thread. A job counts its transients and stops at its budget, and the characteriser then stops with the job's name and log (design review R5). A sweep gets one transient a table point and a search eight, for a leaf cell of up to 60 devices and for a slice alike.
 
@@ -267,7 +306,7 @@ The three cells at the three corners took 1257 transients and 539.0 CPU s (9.0 c
 
 `reset` before every transient, which the characteriser used until this release, reloads the circuit. On the DICE latch at typ_1p20V_25C, the data sweep (25 transients) took 9.13 CPU s with a reset before each transient and 8.09 s without, and a constraint search of 25 trials 6.58 s and 3.72 s. Those are the means of three runs of each deck, one after another, on 2026-12-20, with identical figures.
 
-`python -m uttile.cost` (`make cost`) projects the whole planned library at both supplies from the arc plans and the measured cost. Each job costs its points, times the measured transients a point of its kind, times the cell's devices, times the measured CPU seconds per transient and device of its kind at the 1.2 V corners. Drawn cells take their measured cost at the 1.2 V corners. Cells not drawn yet take their devices from the flop, each slice twice its 52, and the PISO slice has three groups of data pins to search. A 0.8 V corner costs 1.9 times a 1.2 V one. That factor is from a probe of both latches at typ_0p80V_25C with every settling window three times as long, which took 1.92 times the CPU of typ_1p20V_25C. The probe was not run at the slow 0.72 V corners, whose windows need more, and the characteriser does not yet run at 0.8 V at all.
+`python -m uttile.cost` (`make cost`) projects the whole planned library at both supplies from the arc plans and the measured cost. Each job costs its points, times the measured transients a point of its kind, times the cell's devices, times the measured CPU seconds per transient and device of its kind at the 1.2 V corners. Drawn cells take their measured cost at the 1.2 V corners. A cell with no device, the end cap, adds its measured cost but stays out of the rates per device. Cells not drawn yet take their devices from the flop, each slice twice its 52, and the PISO slice has three groups of data pins to search. A 0.8 V corner costs 1.9 times a 1.2 V one. That factor is from a probe of both latches at typ_0p80V_25C with every settling window three times as long, which took 1.92 times the CPU of typ_1p20V_25C. The probe was not run at the slow 0.72 V corners, whose windows need more, and the characteriser does not yet run at 0.8 V at all.
 
 | cell | projected CPU minutes at both supplies |
 | --- | --- |
@@ -349,7 +388,7 @@ The abstract of uttile_idice_lat as first drawn, with horizontal Metal2 bars ove
 
 ## How a cell is drawn
 
-Each leaf cell has a circuit description, cells/NAME/circuit.py, and a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, keeping each space rule to the other nets. It runs Metal1 both ways, Metal2 only vertically and Metal3 only horizontally, the platform's directions, so the block router keeps its vertical Metal2 tracks over the cell. A build checks that each signal pin takes a Via1 and a Metal2 way out, as the block router needs. The LEF puts every shape of a pin's net, on Metal1 to Metal3 with its Via1 and Via2 cuts, in the pin's PORT, and only other nets' shapes in OBS. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
+Each leaf cell has a circuit description, cells/NAME/circuit.py. The end cap, which has no transistors, is drawn by a generator of its own (uttile/endcap.py), and every other leaf cell from a stick diagram, cells/NAME/NAME.stk. The stick places transistors as gate columns on one NMOS and one PMOS row and names the nets of the diffusions between them. The converter (uttile/sticks.py) turns it into polygons with klayout.db. It reads every spacing, width and enclosure from the kit's rule value table, so no rule number is typed into the project. A small maze router (uttile/route.py) joins the nets that the stick lists on `route`, keeping each space rule to the other nets. It runs Metal1 both ways, Metal2 only vertically and Metal3 only horizontally, the platform's directions, so the block router keeps its vertical Metal2 tracks over the cell. A build checks that each signal pin takes a Via1 and a Metal2 way out, as the block router needs. The LEF puts every shape of a pin's net, on Metal1 to Metal3 with its Via1 and Via2 cuts, in the pin's PORT, and only other nets' shapes in OBS. Its wires are committed in cells/NAME/NAME.wires, so a build draws the same wires every time and a planted fault can change one of them.
 
 ## The schematic
 
@@ -408,7 +447,7 @@ The characterisation of the planned library is projected over its budget, as the
 
 | path | holds |
 | --- | --- |
-| uttile/ | the Python package: rules, template, sticks, route, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, compare, cost, cli |
+| uttile/ | the Python package: rules, template, sticks, route, endcap, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, compare, cost, cli |
 | flow/block/ | the routed block: netlist, OpenROAD script, driver, verdict and GDS merge |
 | cells/NAME/ | circuit description, stick diagram and routed wires of each leaf cell |
 | views/1v20/ | committed Liberty of the three 1.2 V corners and Verilog models, rewritten by `make views` |
