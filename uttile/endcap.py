@@ -94,14 +94,15 @@ class Endcap:
         for bottom, top in ((t.psd_tap_bottom, t.psd_tap_top), (t.psd_band_bottom, t.psd_band_top)):
             self.add("pSD", (psd_left, offset + self._dbu(bottom), psd_right, offset + self._dbu(top)))
 
-        taps = (("VSS", t.tap_bottom, t.tap_top, max(keep_in["Activ"], psd_left + rule("pSD.c1")),
-                 psd_left + rule("Cnt.g2")),
-                ("VDD", t.ntap_bottom, t.ntap_top, max(keep_in["Activ"], nwell_left + rule("NW.e")), 0))
+        ptap = max(keep_in["Activ"], psd_left + rule("pSD.c1"))
+        ntap = max(keep_in["Activ"], nwell_left + rule("NW.e"))
+        taps = (("VSS", t.tap_bottom, t.tap_top, ptap, max(ptap + rule("Cnt.c"), psd_left + rule("Cnt.g2"))),
+                ("VDD", t.ntap_bottom, t.ntap_top, ntap, ntap + rule("Cnt.c")))
         size, site = rule("Cnt.a"), self._dbu(t.site_width)
-        for net, bottom, top, left, implant in taps:
+        for net, bottom, top, left, first in taps:
             bottom, top = offset + self._dbu(bottom), offset + self._dbu(top)
-            least = max(left + rule("Cnt.c"), implant, keep_in["Metal1"] + rule("M1.c"))
-            xs = [x for x in range(self._dbu(t.tap_contact_offset), width - size + 1, site) if x >= least]
+            first = max(first, keep_in["Metal1"] + rule("M1.c"))
+            xs = [x for x in range(self._dbu(t.tap_contact_offset), width - size + 1, site) if x >= first]
             if left >= width or not xs or (width - left) * (top - bottom) < round(self.rules.value("Act.d") / DBU ** 2):
                 raise EndcapError(f"{NAME}: in {self.sites} sites the {net} tap has no room for a contact and its "
                                   f"least area, since it must start {left * DBU:.3f} um inside the outer edge")
@@ -115,8 +116,6 @@ class Endcap:
         half = self._dbu(STRAP_WIDTH) // 2
         y = self._dbu(centre)
         strap = db.Box(0, y - half, self.width, y + half)
-        if strap.bottom < 0 or strap.top > self.height:
-            raise EndcapError(f"{NAME}: the {net} strap leaves the outline")
         margin = max(self.keep_in["Metal1"], self.keep_in["Metal2"])
         window = db.Box(margin, strap.bottom, self.width - margin, strap.top)
         arrays = {layer: self._array(window, *names) for layer, names in CUTS.items()}
@@ -153,22 +152,20 @@ class Endcap:
     def _draw_stack(self, stack):
         net = stack.net
         self.add("Metal3", (stack.strap.left, stack.strap.bottom, stack.strap.right, stack.strap.top), net)
-        pad = db.Box()
+        enclosed = {}
         for layer, cuts in stack.cuts.items():
             enclosure = self.rule(CUTS[layer][3])
+            enclosed[layer] = db.Box()
             for cut in cuts:
                 self.add(layer, (cut.left, cut.bottom, cut.right, cut.top), net)
-                pad += cut.enlarged(enclosure, enclosure)
+                enclosed[layer] += cut.enlarged(enclosure, enclosure)
+        pad = enclosed["Via1"] + enclosed["Via2"]
         self.add("Metal2", (pad.left, pad.bottom, pad.right, pad.top), net)
 
         # The Metal1 tab runs from the Via1 cuts to the middle of the rail.
-        rail = self.rails[net]
-        below = db.Box()
-        enclosure = self.rule(CUTS["Via1"][3])
-        for cut in stack.cuts["Via1"]:
-            below += cut.enlarged(enclosure, enclosure)
-        bottom, top = (below.bottom, rail) if rail > below.top else (rail, below.top)
-        self.add("Metal1", (below.left, bottom, below.right, top), net)
+        tab, rail = enclosed["Via1"], self.rails[net]
+        bottom, top = (tab.bottom, rail) if rail > tab.top else (rail, tab.top)
+        self.add("Metal1", (tab.left, bottom, tab.right, top), net)
 
     def layout(self):
         layout = db.Layout()
