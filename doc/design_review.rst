@@ -49,7 +49,7 @@ First review of the architecture
      - A one-row macro put half of each rail outside its outline, on the rails of the rows beside it.
      - serious
      - Macros are two rows tall with the rails and Metal3 straps inside.
-     - Not built yet. The end cap and the macros come later.
+     - The end cap uttile_endcap keeps its rails and Metal3 straps inside its 7.56 um outline and joins each strap to its rail through a stack of Via1 and Via2, which tests/test_endcap.py checks. `signoff run signoff/uttile.toml` holds it to drc, lvs, pex and lef, and its bench to the rows endcap_leakage and endcap_capacitance. `signoff`'s lef check on each macro and the routed block with rows above and below a macro wait for the macros.
    * - R8
      - The kit's res and cap corners select resistor and MIM models, not wiring, so parasitic corners cannot be made.
      - minor
