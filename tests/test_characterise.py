@@ -594,3 +594,23 @@ def test_data_capacitance_agrees_with_a_plain_transient(tmp_path, netlist):
     assert -figures["charge_data_rise"] == pytest.approx(-plain["rise"], rel=0.03)
     assert figures["charge_data_fall"] == pytest.approx(plain["fall"], rel=0.03)
     assert abs(figures["charge_data_rise"] + figures["charge_clock_rise"]) > 0.1 * abs(figures["charge_data_rise"])
+
+
+# delay sweep accuracy
+
+def test_delay_sweeps_take_gear_and_a_fine_step(netlist):
+    points = [(SLEWS[3], LOADS[0]), (SLEWS[0], LOADS[4])]
+    step = Step("data", "transparent", SLEWS, LOADS, output="Q")
+    deck = sweep_delay(bench(netlist), step, points, 2)
+    assert f"option {characterise.DELAY_OPTIONS}" in deck.splitlines()
+    assert characterise.DELAY_OPTIONS == "method=gear trtol=0.15"
+
+    # A 1.263 ns slew at 1 fF: the ramp's 2.1 ns over 150 would give 14 ps, and the ceiling is 5 ps and 0.25 ps a fF.
+    ramp = SLEWS[3] * characterise.RAMP
+    assert characterise._step(ramp, characterise._settle(0.001), 0.001) == pytest.approx(0.00525)
+
+    # At 300 fF the settling time of 18.6 ns over 150 gives 124 ps, and the ceiling of 80 ps holds.
+    assert characterise._step(SLEWS[0] * characterise.RAMP, characterise._settle(0.3), 0.3) == pytest.approx(0.08)
+
+    # A fast edge at a light load keeps the floor of 2 ps.
+    assert characterise._step(SLEWS[0] * characterise.RAMP, 0.01, 0.001) == pytest.approx(0.002)

@@ -37,6 +37,26 @@ def test_flop_description():
     assert {circuit.device(name).gate for name in ("sTP12", "sTN12", "sTP13", "sTN13")} == {"s_q1", "s_q3"}
 
 
+@pytest.mark.parametrize("name, fingers", [("uttile_clkdrv_1", (2, 2, 2)), ("uttile_clkdrv_2", (2, 2, 4)),
+                                           ("uttile_clkdrv_4", (2, 4, 8))])
+def test_clock_driver_description(name, fingers):
+    from pathlib import Path
+    circuit = load(Path(__file__).parent.parent / "cells" / name)
+    assert circuit.ports == ["CK", "CLK", "CLKB", "VDD", "VSS"]
+    assert circuit.function.sense("CLK") == "positive_unate"
+    assert circuit.function.sense("CLKB") == "negative_unate"
+
+    # CLK two inversions from CK, CLKB three, each stage an inverter of both kinds
+    stages = {}
+    for device in circuit.devices:
+        assert device.source == ("VDD" if device.kind == "pmos" else "VSS")
+        stages.setdefault((device.gate, device.drain), []).append(device.kind)
+    assert sorted(stages) == [("CK", "ckb"), ("ck2", "CLKB"), ("ckb", "CLK"), ("ckb", "ck2")]
+    counts = [stages[key].count("pmos") for key in (("CK", "ckb"), ("ckb", "ck2"), ("ckb", "CLK"))]
+    assert counts == list(fingers)
+    assert stages[("ck2", "CLKB")].count("pmos") == stages[("ck2", "CLKB")].count("nmos") == fingers[2]
+
+
 def test_spice_lines():
     circuit = Circuit("uttile_case", ["A", "Y", "VDD", "VSS"])
     circuit.nmos("TN0", d="Y", g="A", s="VSS", w=0.5)

@@ -245,7 +245,7 @@ The end cap has no logic, so the bench benches/endcap.sp stands in for `signoff`
 
 The extraction holds only the wiring capacitance and no diode of the NWell over the substrate, so the current is zero. The rows that bind the bench allow at most 1 pA, under 1 % of the 149 pA that uttile_tg_lat leaks at typ_1p20V_25C, and need at least 0.1 fF, so that a bench that never reached the cell fails.
 
-In a configuration of its own with row = false, which is not kept, `signoff run` passed drc, lvs, pex, lef, logic and liberty at the three 1.2 V corners on 2026-12-20. original was not applicable, since the cell has no device, and arcs was not applicable, since the bench stands in. Its area figure there was 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b.
+signoff/uttile.toml lists the end cap with row = false, so `signoff` judges it as a block and leaves it out of the abutment of row cells. In `signoff run signoff/uttile.toml` at RUN on 2026-12-20 it passed drc, lvs, pex, lef, logic through its bench and liberty at the three 1.2 V corners. original does not apply to a cell without devices, and arcs does not apply where the bench stands in. Its area figure is 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b. That assembly is not kept, and the end cap meets the slices first in the macros, whose DRC will judge it there.
 
 tests/test_endcap.py checks that the straps lie inside the outline, that each strap reaches its own rail through the stack and does not with either cut layer taken out, that the inner edge matches a converted row cell's edge 1.89 um up, that the outer edge keeps every layer inside, and that one site fails. tests/test_endcap_bench.py runs the bench on netlists of known leakage and capacitance, on an empty one and on a missing and a garbled one.
 
@@ -398,6 +398,7 @@ tests/test_characterise.py holds the characteriser's own tests.
 | workers | under taskset the default worker count is 1 and 2, and `make characterise JOBS=3` passes --jobs 3 |
 | second simulations | the leakage of the open latch agrees with an operating point within 2 %, the energy of the D to Q edges at one point with a plain transient within 3 %, and D's charge with the latch closed with a plain transient within 3 % |
 | cost | one job's CPU seconds agree with the children's total within 5 %, and the cost table sums each cell and corner |
+| delay sweeps | a delay deck takes Gear integration and a truncation tolerance of 0.15, and the step ceiling is worked out at a slow input at 1 fF, at 300 fF and at a fast edge |
 
 tests/test_cost.py holds the projection of a latch to the figure that its comments work out step by step, and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models written out in tests/timings.py, in which every table entry differs. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again.
 
