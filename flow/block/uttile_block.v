@@ -1,4 +1,4 @@
-// uttile_block: nine latches (one uttile_tg_lat, then eight uttile_idice_lat) and one uttile_idice_dff between the eighth and the ninth, chained through kit gates, and the three clock drivers in a chain of their own, to prove that the row cells route
+// uttile_block: nine latches (one uttile_tg_lat, then eight uttile_idice_lat) and one uttile_idice_dff between the eighth and the ninth, chained through kit gates, and the three clock drivers, to prove that the row cells route
 
 module uttile_block (clock, enable, data_in, data_out, clock_out);
   input clock;
@@ -67,13 +67,13 @@ module uttile_block (clock, enable, data_in, data_out, clock_out);
   sg13g2_buf_1 clock_buffer9 (.A(clock), .X(flop_clock));
   uttile_idice_dff flop0 (.D(flop_in), .CLK(flop_clock), .Q(latch_in8));
 
-  // Each driver's CLKB feeds the next driver, and each CLK a kit inverter, so that every pin is routed.
+  // Each driver takes the clock, and a kit gate or the port clock_out loads each of its outputs.
   wire driver_bar1, driver_bar2, driver_clock1, driver_clock2, driver_clock4;
   uttile_clkdrv_1 driver1 (.CK(clock), .CLK(driver_clock1), .CLKB(driver_bar1));
-  uttile_clkdrv_2 driver2 (.CK(driver_bar1), .CLK(driver_clock2), .CLKB(driver_bar2));
-  uttile_clkdrv_4 driver4 (.CK(driver_bar2), .CLK(driver_clock4), .CLKB(clock_out));
-  sg13g2_inv_1 driver_load1 (.A(driver_clock1), .Y());
-  sg13g2_inv_1 driver_load2 (.A(driver_clock2), .Y());
+  uttile_clkdrv_2 driver2 (.CK(clock), .CLK(driver_clock2), .CLKB(driver_bar2));
+  uttile_clkdrv_4 driver4 (.CK(clock), .CLK(driver_clock4), .CLKB(clock_out));
+  sg13g2_nand2_1 driver_load1 (.A(driver_clock1), .B(driver_bar1), .Y());
+  sg13g2_nand2_1 driver_load2 (.A(driver_clock2), .B(driver_bar2), .Y());
   sg13g2_inv_1 driver_load4 (.A(driver_clock4), .Y());
 
 endmodule

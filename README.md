@@ -422,14 +422,15 @@ At every corner the isolated-DICE latch is about 1.5 times slower from the clock
 
 ## The routed block
 
-`make block` places and routes uttile_block (flow/block/) on the ihp-sg13g2 platform of OpenROAD-flow-scripts, with the platform's tracks and global-routing set-up and routing on Metal2 to Metal5. It holds nine latches chained through kit gates, uttile_tg_lat first and then eight uttile_idice_lat, and one uttile_idice_dff between the eighth and the ninth latch. Each latch or flop takes inv(nand(Q of the one before, enable)), the ninth latch takes Q of the flop, and each latch and the flop have their own sg13g2_buf_1 on the clock. `signoff`'s routed check runs DRC and LVS on its GDS.
+`make block` places and routes uttile_block (flow/block/) on the ihp-sg13g2 platform of OpenROAD-flow-scripts, with the platform's tracks and global-routing set-up and routing on Metal2 to Metal5. It holds nine latches chained through kit gates, uttile_tg_lat first and then eight uttile_idice_lat, and one uttile_idice_dff between the eighth and the ninth latch. Each latch or flop takes inv(nand(Q of the one before, enable)), the ninth latch takes Q of the flop, and each latch and the flop have their own sg13g2_buf_1 on the clock. The three clock drivers each take the clock. A kit NAND gate loads CLK and CLKB of uttile_clkdrv_1 and of uttile_clkdrv_2, and a kit inverter and the port clock_out load those of uttile_clkdrv_4, so that every pin of every row cell is routed. The end cap is not a row cell and is not placed. `signoff`'s routed check runs DRC and LVS on its GDS.
 
 | port | direction | function |
 | --- | --- | --- |
-| clock | input | clock of every latch and of the flop, each through its own buffer |
+| clock | input | clock of every latch and of the flop, each through its own buffer, and CK of each clock driver |
 | enable | input | second input of every NAND gate |
 | data_in | input | D of the first latch |
 | data_out | output | the stage after the ninth latch |
+| clock_out | output | CLKB of uttile_clkdrv_4 |
 | VDD, VSS | supply | TopMetal1 straps over the Metal1 rails |
 
 The power grid is the block's own, Metal1 rails joined by TopMetal1 straps on a 20 um pitch, because the kit's grid needs a core of 100 um. The flow fills with sg13g2_fill_1 and sg13g2_fill_2 only, since the kit's decap cells break rule M1.b. It leaves out repair_design, repair_timing and clock tree synthesis, which the block does not need to prove that the cells route, and it does not read the Liberty of views/1v20. Global and detailed routing take seed 1, and placement draws no random number.
@@ -443,7 +444,7 @@ A run fails with one line on any OpenROAD error (DRT-0073, no access point, amon
 | build/block/6_final.odb, 6_final.def | the routed block |
 | build/block/6_final.gds | the routed block with the kit's and our cells' GDS merged in |
 
-The abstract of uttile_idice_lat as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/ beside an abstract of uttile_tg_lat. tests/test_block.py runs them through the flow, and it fails with DRT-0073. The LEF lists the cell's Via1 and Via2 cuts too, in the PORT of their pin or as obstructions. Without them the block router dropped a Via2 onto a Via2 of the latch, which the routed check's DRC refused (V2.a and M3.c1). Two planted faults keep these in place. pin_metal_obstruction writes a pin's own vias, Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073. lef_without_cuts leaves the cuts out, and the routed check fails on a Via1 that the router drops onto a Via1 of a latch. That catch depends on where the router happens to drop its vias. In runs made while the block was changed, the routed check passed with the fault applied when uttile_tg_lat stood last in the chain or at three other places, so the block keeps it first. The flop moves the placement too. On 2026-12-20 the fault passed with the 98-site flop after the ninth latch, and with the 92-site flop between the third and the fourth or the fifth and the sixth latch. OpenROAD had not finished the block within a few minutes with the 98-site flop first in the chain, or with the 92-site flop between the second and the third or the seventh and the eighth latch. With the 92-site flop between the eighth and the ninth latch the fault was caught, on a Via1 dropped onto a Via1 of a latch (V1.a and M2.c1), and the block without the fault passed, so the block keeps it there.
+The abstract of uttile_idice_lat as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/ beside an abstract of uttile_tg_lat. tests/test_block.py runs them through the flow, and it fails with DRT-0073. The LEF lists the cell's Via1 and Via2 cuts too, in the PORT of their pin or as obstructions. Without them the block router dropped a Via2 onto a Via2 of the latch, which the routed check's DRC refused (V2.a and M3.c1). Two planted faults keep these in place. pin_metal_obstruction writes a pin's own vias, Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073. lef_without_cuts leaves the cuts out, and the routed check fails on a Via1 that the router drops onto a Via1 of a latch. That catch depends on where the router happens to drop its vias. In runs made while the block was changed, the routed check passed with the fault applied when uttile_tg_lat stood last in the chain or at three other places, so the block keeps it first. On 2026-12-20 the fault passed with the 98-site flop after the ninth latch, and with the 92-site flop between the third and the fourth or the fifth and the sixth latch, and it was caught with the flop between the eighth and the ninth latch. Adding the clock drivers moved the placement again. With the three drivers in a chain, each CLKB feeding the next driver's CK, the fault passed in all eleven places and hook-ups tried on 2026-12-20 (the chain at the end, at the start and before the third, fourth, fifth, sixth, eighth, ninth and tenth clock buffer, a driver in place of three latches' buffers, and uttile_clkdrv_4 in place of the flop's buffer). It was caught with the drivers fed from enable and with each driver fed from the clock, both on a Via1 or Via2 of a latch dropped onto by the router (V1.a and M2.c1, or V2.a and M3.c1), and without the fault both blocks passed. The block keeps the second. Since the routed catch rests on placement, the fault also has a second entry, lef_without_cuts_writer_test, in which tests/test_lef.py fails because a pin's PORT no longer holds its cuts.
 
 ## How a cell is drawn
 
