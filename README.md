@@ -196,7 +196,7 @@ The bench prints these figures over both edges of CK.
 | peak_current_ma | the largest current drawn from VDD on an edge |
 | delay_ns | the largest time from CK at 50 % to CLK or CLKB at 50 % at the far end |
 
-A strength's rating holds when its far-end slew at the slow corner is at most 0.3294 ns, the largest clock slew of the slices' Liberty, and its overlap at the fast corner, where the shift chain's hold is least, is at most 50 ps, a quarter of the 200 ps skew that upset a chain of three flops in design review R3. The rows clkdrv_N_far_slew and clkdrv_N_overlap of signoff/uttile.toml hold them. The figures below are from `signoff run signoff/uttile.toml` at RUN on 2026-12-20.
+A strength's rating holds when its far-end slew at the slow corner is at most 0.3294 ns, the largest clock slew of the slices' Liberty, and its overlap at the fast corner, where the shift chain's hold is least, is at most 50 ps, a quarter of the 200 ps skew that upset a chain of three flops in design review R3. The rows clkdrv_N_far_slew and clkdrv_N_overlap of signoff/uttile.toml hold them. The figures below are from `signoff run signoff/uttile.toml` at ed40162 on 2026-12-20.
 
 | cell | slices | corner | far-end slew (ns) | overlap (ps) | crossing (% of supply) | peak current on an edge (mA) | delay to the far end (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -245,7 +245,7 @@ The end cap has no logic, so the bench benches/endcap.sp stands in for `signoff`
 
 The extraction holds only the wiring capacitance and no diode of the NWell over the substrate, so the current is zero. The rows that bind the bench allow at most 1 pA, under 1 % of the 149 pA that uttile_tg_lat leaks at typ_1p20V_25C, and need at least 0.1 fF, so that a bench that never reached the cell fails.
 
-signoff/uttile.toml lists the end cap with row = false, so `signoff` judges it as a block and leaves it out of the abutment of row cells. In `signoff run signoff/uttile.toml` at RUN on 2026-12-20 it passed drc, lvs, pex, lef, logic through its bench and liberty at the three 1.2 V corners. original does not apply to a cell without devices, and arcs does not apply where the bench stands in. Its area figure is 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b. That assembly is not kept, and the end cap meets the slices first in the macros, whose DRC will judge it there.
+signoff/uttile.toml lists the end cap with row = false, so `signoff` judges it as a block and leaves it out of the abutment of row cells. In `signoff run signoff/uttile.toml` at ed40162 on 2026-12-20 it passed drc, lvs, pex, lef, logic through its bench and liberty at the three 1.2 V corners. original does not apply to a cell without devices, and arcs does not apply where the bench stands in. Its area figure is 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b. That assembly is not kept, and the end cap meets the slices first in the macros, whose DRC will judge it there.
 
 tests/test_endcap.py checks that the straps lie inside the outline, that each strap reaches its own rail through the stack and does not with either cut layer taken out, that the inner edge matches a converted row cell's edge 1.89 um up, that the outer edge keeps every layer inside, and that one site fails. tests/test_endcap_bench.py runs the bench on netlists of known leakage and capacitance, on an empty one and on a missing and a garbled one.
 
