@@ -331,11 +331,11 @@ The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0
 
 | figure | result |
 | --- | --- |
-| median error of delays and slews against the kit's tables | 0.97 % (the check allows 10 %) |
+| median error of delays and slews against the kit's tables | 1.14 % (the check allows 25 % for the kit's plain netlist) |
 | median error of constraints against the kit's tables, not judged | 6.6 % |
 | logic, liberty and arcs on the three cells | logic 3 of 3, liberty 13 of 13 and arcs 78 of 78 items passed |
 
-These results are from the fresh-clone .ci/run at c9f4aec on 2026-12-20, in which `signoff run signoff/kit_reference.toml` ended SIGNOFF PASS.
+These results are from `make kit_reference` and `signoff run signoff/kit_reference.toml` at ed40162 on 2026-12-20, which ended SIGNOFF PASS. Before the delay sweeps took Gear integration, the fresh-clone .ci/run at c9f4aec read a median error of 0.97 %.
 
 The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arcs check of this configuration must refuse it.
 
