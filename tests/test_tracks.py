@@ -6,6 +6,7 @@ from uttile.tracks import TrackError, free_tracks, least_free, measure, platform
 
 LATCH = "uttile_idice_lat"
 FLOP = "uttile_idice_dff"
+DRIVERS = ("uttile_clkdrv_1", "uttile_clkdrv_2", "uttile_clkdrv_4")
 WIRE, SPACE = 200, 210
 
 
@@ -84,6 +85,17 @@ def flop_gds(tmp_path_factory, rules, template):
     return gds
 
 
+@pytest.fixture(scope="module")
+def driver_gds(tmp_path_factory, rules, template):
+    from uttile.sticks import convert
+    found = {}
+    for name in DRIVERS:
+        folder = Path(__file__).parent.parent / "cells" / name
+        found[name] = tmp_path_factory.mktemp(name) / f"{name}.gds"
+        convert(folder / f"{name}.stk", found[name], rules, template)
+    return found
+
+
 def miss(key):
     return pytest.mark.xfail(strict=True, reason=f"{key} in signoff/pending")
 
@@ -94,8 +106,13 @@ def miss(key):
     pytest.param(LATCH, "Metal3", marks=miss("miss:latch_metal3_tracks")),
     pytest.param(FLOP, "Metal2", marks=miss("miss:flop_metal2_tracks")),
     pytest.param(FLOP, "Metal3", marks=miss("miss:flop_metal3_tracks")),
+    *[pytest.param(driver, "Metal2", marks=miss("miss:clkdrv_metal2_tracks")) for driver in DRIVERS],
+    *[(driver, "Metal3") for driver in DRIVERS],
 ])
 def test_a_row_cell_keeps_half_its_tracks(request, cell, layer, rules):
-    gds = request.getfixturevalue("latch_gds" if cell == LATCH else "flop_gds")
+    if cell in DRIVERS:
+        gds = request.getfixturevalue("driver_gds")[cell]
+    else:
+        gds = request.getfixturevalue("latch_gds" if cell == LATCH else "flop_gds")
     free, total, _ = measure(gds, cell, layer, rules)
     assert 2 * free >= total
