@@ -513,9 +513,9 @@ The characterisation of the planned library is projected over its budget, as the
 
 | path | holds |
 | --- | --- |
-| uttile/ | the Python package: rules, template, sticks, route, endcap, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, compare, cost, cli |
+| uttile/ | the Python package: rules, template, sticks, route, driver_sticks, endcap, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, clock_driver, compare, cost, cli |
 | flow/block/ | the routed block: netlist, OpenROAD script, driver, verdict and GDS merge |
-| cells/NAME/ | circuit description, stick diagram and routed wires of each leaf cell |
+| cells/NAME/ | circuit description, stick diagram and routed wires of each leaf cell (the end cap has its circuit description only, and uttile/endcap.py draws it) |
 | views/1v20/ | committed Liberty of the three 1.2 V corners and Verilog models, rewritten by `make views` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | benches/ | SPICE decks of the project's own studies |
