@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of uttile went through five design reviews. The first, before any design work, gave findings R1 to R10. R11 came after the first landing, R12 after the first characterisation, and R13 and R14 with the plan of the flop. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. The fifth, by another such reviewer, worked the plan of the flop through ngspice and OpenROAD and gave findings F1 to F3. Each finding below names the run or test that covers it, or the later work that will.
+The plan of uttile went through six design reviews. The first, before any design work, gave findings R1 to R10. R11 came after the first landing, R12 after the first characterisation, and R13 and R14 with the plan of the flop. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. The fifth, by another such reviewer, worked the plan of the flop through ngspice and OpenROAD and gave findings F1 to F3. The sixth, by another such reviewer, worked the clock drivers' rating through ngspice after the drivers were first drawn and gave findings D1 to D4. Each finding below names the run or test that covers it, or the later work that will.
 
 First review of the architecture
 --------------------------------
@@ -19,7 +19,7 @@ First review of the architecture
      - One clock driver rated for 8 slices drove up to 64, with a far-end slew of 1.47 ns at ss 0.72 V.
      - serious
      - Three driver strengths rated for 8, 16 and 32 slices, picked from the bit count.
-     - The bench of uttile/clock_driver.py loads each strength with its rated number of slices of spine and flop gates, and `signoff` runs it on the extracted drivers as the benches clkdrv_1, clkdrv_2 and clkdrv_4. The rows clkdrv_N_far_slew hold the far-end slew to 0.3294 ns at the slow corner and clkdrv_N_overlap the overlap to 50 ps at the fast corner. tests/test_clock_driver.py checks that 8, 16 and 32 bits pick _1, _2 and _4, that 9 and 17 pick the next strength up, that 1 and 33 are refused, and that the bench's overlap agrees with its own edges within 0.5 ps. The shift chain's hold and `signoff`'s logic check on uttile_sipo32 wait for the slices and macros.
+     - The bench of uttile/clock_driver.py loads each strength with its rated number of slices of spine, coupled between the phases, with the flop's gates and clock wiring (see D1 and D2), and `signoff` runs it on the extracted drivers as the benches clkdrv_1, clkdrv_2 and clkdrv_4. The rows clkdrv_N_far_slew hold the far-end slew to 0.3294 ns at the slow corner and clkdrv_N_overlap the overlap to 50 ps at the fast corner. tests/test_clock_driver.py checks that 8, 16 and 32 bits pick _1, _2 and _4, that 9 and 17 pick the next strength up, that 1 and 33 are refused, and that the bench's overlap agrees with its own edges within 0.5 ps. The shift chain's hold and `signoff`'s logic check on uttile_sipo32 wait for the slices and macros.
    * - R2
      - A strike on the one link node between latches was written into both halves of the next latch at 40 fC.
      - serious
@@ -223,3 +223,39 @@ The plan put the eight ring zones of the master and the slave in one row, altern
      - serious
      - The flop stays one row tall. A two-row slice, if the bit pitch needs one, is placed by the macro generator and never by OpenROAD.
      - The reviewer's placement run only. uttile_idice_dff is one row tall, and `signoff`'s routed check passes the block that places it.
+
+Sixth review, of the clock drivers' rating
+------------------------------------------
+
+The review came after the first drivers were drawn and rated, not before. The reviewer reproduced the bench's figures for uttile_clkdrv_4 with a deck of its own, then ran chains of two-phase flops, built from the schematic of uttile_idice_dff less its four clock inverters, on the extracted driver and the bench's spine, with the first bit at the far end. On 32 such flops at ff 1.32 V -40 C every flop took one bit a rising edge at 20.1 ps of overlap, and the chain failed only with CLKB delayed by 180 ps (191 ps of overlap), about 3.6 times the rating's limit of 50 ps. The first edges after a 20 ns supply ramp, with CK low and with CK high, and CK ramps of 0.3 to 0.83 ns kept the overlap and slew of later edges. These figures are from the reviewer's decks in /tmp, not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The bench left out the coupling of CLK to CLKB, which move against each other. With the kit's sidewall rule at 0.21 um (231.5 aF/um), uttile_clkdrv_4 on 32 slices gave 69.1 ps of overlap at ff and a far-end slew of 0.734 ns at ss, and at 0.76 um 36.4 ps and 0.408 ns, against 50 ps and 0.3294 ns. The two smaller drivers failed alike.
+     - serious
+     - The bench reads the sidewall rule with the other Metal2 rules and couples the phases, section by section, at the spine that the drivers are rated for, 0.4 um wide and 0.76 um apart. The slices must draw at least that. The drivers grew to output inverters of 4, 8 and 20 fingers, with middle inverters of 2, 4 and 10, and 16, 27 and 59 sites.
+     - The rows clkdrv_N_far_slew and clkdrv_N_overlap on the bench as changed. tests/test_clock_driver.py holds the coupling to 231.53 aF/um at 0.21 um and 56.37 aF/um at 0.76 um, worked by hand, and the deck's coupling capacitor to its value.
+   * - D2
+     - The bench gave each slice 2.25 fF of spine and no wiring inside the slice, while the extraction gives the row flop's CLK net 13.4 fF. With half of it on each phase of each slice, uttile_clkdrv_4 on 32 slices reached 0.489 ns at ss.
+     - serious
+     - Each section of the bench takes half of the capacitance that the flop's extracted netlist gives its CLK net, 6.72 fF on the build of 2026-12-20, until the slices are drawn and extracted.
+     - The same rows. tests/test_clock_driver.py holds the reader to a hand sum of a cut-down netlist and the deck's section capacitance to the sum of spine and wiring, and refuses a garbled, empty or missing netlist.
+   * - D3
+     - The bench's sections are 64 sites long, the architecture's budget, while the flop as drawn is 92 sites wide. At 92 sites the bench as changed gives uttile_clkdrv_4 on 32 slices a far-end slew of 0.346 ns at ss, over the limit. A spine over a Metal1 rail, where design review W4 puts it, has about 112 aF/um to ground where the bench takes 77.
+     - minor
+     - None yet. The bench keeps the budget's pitch, as the issue that rates the drivers asks, and the slices must meet it. The drivers' ratings take the drawn slice's pitch, spine and layers under it when the macros are built.
+     - The pending rows of the slices and of the SIPO macros. The 92-site figure is from a one-off run of the bench on 2026-12-20, not kept.
+   * - D4
+     - The bench's peak current came from a VDD source that it shared with the PMOS loads of the slices, which return charge to it. The driver alone drew 2.85 mA at ff where the bench said 2.48 mA.
+     - minor
+     - The slices' gates sit on a supply of their own, so the peak current is the driver's. The macro's peak current is the supply-current study's.
+     - tests/test_clock_driver.py checks that the deck's PMOS loads take the slices' supply.
+

@@ -37,8 +37,8 @@ def test_flop_description():
     assert {circuit.device(name).gate for name in ("sTP12", "sTN12", "sTP13", "sTN13")} == {"s_q1", "s_q3"}
 
 
-@pytest.mark.parametrize("name, fingers", [("uttile_clkdrv_1", (2, 2, 2)), ("uttile_clkdrv_2", (2, 2, 4)),
-                                           ("uttile_clkdrv_4", (2, 4, 8))])
+@pytest.mark.parametrize("name, fingers", [("uttile_clkdrv_1", (2, 2, 4)), ("uttile_clkdrv_2", (2, 4, 8)),
+                                           ("uttile_clkdrv_4", (2, 10, 20))])
 def test_clock_driver_description(name, fingers):
     from pathlib import Path
     circuit = load(Path(__file__).parent.parent / "cells" / name)

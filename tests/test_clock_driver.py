@@ -48,20 +48,52 @@ def test_spine_wire_by_hand():
     # make 3.636 + 69.596 = 73.232 aF/um. The high and low corners' values must not be taken.
     assert wire.ohm_per_um == pytest.approx(0.44, rel=1e-9)
     assert wire.farad_per_um == pytest.approx(73.232e-18, rel=1e-9)
+    assert wire.coupling_farad_per_um == 0
+
+
+def test_spine_coupling_by_hand():
+    # 0.4 um wide, 0.76 um apart: 0.22 ohm/um, 7.272 + 69.596 = 76.868 aF/um to the substrate, and 40.981 aF/um
+    # over (0.76 - 0.033) um, 56.370 aF/um, to the other phase. At the least space, 0.21 um, 231.53 aF/um.
+    wire = clock_driver.spine_wire(CASES / "extract.tech", 0.4, 0.76)
+    assert wire.ohm_per_um == pytest.approx(0.22, rel=1e-9)
+    assert wire.farad_per_um == pytest.approx(76.868e-18, rel=1e-9)
+    assert wire.coupling_farad_per_um == pytest.approx(56.370e-18, rel=1e-4)
+    closest = clock_driver.spine_wire(CASES / "extract.tech", 0.2, 0.21)
+    assert closest.coupling_farad_per_um == pytest.approx(231.53e-18, rel=1e-4)
+
+
+def test_spine_coupling_inside_the_offset_fails():
+    with pytest.raises(DriverError, match="inside the sidewall rule's offset"):
+        clock_driver.spine_wire(CASES / "extract.tech", 0.2, 0.03)
 
 
 def test_spine_wire_of_the_kit():
-    wire = clock_driver.spine_wire(clock_driver.kit_root() / clock_driver.EXTRACT_TECH, 0.2)
+    wire = clock_driver.spine_wire(clock_driver.kit_root() / clock_driver.EXTRACT_TECH, 0.2, 0.21)
     assert wire.ohm_per_um == pytest.approx(0.44, rel=1e-9)
     assert wire.farad_per_um == pytest.approx(73.232e-18, rel=1e-9)
+    assert wire.coupling_farad_per_um == pytest.approx(231.53e-18, rel=1e-4)
 
 
-@pytest.mark.parametrize("case, message", [("no_metal2.tech", "gives no Metal2 area, perimeter"),
+@pytest.mark.parametrize("case, message", [("no_metal2.tech", "gives no Metal2 area, perimeter, sidewall"),
                                            ("garbled.tech", "'eighty-eight' is not a number"),
                                            ("missing.tech", "No such file")])
 def test_spine_wire_refuses_bad_rules(case, message):
     with pytest.raises(DriverError, match=message):
         clock_driver.spine_wire(CASES / case, 0.2)
+
+
+def test_net_capacitance_by_hand():
+    # 1 fF to D, 2 fF to VSS written the other way round, 0.5 fF to m_clkb1; D to Q and CLK to itself left out
+    assert clock_driver.net_capacitance(CASES / "flop_clk.spice", "CLK") == pytest.approx(3.5e-15)
+    assert clock_driver.net_capacitance(CASES / "flop_clk.spice", "D") == pytest.approx(5e-15)
+
+
+@pytest.mark.parametrize("case, message", [("flop_garbled.spice", "a capacitor line of 5 words"),
+                                           ("flop_no_clock.spice", "gives net CLK no capacitance"),
+                                           ("missing.spice", "No such file")])
+def test_net_capacitance_refuses_bad_netlists(case, message):
+    with pytest.raises(DriverError, match=message):
+        clock_driver.net_capacitance(CASES / case, "CLK")
 
 
 def test_phase_loads_are_the_flops_clocked_gates():
@@ -163,7 +195,17 @@ def test_bench_overlap_against_its_edges(tmp_path):
     netlist = tmp_path / "uttile_clkdrv_1.spice"
     netlist.write_text(write_spice(circuit))
     corner = {corner.name: corner for corner in corners(ROOT / "signoff" / "uttile.limits.toml")}["fast_1p32V_m40C"]
-    found = clock_driver.run("uttile_clkdrv_1", netlist, corner, tmp_path / "run", slices=8)
+    found = clock_driver.run("uttile_clkdrv_1", netlist, corner, tmp_path / "run", slices=8,
+                             flop_netlist=CASES / "flop_clk.spice")
+
+    # The deck couples the phases and loads each section with half of the flop's 3.5 fF of clock wiring.
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    # A 30.72 um section: 76.868 aF/um to the substrate and 1.75 fF of slice wiring make 4.111 fF, and 56.37 aF/um
+    # to the other phase 1.732 fF.
+    values = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("c")}
+    assert values["cclk_1"] == pytest.approx(30.72 * 76.868e-18 + 1.75e-15, rel=1e-4)
+    assert values["ccouple_8"] == pytest.approx(30.72 * 56.370e-18, rel=1e-3)
+    assert "vslices slices 0" in deck and "xclk_1_sg13_lv_pmos_750 slices clk_1 slices slices" in deck
 
     # The 50 % times of CLK and CLKB at each end and edge; CLKB is one inversion later, so CLK leads.
     data = clock_driver.read_waves(tmp_path / "run" / "waves.txt", clock_driver.NAMES)
@@ -186,7 +228,7 @@ def test_run_refuses_a_netlist_without_the_driver(tmp_path):
     netlist.write_text(".subckt other A Y VDD VSS\n.ends\n")
     corner = Corner("typ_1p20V_25C", "tt", 1.2, 25)
     with pytest.raises(DriverError, match="has no subcircuit uttile_clkdrv_1"):
-        clock_driver.run("uttile_clkdrv_1", netlist, corner, tmp_path / "run")
+        clock_driver.run("uttile_clkdrv_1", netlist, corner, tmp_path / "run", flop_netlist=CASES / "flop_clk.spice")
 
 
 # sticks of the drivers

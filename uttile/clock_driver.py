@@ -26,6 +26,16 @@ BIT_PITCH_SITES = 64
 
 EXTRACT_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"
 
+# The spine that the drivers are rated for, which the slices must draw: CLK and CLKB on Metal2 this wide, this far
+# apart, with one empty track of 0.48 um pitch between them. The coupling between the two phases, which move
+# against each other, is part of the load (the driver's review, D1).
+SPINE_WIDTH_UM = 0.4
+SPINE_SPACING_UM = 0.76
+
+# The slices are not drawn yet, so each phase of a slice takes half of the clock wiring that the extraction gives
+# the row flop's CLK net, which reaches the same gates (the driver's review, D2).
+FLOP_EXTRACTED = ROOT / "build" / "extracted" / "uttile_idice_dff.spice"
+
 # CK's edge in the bench, 0 to 100 % in 0.1 ns, and when it rises and falls.
 INPUT_RAMP_NS = 0.1
 RISE_AT_NS = 1.0
@@ -63,6 +73,7 @@ def rating(cell):
 class Wire:
     ohm_per_um: float
     farad_per_um: float
+    coupling_farad_per_um: float = 0.0
 
 
 def _number(text, where):
@@ -72,9 +83,9 @@ def _number(text, where):
         raise DriverError(f"{where}: '{text}' is not a number") from None
 
 
-def spine_wire(tech_path, width_um):
-    """Resistance and capacitance to substrate of a Metal2 wire of this width, by the nominal style of Magic's
-    extraction rules, the rules that signoff extracts with."""
+def spine_wire(tech_path, width_um, spacing_um=None):
+    """Resistance and capacitance to substrate of a Metal2 wire of this width, and its coupling to a parallel wire
+    this far away, by the nominal style of Magic's extraction rules, the rules that signoff extracts with."""
     path = Path(tech_path)
     try:
         lines = path.read_text().splitlines()
@@ -95,10 +106,41 @@ def spine_wire(tech_path, width_um):
             found["area"] = _number(words[3], where) * 1e-18
         elif words[:3] == ["defaultperimeter", "allm2", "metal2"] and "perimeter" not in found:
             found["perimeter"] = _number(words[3], where) * 1e-18
-    missing = [name for name in ("sheet", "area", "perimeter") if name not in found]
+        elif words[:3] == ["defaultsidewall", "allm2", "metal2"] and "sidewall" not in found:
+            offset = _number(words[4], where) if len(words) > 4 else 0.0
+            found["sidewall"] = (_number(words[3], where) * 1e-18, offset)
+    missing = [name for name in ("sheet", "area", "perimeter", "sidewall") if name not in found]
     if missing:
         raise DriverError(f"{path}: the nominal style gives no Metal2 {', '.join(missing)}")
-    return Wire(found["sheet"] / width_um, found["area"] * width_um + 2 * found["perimeter"])
+    coupling = 0.0
+    if spacing_um is not None:
+        sidewall, offset = found["sidewall"]
+        if spacing_um + offset <= 0:
+            raise DriverError(f"{path}: a spacing of {spacing_um:g} um is inside the sidewall rule's offset")
+        coupling = sidewall / (spacing_um + offset)
+    return Wire(found["sheet"] / width_um, found["area"] * width_um + 2 * found["perimeter"], coupling)
+
+
+def net_capacitance(netlist, net):
+    """The capacitance that an extracted netlist gives one net, to every other net."""
+    path = Path(netlist)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DriverError(f"{path}: {error.strerror}") from None
+    total, found = 0.0, 0
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) != 4:
+            raise DriverError(f"{path}:{number}: a capacitor line of {len(words)} words, not 4")
+        if net in words[1:3] and words[1] != words[2]:
+            total += _number(words[3], f"{path}:{number}")
+            found += 1
+    if not found:
+        raise DriverError(f"{path} gives net {net} no capacitance")
+    return total
 
 
 def phase_loads(flop_dir=FLOP):
@@ -143,16 +185,18 @@ def subckt_ports(netlist, cell):
 
 
 
-def write_deck(cell, ports, slices, wire, loads, vdd, pitch_um, header_lines, data_file):
+def write_deck(cell, ports, slices, wire, loads, vdd, pitch_um, header_lines, data_file, slice_wiring=0.0):
     nodes = {"CK": "ck", "CLK": "clk_0", "CLKB": "clkb_0", "VDD": "vdd", "VSS": "vss"}
     ramp = INPUT_RAMP_NS
+
+    # The slices' gates sit on a supply of their own, so that vvdd carries the driver's current alone.
     lines = [f"* {cell} on {slices} slices of spine", *header_lines,
-             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+             f"vvdd vdd 0 {vdd:g}", f"vslices slices 0 {vdd:g}", "vvss vss 0 0",
              f"vck ck 0 pwl(0 0 {RISE_AT_NS}n 0 {RISE_AT_NS + ramp:g}n {vdd:g} {FALL_AT_NS}n {vdd:g} "
              f"{FALL_AT_NS + ramp:g}n 0)",
              f"xdriver {' '.join(nodes[port] for port in ports)} {cell}"]
     resistance = wire.ohm_per_um * pitch_um
-    capacitance = wire.farad_per_um * pitch_um
+    capacitance = wire.farad_per_um * pitch_um + slice_wiring
     for phase in ("clk", "clkb"):
         lines.append(f"* {phase} spine, one section a slice")
         for index in range(1, slices + 1):
@@ -160,9 +204,13 @@ def write_deck(cell, ports, slices, wire, loads, vdd, pitch_um, header_lines, da
             lines.append(f"r{node} {phase}_{index - 1} {node} {resistance:.6g}")
             lines.append(f"c{node} {node} 0 {capacitance:.6g}")
             for (model, width, length), count in load_groups(loads[phase.upper()]).items():
-                rail = "vdd" if "pmos" in model else "vss"
+                rail = "slices" if "pmos" in model else "vss"
                 lines.append(f"x{node}_{model}_{width * 1000:.0f} {rail} {node} {rail} {rail} {model} "
                              f"w={width * 1000:.0f}n l={length * 1000:.0f}n ng=1 m={count}")
+    if wire.coupling_farad_per_um:
+        lines.append("* coupling of the two phases, one capacitor a slice")
+        for index in range(1, slices + 1):
+            lines.append(f"ccouple_{index} clk_{index} clkb_{index} {wire.coupling_farad_per_um * pitch_um:.6g}")
     far = slices
     lines += [
         ".control",
@@ -311,11 +359,13 @@ def figures(waves, vdd):
 
 # running
 
-def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngspice"):
+def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngspice", flop_netlist=FLOP_EXTRACTED):
     kit = kit_root()
     slices = slices or rating(cell)
-    rules = Rules()
-    wire = spine_wire(kit / EXTRACT_TECH, rules.value("Mn.a"))
+    if SPINE_WIDTH_UM < Rules().value("Mn.a"):
+        raise DriverError(f"the spine's width of {SPINE_WIDTH_UM:g} um is under rule Mn.a")
+    wire = spine_wire(kit / EXTRACT_TECH, SPINE_WIDTH_UM, SPINE_SPACING_UM)
+    wiring = net_capacitance(flop_netlist, "CLK") / 2
     pitch = BIT_PITCH_SITES * site_width(kit)
     ports = subckt_ports(netlist, cell)
     if header_lines is None:
@@ -326,7 +376,7 @@ def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngs
     data = out / "waves.txt"
     data.unlink(missing_ok=True)
     text = write_deck(cell, ports, slices, wire, phase_loads(), corner.vdd, pitch,
-                      header_lines + [f".include {Path(netlist).resolve()}"], data.name)
+                      header_lines + [f".include {Path(netlist).resolve()}"], data.name, wiring)
     (out / "deck.sp").write_text(text)
     (out / ".spiceinit").write_text(spiceinit(kit))
     with open(out / "run.log", "w") as log:

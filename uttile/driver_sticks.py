@@ -111,7 +111,7 @@ def widths(circuit):
     return found["nmos"].pop(), found["pmos"].pop()
 
 
-SITES = {"uttile_clkdrv_1": 12, "uttile_clkdrv_2": 16, "uttile_clkdrv_4": 27}
+SITES = {"uttile_clkdrv_1": 16, "uttile_clkdrv_2": 27, "uttile_clkdrv_4": 59}
 
 
 def write(root=ROOT, names=DRIVERS):

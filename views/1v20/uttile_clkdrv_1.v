@@ -11,7 +11,7 @@ module uttile_clkdrv_1 (CK, CLK, CLKB);
   not (CLKB, CK);
 
   specify
-    (CK => CLK) = (0.1152, 0.1180);
-    (CK => CLKB) = (0.1441, 0.1332);
+    (CK => CLK) = (0.1073, 0.1139);
+    (CK => CLKB) = (0.1546, 0.1450);
   endspecify
 endmodule

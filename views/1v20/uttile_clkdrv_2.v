@@ -11,7 +11,7 @@ module uttile_clkdrv_2 (CK, CLK, CLKB);
   not (CLKB, CK);
 
   specify
-    (CK => CLK) = (0.1073, 0.1139);
-    (CK => CLKB) = (0.1546, 0.1450);
+    (CK => CLK) = (0.1229, 0.1359);
+    (CK => CLKB) = (0.1888, 0.1702);
   endspecify
 endmodule

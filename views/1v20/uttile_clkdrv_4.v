@@ -11,7 +11,7 @@ module uttile_clkdrv_4 (CK, CLK, CLKB);
   not (CLKB, CK);
 
   specify
-    (CK => CLK) = (0.1229, 0.1359);
-    (CK => CLKB) = (0.1888, 0.1702);
+    (CK => CLK) = (0.1785, 0.2085);
+    (CK => CLKB) = (0.3008, 0.2572);
   endspecify
 endmodule

@@ -154,7 +154,7 @@ tests/test_compare.py reads a flop of round figures, written in tests/cases/libe
 
 ## The clock driver
 
-uttile_clkdrv_1, uttile_clkdrv_2 and uttile_clkdrv_4 make CLK and CLKB from CK for the spine of a macro. An input inverter makes ckb from CK. One output inverter drives CLK from ckb, and a middle inverter makes ck2 from ckb for the other output inverter, which drives CLKB. CLK is thus two inversions from CK and CLKB three. All devices are sg13_lv_nmos 0.72 um and sg13_lv_pmos 1.08 um wide a finger, at L = 0.13 um. The middle inverter is as strong as the input one and drives half of an output inverter, so CLKB lags CLK by about one inverter delay.
+uttile_clkdrv_1, uttile_clkdrv_2 and uttile_clkdrv_4 make CLK and CLKB from CK for the spine of a macro. An input inverter makes ckb from CK. One output inverter drives CLK from ckb, and a middle inverter makes ck2 from ckb for the other output inverter, which drives CLKB. CLK is thus two inversions from CK and CLKB three. All devices are sg13_lv_nmos 0.72 um and sg13_lv_pmos 1.08 um wide a finger, at L = 0.13 um. The middle inverter has half the fingers of an output inverter, so CLKB lags CLK by about one inverter delay at a fanout of two.
 
 | pin | direction | function |
 | --- | --- | --- |
@@ -165,15 +165,15 @@ uttile_clkdrv_1, uttile_clkdrv_2 and uttile_clkdrv_4 make CLK and CLKB from CK f
 
 | cell | rated slices | fingers (input, middle, output) | sites | area (um2) |
 | --- | --- | --- | --- | --- |
-| uttile_clkdrv_1 | 8 | 2, 2, 2 | 12 | 21.77 |
-| uttile_clkdrv_2 | 16 | 2, 2, 4 | 16 | 29.03 |
-| uttile_clkdrv_4 | 32 | 2, 4, 8 | 27 | 48.99 |
+| uttile_clkdrv_1 | 8 | 2, 2, 4 | 16 | 29.03 |
+| uttile_clkdrv_2 | 16 | 2, 4, 8 | 27 | 48.99 |
+| uttile_clkdrv_4 | 32 | 2, 10, 20 | 59 | 107.05 |
 
 `uttile.clock_driver.strength(bits)` picks the weakest driver rated for a macro of that many bits. It gives uttile_clkdrv_1 up to 8 bits, uttile_clkdrv_2 from 9 to 16 and uttile_clkdrv_4 from 17 to 32, and it refuses a count outside 2 to 32, or one that is no whole number, with a message that names it.
 
 ### Layout
 
-The sticks are written by `python -m uttile.driver_sticks` from the circuit descriptions, and a test holds the committed sticks to its output. From left to right they hold the CLK inverter, the input inverter, the middle inverter and the CLKB inverter, so that each net keeps to one channel track. ckb and CLKB run on the lower track, ck2 and CLK on the upper one, and CK on the track above that. Every drain slot joins its NMOS and PMOS contacts with a Metal2 jumper and meets its track on Metal1. The input inverter's two drains lie outside its shared source, between two breaks, so that no jumper of ckb crosses the Metal1 of pin CK. The sticks need no router and have no Metal3. The jumpers cost the block router Metal2 tracks. `python -m uttile.tracks` on the builds of 2026-12-20 found 4 of 14, 5 of 18 and 7 of 31 vertical Metal2 tracks free over uttile_clkdrv_1, _2 and _4 at their worst offsets, against the budget of half, and all 8 horizontal Metal3 tracks free. tests/test_tracks.py keeps the Metal2 figures as the listed miss miss:clkdrv_metal2_tracks.
+The sticks are written by `python -m uttile.driver_sticks` from the circuit descriptions, and a test holds the committed sticks to its output. From left to right they hold the CLK inverter, the input inverter, the middle inverter and the CLKB inverter, so that each net keeps to one channel track. ckb and CLKB run on the lower track, ck2 and CLK on the upper one, and CK on the track above that. Every drain slot joins its NMOS and PMOS contacts with a Metal2 jumper and meets its track on Metal1. The input inverter's two drains lie outside its shared source, between two breaks, so that no jumper of ckb crosses the Metal1 of pin CK. The sticks need no router and have no Metal3. The jumpers cost the block router Metal2 tracks. `python -m uttile.tracks` on the builds of 2026-12-20 found 5 of 18, 7 of 31 and 16 of 67 vertical Metal2 tracks free over uttile_clkdrv_1, _2 and _4 at their worst offsets, against the budget of half, and all 8 horizontal Metal3 tracks free. tests/test_tracks.py keeps the Metal2 figures as the listed miss miss:clkdrv_metal2_tracks.
 
 ### Rating on the spine
 
@@ -181,8 +181,10 @@ Each strength is rated on a bench of its own, `python -m uttile.clock_driver CEL
 
 | part of the bench | model |
 | --- | --- |
-| spine | one section a slice, 64 sites (30.72 um) of Metal2 at its least width of 0.2 um, 0.44 ohm/um and 73.2 aF/um to the substrate by the nominal style of Magic's extraction rules for the kit |
-| gates of a slice | on each phase, the eight clocked gates of a two-phase flop, those of uttile_idice_dff less its clock inverters, four sg13_lv_nmos 0.50 um and four sg13_lv_pmos 0.75 um, with source and drain on their own rail |
+| spine | one section a slice, 64 sites (30.72 um) of Metal2 0.4 um wide, 0.22 ohm/um and 76.9 aF/um to the substrate by the nominal style of Magic's extraction rules for the kit |
+| coupling | a capacitor between CLK and CLKB in every section, 56.4 aF/um by the same rules' sidewall rule at 0.76 um, one empty track of 0.48 um pitch between the two wires |
+| wiring of a slice | on each phase, half of the capacitance that the flop's extracted netlist (build/extracted/uttile_idice_dff.spice) gives its CLK net, 6.72 fF on the build of 2026-12-20 |
+| gates of a slice | on each phase, the eight clocked gates of a two-phase flop, those of uttile_idice_dff less its clock inverters, four sg13_lv_nmos 0.50 um and four sg13_lv_pmos 0.75 um, with source and drain on their own rail and a supply of their own, so that the peak current is the driver's |
 | slices | as many as the rating, with the driver at one end |
 | CK | a straight ramp of 0.1 ns, rising at 1 ns and falling at 4 ns |
 
@@ -207,9 +209,9 @@ A strength's rating holds when its far-end slew at the slow corner is at most 0.
 | uttile_clkdrv_4 | 32 | slow_1p08V_125C | 0.295 | 56.9 | 43.1 to 52.3 | 0.871 | 0.429 |
 | uttile_clkdrv_4 | 32 | fast_1p32V_m40C | 0.172 | 26.7 | 44.1 to 52.5 | 2.483 | 0.225 |
 
-In every case CLK leads, so the overlap has both phases high on the rising edge of CK and both low on the falling edge. The bench leaves out the coupling of CLK to CLKB and to the neighbouring wires, since the spine's spacing and shields are drawn with the slices, and the hold of the shift chain, which needs the slices too. Both wait with the macros on the pending list, as does the driver's critical charge on CLK and CLKB, which must reach the 10x limit because a strike there clocks every bit.
+In every case CLK leads, so the overlap has both phases high on the rising edge of CK and both low on the falling edge. The spine and its coupling are those that the drivers are rated for, and the slices must draw a spine at least 0.4 um wide with CLK and CLKB at least 0.76 um apart, at the budget's pitch of 64 sites. The first drivers, rated on a spine of the least width without coupling or slice wiring, failed on both once these were added (design review D1 and D2), and grew to the sizes above. The drawn slice's pitch, spine and wiring, and the hold of the shift chain, join the rating with the macros (D3). At the 92 sites of the flop as drawn, uttile_clkdrv_4 on 32 slices reached 0.346 ns at ss in a one-off run of the bench on 2026-12-20, over the limit. The driver's critical charge on CLK and CLKB, which must reach the 10x limit because a strike there clocks every bit, waits on the pending list with the critical-charge study.
 
-tests/test_clock_driver.py holds the figures to straight edges worked out by hand (30 ps of overlap crossing at 65 % of the supply, 10 ps crossing at 45 %), in both orders of the edges. It runs the bench once on the schematic of uttile_clkdrv_1 at the fast corner and compares its overlap with the largest gap between the 50 % times of CLK and CLKB read from the same waveforms, within 0.5 ps. It also holds the spine's resistance and capacitance to a hand calculation from a cut-down rule file and from the kit's, and checks that a garbled or missing rule file or waveform file fails.
+tests/test_clock_driver.py holds the figures to straight edges worked out by hand (30 ps of overlap crossing at 65 % of the supply, 10 ps crossing at 45 %), in both orders of the edges. It runs the bench once on the schematic of uttile_clkdrv_1 at the fast corner and compares its overlap with the largest gap between the 50 % times of CLK and CLKB read from the same waveforms, within 0.5 ps. It also holds the spine's resistance, capacitance and coupling to a hand calculation from a cut-down rule file and from the kit's, holds the slice wiring to a hand sum of a cut-down extracted netlist, and checks that a garbled or missing rule file, netlist or waveform file fails.
 ## The end cap
 
 uttile_endcap closes each end of a macro's row. A macro is two CoreSite rows tall (7.56 um) with its slice row in the middle, so the slice row's VSS rail is centred on y = 1.89 um and its VDD rail on y = 5.67 um. The margins below and above the row carry the macro's Metal3 supply straps. The end cap carries the kit's row template 1.89 um up and joins each strap to its rail. Its right edge is the inner one, where a row cell or a slice abuts it as it abuts another row cell, and the macro mirrors it for the right end of the row. It has no transistors. Its LEF has CLASS BLOCK and no site, since it is placed only inside a macro.
