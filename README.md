@@ -198,18 +198,18 @@ The bench prints these figures over both edges of CK.
 | peak_current_ma | the largest current drawn from VDD on an edge |
 | delay_ns | the largest time from CK at 50 % to CLK or CLKB at 50 % at the far end |
 
-A strength's rating holds when its far-end slew at the slow corner is at most 0.3294 ns, the largest clock slew of the slices' Liberty, and its overlap at the fast corner, where the shift chain's hold is least, is at most 50 ps, a quarter of the 200 ps skew that upset a chain of three flops in design review R3. The rows clkdrv_N_far_slew and clkdrv_N_overlap of signoff/uttile.toml hold them. The figures below are from `signoff run signoff/uttile.toml` at ed40162 on 2026-12-20.
+A strength's rating holds when its far-end slew at the slow corner is at most 0.3294 ns, the largest clock slew of the slices' Liberty, and its overlap at the fast corner, where the shift chain's hold is least, is at most 50 ps, a quarter of the 200 ps skew that upset a chain of three flops in design review R3. The rows clkdrv_N_far_slew and clkdrv_N_overlap of signoff/uttile.toml hold them. The figures below are from `signoff run signoff/uttile.toml` at ba633c1 on 2026-12-20.
 
 | cell | slices | corner | far-end slew (ns) | overlap (ps) | crossing (% of supply) | peak current on an edge (mA) | delay to the far end (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| uttile_clkdrv_1 | 8 | slow_1p08V_125C | 0.256 | 54.0 | 42.7 to 50.7 | 0.263 | 0.306 |
-| uttile_clkdrv_1 | 8 | fast_1p32V_m40C | 0.121 | 23.2 | 43.4 to 50.1 | 0.803 | 0.146 |
-| uttile_clkdrv_2 | 16 | slow_1p08V_125C | 0.264 | 68.7 | 41.0 to 53.3 | 0.468 | 0.348 |
-| uttile_clkdrv_2 | 16 | fast_1p32V_m40C | 0.129 | 30.0 | 41.7 to 52.4 | 1.403 | 0.169 |
-| uttile_clkdrv_4 | 32 | slow_1p08V_125C | 0.295 | 56.9 | 43.1 to 52.3 | 0.871 | 0.429 |
-| uttile_clkdrv_4 | 32 | fast_1p32V_m40C | 0.172 | 26.7 | 44.1 to 52.5 | 2.483 | 0.225 |
+| uttile_clkdrv_1 | 8 | slow_1p08V_125C | 0.277 | 78.5 | 39.8 to 53.7 | 0.583 | 0.355 |
+| uttile_clkdrv_1 | 8 | fast_1p32V_m40C | 0.123 | 33.0 | 40.3 to 53.1 | 1.727 | 0.163 |
+| uttile_clkdrv_2 | 16 | slow_1p08V_125C | 0.289 | 61.8 | 42.3 to 52.6 | 1.020 | 0.413 |
+| uttile_clkdrv_2 | 16 | fast_1p32V_m40C | 0.133 | 25.8 | 42.9 to 51.9 | 3.034 | 0.192 |
+| uttile_clkdrv_4 | 32 | slow_1p08V_125C | 0.296 | 7.9 | 49.0 to 49.4 | 2.319 | 0.550 |
+| uttile_clkdrv_4 | 32 | fast_1p32V_m40C | 0.163 | 6.8 | 48.5 to 50.4 | 6.446 | 0.271 |
 
-In every case CLK leads, so the overlap has both phases high on the rising edge of CK and both low on the falling edge. The spine and its coupling are those that the drivers are rated for, and the slices must draw a spine at least 0.4 um wide with CLK and CLKB at least 0.76 um apart, at the budget's pitch of 64 sites. The first drivers, rated on a spine of the least width without coupling or slice wiring, failed on both once these were added (design review D1 and D2), and grew to the sizes above. The drawn slice's pitch, spine and wiring, and the hold of the shift chain, join the rating with the macros (D3). At the 92 sites of the flop as drawn, uttile_clkdrv_4 on 32 slices reached 0.346 ns at ss in a one-off run of the bench on 2026-12-20, over the limit. The driver's critical charge on CLK and CLKB, which must reach the 10x limit because a strike there clocks every bit, waits on the pending list with the critical-charge study.
+In uttile_clkdrv_1 and uttile_clkdrv_2, CLK leads on both edges, by 6 to 33 ps at ff, so the overlap has both phases high on the rising edge of CK and both low on the falling edge. In uttile_clkdrv_4 the input inverter of two fingers drives thirty, and the phases cross within 8 ps of each other, either one first. The spine and its coupling are those that the drivers are rated for, and the slices must draw a spine at least 0.4 um wide with CLK and CLKB at least 0.76 um apart, at the budget's pitch of 64 sites. The first drivers, rated on a spine of the least width without coupling or slice wiring, failed on both once these were added (design review D1 and D2), and grew to the sizes above. The drawn slice's pitch, spine and wiring, and the hold of the shift chain, join the rating with the macros (D3). At the 92 sites of the flop as drawn, uttile_clkdrv_4 on 32 slices reached 0.346 ns at ss in a one-off run of the bench on 2026-12-20, over the limit. The driver's critical charge on CLK and CLKB, which must reach the 10x limit because a strike there clocks every bit, waits on the pending list with the critical-charge study.
 
 tests/test_clock_driver.py holds the figures to straight edges worked out by hand (30 ps of overlap crossing at 65 % of the supply, 10 ps crossing at 45 %), in both orders of the edges. It runs the bench once on the schematic of uttile_clkdrv_1 at the fast corner and compares its overlap with the largest gap between the 50 % times of CLK and CLKB read from the same waveforms, within 0.5 ps. It also holds the spine's resistance, capacitance and coupling to a hand calculation from a cut-down rule file and from the kit's, holds the slice wiring to a hand sum of a cut-down extracted netlist, and checks that a garbled or missing rule file, netlist or waveform file fails.
 ## The end cap
@@ -247,7 +247,7 @@ The end cap has no logic, so the bench benches/endcap.sp stands in for `signoff`
 
 The extraction holds only the wiring capacitance and no diode of the NWell over the substrate, so the current is zero. The rows that bind the bench allow at most 1 pA, under 1 % of the 149 pA that uttile_tg_lat leaks at typ_1p20V_25C, and need at least 0.1 fF, so that a bench that never reached the cell fails.
 
-signoff/uttile.toml lists the end cap with row = false, so `signoff` judges it as a block and leaves it out of the abutment of row cells. In `signoff run signoff/uttile.toml` at ed40162 on 2026-12-20 it passed drc, lvs, pex, lef, logic through its bench and liberty at the three 1.2 V corners. original does not apply to a cell without devices, and arcs does not apply where the bench stands in. Its area figure is 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b. That assembly is not kept, and the end cap meets the slices first in the macros, whose DRC will judge it there.
+signoff/uttile.toml lists the end cap with row = false, so `signoff` judges it as a block and leaves it out of the abutment of row cells. In `signoff run signoff/uttile.toml` at ba633c1 on 2026-12-20 it passed drc, lvs, pex, lef, logic through its bench and liberty at the three 1.2 V corners. original does not apply to a cell without devices, and arcs does not apply where the bench stands in. Its area figure is 9.15 um2, the layout's extent with the 0.25 um of NWell past the inner edge, while the LEF and Liberty give the outline's 7.26 um2. A DRC of an end cap, uttile_tg_lat 1.89 um up and a mirrored end cap, assembled once in a scratch GDS, found no violation, and the same assembly with the latch 0.1 um apart failed on Act.b and M1.b. That assembly is not kept, and the end cap meets the slices first in the macros, whose DRC will judge it there.
 
 tests/test_endcap.py checks that the straps lie inside the outline, that each strap reaches its own rail through the stack and does not with either cut layer taken out, that the inner edge matches a converted row cell's edge 1.89 um up, that the outer edge keeps every layer inside, and that one site fails. tests/test_endcap_bench.py runs the bench on netlists of known leakage and capacitance, on an empty one and on a missing and a garbled one.
 
@@ -337,7 +337,7 @@ The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0
 | median error of constraints against the kit's tables, not judged | 6.6 % |
 | logic, liberty and arcs on the three cells | logic 3 of 3, liberty 13 of 13 and arcs 78 of 78 items passed |
 
-These results are from `make kit_reference` and `signoff run signoff/kit_reference.toml` at ed40162 on 2026-12-20, which ended SIGNOFF PASS. Before the delay sweeps took Gear integration, the fresh-clone .ci/run at c9f4aec read a median error of 0.97 %.
+These results are from `make kit_reference` and `signoff run signoff/kit_reference.toml` at ba633c1 on 2026-12-20, which ended SIGNOFF PASS. Before the delay sweeps took Gear integration, the fresh-clone .ci/run at c9f4aec read a median error of 0.97 %.
 
 The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arcs check of this configuration must refuse it.
 
