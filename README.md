@@ -337,7 +337,7 @@ The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0
 | median error of constraints against the kit's tables, not judged | 6.6 % |
 | logic, liberty and arcs on the three cells | logic 3 of 3, liberty 13 of 13 and arcs 78 of 78 items passed |
 
-These results are from `make kit_reference` and `signoff run signoff/kit_reference.toml` at ba633c1 on 2026-12-20, which ended SIGNOFF PASS. Before the delay sweeps took Gear integration, the fresh-clone .ci/run at c9f4aec read a median error of 0.97 %.
+These results are from `make kit_reference` and `signoff run signoff/kit_reference.toml` at ed40162 on 2026-12-20, which ended SIGNOFF PASS. Before the delay sweeps took Gear integration, the fresh-clone .ci/run at c9f4aec read a median error of 0.97 %.
 
 The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arcs check of this configuration must refuse it.
 
