@@ -452,7 +452,7 @@ A run fails with one line on any OpenROAD error (DRT-0073, no access point, amon
 | build/block/6_final.odb, 6_final.def | the routed block |
 | build/block/6_final.gds | the routed block with the kit's and our cells' GDS merged in |
 
-The abstract of uttile_idice_lat as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/ beside an abstract of uttile_tg_lat. tests/test_block.py runs them through the flow, and it fails with DRT-0073. The LEF lists the cell's Via1 and Via2 cuts too, in the PORT of their pin or as obstructions. Without them the block router dropped a Via2 onto a Via2 of the latch, which the routed check's DRC refused (V2.a and M3.c1). Two planted faults keep these in place. pin_metal_obstruction writes a pin's own vias, Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073. lef_without_cuts leaves the cuts out, and the routed check fails on a Via1 that the router drops onto a Via1 of a latch. That catch depends on where the router happens to drop its vias. In runs made while the block was changed, the routed check passed with the fault applied when uttile_tg_lat stood last in the chain or at three other places, so the block keeps it first. On 2026-12-20 the fault passed with the 98-site flop after the ninth latch, and with the 92-site flop between the third and the fourth or the fifth and the sixth latch, and it was caught with the flop between the eighth and the ninth latch. Adding the clock drivers moved the placement again. With the three drivers in a chain, each CLKB feeding the next driver's CK, the fault passed in all eleven places and hook-ups tried on 2026-12-20 (the chain at the end, at the start and before the third, fourth, fifth, sixth, eighth, ninth and tenth clock buffer, a driver in place of three latches' buffers, and uttile_clkdrv_4 in place of the flop's buffer). It was caught with the drivers fed from enable and with each driver fed from the clock, both on a Via1 or Via2 of a latch dropped onto by the router (V1.a and M2.c1, or V2.a and M3.c1), and without the fault both blocks passed. The block keeps the second. Since the routed catch rests on placement, the fault also has a second entry, lef_without_cuts_writer_test, in which tests/test_lef.py fails because a pin's PORT no longer holds its cuts.
+The abstract of uttile_idice_lat as first drawn, with horizontal Metal2 bars over its pins, is kept in tests/cases/block/ beside an abstract of uttile_tg_lat. tests/test_block.py runs them through the flow, and it fails with DRT-0073. The LEF lists the cell's Via1 and Via2 cuts too, in the PORT of their pin or as obstructions. Without them the block router dropped a Via2 onto a Via2 of the latch, which the routed check's DRC refused (V2.a and M3.c1). Two planted faults keep these in place. pin_metal_obstruction writes a pin's own vias, Metal2 and Metal3 as obstructions, as the LEF writer once did, and `make block` then fails with DRT-0073. lef_without_cuts leaves the cuts out, and the routed check fails on a Via1 that the router drops onto a Via1 of a latch. That catch depends on where the router happens to drop its vias. In runs made while the block was changed, the routed check passed with the fault applied when uttile_tg_lat stood last in the chain or at three other places, so the block keeps it first. On 2026-12-20 the fault passed with the 98-site flop after the ninth latch, and with the 92-site flop between the third and the fourth or the fifth and the sixth latch, and it was caught with the flop between the eighth and the ninth latch. Adding the clock drivers moved the placement again. With the three drivers in a chain, each CLKB feeding the next driver's CK, the fault passed in all eleven places and hook-ups tried on 2026-12-20 (the chain at the end, at the start and before the third, fourth, fifth, sixth, eighth, ninth and tenth clock buffer, a driver in place of three latches' buffers, and uttile_clkdrv_4 in place of the flop's buffer). It was caught with the drivers fed from enable and with each driver fed from the clock, both on a Via1 or Via2 of a latch dropped onto by the router (V1.a and M2.c1, or V2.a and M3.c1), and without the fault both blocks passed. The block keeps the second, and it still caught the fault after the drivers grew for design review D1. Since the routed catch rests on placement, the fault also has a second entry, lef_without_cuts_writer_test, in which tests/test_lef.py fails because a pin's PORT no longer holds its cuts.
 
 ## How a cell is drawn
 
