@@ -345,28 +345,28 @@ The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arc
 
 The characteriser prints the transients and CPU seconds of every cell at every corner, and the total, on every run. It keeps each job's figures in build/characterise/cost.tsv. The CPU seconds are each ngspice process's own user and system time.
 
-The table below is from the fresh-clone run of .ci/run at 0a623ad on 2026-12-20, on 8 cores with 8 workers, while a reviewer's ngspice runs shared the machine. The CPU seconds of the same decks differed by up to 30 % between runs on this machine, so the transient counts are the steadier measure.
+The table below is from the fresh-clone run of .ci/run at a32c8cb on 2026-12-20, on 8 cores with 8 workers. The CPU seconds of the same decks differed by up to 30 % between runs on this machine, so the transient counts are the steadier measure.
 
 | cell | corner | sweep transients | search transients | CPU s |
 | --- | --- | --- | --- | --- |
-| uttile_idice_dff | typ_1p20V_25C | 30 | 144 (4.5 a point) | 143.1 |
-| uttile_idice_dff | slow_1p08V_125C | 30 | 140 (4.4 a point) | 147.8 |
-| uttile_idice_dff | fast_1p32V_m40C | 30 | 135 (4.2 a point) | 123.6 |
-| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 57.1 |
-| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 60.4 |
-| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 55.8 |
-| uttile_tg_lat | typ_1p20V_25C | 55 | 67 (4.2 a point) | 26.3 |
-| uttile_tg_lat | slow_1p08V_125C | 55 | 71 (4.4 a point) | 26.0 |
-| uttile_tg_lat | fast_1p32V_m40C | 55 | 74 (4.6 a point) | 22.9 |
-| uttile_clkdrv_1 | each corner | 51 | none | 13.9 to 15.8 |
-| uttile_clkdrv_2 | each corner | 51 | none | 21.3 to 22.7 |
-| uttile_clkdrv_4 | each corner | 51 | none | 37.6 to 40.7 |
-| uttile_endcap | each corner | 1 | none | 0.2 to 0.3 |
-| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 2.7 |
-| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 36.8 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 85.3 |
+| uttile_idice_dff | typ_1p20V_25C | 30 | 144 (4.5 a point) | 111.1 |
+| uttile_idice_dff | slow_1p08V_125C | 30 | 140 (4.4 a point) | 91.5 |
+| uttile_idice_dff | fast_1p32V_m40C | 30 | 135 (4.2 a point) | 90.0 |
+| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 43.0 |
+| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 37.3 |
+| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 38.0 |
+| uttile_tg_lat | typ_1p20V_25C | 55 | 67 (4.2 a point) | 17.9 |
+| uttile_tg_lat | slow_1p08V_125C | 55 | 71 (4.4 a point) | 17.3 |
+| uttile_tg_lat | fast_1p32V_m40C | 55 | 74 (4.6 a point) | 19.7 |
+| uttile_clkdrv_1 | each corner | 51 | none | 15.3 to 21.8 |
+| uttile_clkdrv_2 | each corner | 51 | none | 26.7 to 32.7 |
+| uttile_clkdrv_4 | each corner | 51 | none | 65.6 to 70.5 |
+| uttile_endcap | each corner | 1 | none | 0.2 |
+| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 1.8 |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 28.8 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 60.1 |
 
-The seven cells at the three corners took 1719 transients and 892.7 CPU s (14.9 core-minutes) by the characteriser's own total. The flop takes 124 to 148 CPU s a corner, against the plan's 45 for a sequential cell at typ 1.2 V, because its 52 devices make every transient about twice as long as the DICE latch's. The finer step and Gear integration of the delay sweeps, which the clock drivers' arcs need, cost the rest. Run one after the other at typ_1p20V_25C on 2 workers, the DICE latch and the flop took 162.0 CPU s before that change and 197.0 s after it, 22 % more. With the old step and only the new options the latch took 11 % more, and with the new step and the old options 34 % more, so the step is most of it. In the fresh-clone run at 54ecd2f, before the drivers, the three cells took 1257 transients and 539.0 CPU s. With the method of the release before, the two latches took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.2 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
+The seven cells at the three corners took 1719 transients and 812.2 CPU s (13.5 core-minutes) by the characteriser's own total, of which the drivers took 5.9. The flop takes 90 to 111 CPU s a corner, against the plan's 45 for a sequential cell at typ 1.2 V, because its 52 devices make every transient about twice as long as the DICE latch's. The finer step and Gear integration of the delay sweeps, which the clock drivers' arcs need, cost more again. Run one after the other at typ_1p20V_25C on 2 workers, the DICE latch and the flop took 162.0 CPU s before that change and 197.0 s after it, 22 % more. With the old step and only the new options the latch took 11 % more, and with the new step and the old options 34 % more, so the step is most of it. In the fresh-clone run at 54ecd2f, before the drivers, the three cells took 1257 transients and 539.0 CPU s. With the method of the release before, the two latches took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.2 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
 
 `reset` before every transient, which the characteriser used until this release, reloads the circuit. On the DICE latch at typ_1p20V_25C, the data sweep (25 transients) took 9.13 CPU s with a reset before each transient and 8.09 s without, and a constraint search of 25 trials 6.58 s and 3.72 s. Those are the means of three runs of each deck, one after another, on 2026-12-20, with identical figures.
 
@@ -374,20 +374,20 @@ The seven cells at the three corners took 1719 transients and 892.7 CPU s (14.9 
 
 | cell | projected CPU minutes at both supplies |
 | --- | --- |
-| uttile_idice_lat | 12.72 |
-| uttile_tg_lat | 5.46 |
-| uttile_idice_dff | 27.84 |
-| uttile_slice_sipo | 33.58 |
-| uttile_slice_piso | 46.82 |
-| uttile_slice_pipo | 33.58 |
-| uttile_clkdrv_1 | 3.08 |
-| uttile_clkdrv_2 | 4.62 |
-| uttile_clkdrv_4 | 8.40 |
-| uttile_tiehi, uttile_tielo, uttile_decap, uttile_endcap, uttile_slice_decap | 0.02 or less each |
-| sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 2.08 together, measured |
-| all | 178.2 core-minutes, and 124.7 without the 0.8 V fast corners |
+| uttile_idice_lat | 8.94 |
+| uttile_tg_lat | 3.90 |
+| uttile_idice_dff | 19.61 |
+| uttile_slice_sipo | 23.32 |
+| uttile_slice_piso | 33.06 |
+| uttile_slice_pipo | 23.32 |
+| uttile_clkdrv_1 | 3.44 |
+| uttile_clkdrv_2 | 6.18 |
+| uttile_clkdrv_4 | 14.55 |
+| uttile_tiehi, uttile_tielo, uttile_decap, uttile_endcap, uttile_slice_decap | 0.01 each |
+| sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 1.51 together, measured |
+| all | 137.9 core-minutes, and 96.4 without the 0.8 V fast corners |
 
-The projection is `python -m uttile.cost` on the cost tables of the fresh-clone run at 0a623ad, with the slices scaled from the flop and the drivers at their drawn device counts. CI prints it anew on every run. The run at 846a709, before the drivers and the finer delay step, projected 121.8 core-minutes with the drivers planned at 8 devices each. Before the slices were scaled from the flop, the runs at 54ecd2f, 38385ca and 846a709 projected 144.7, 149.0 and 128.2 core-minutes with each slice four times the DICE latch's 28 devices. The runs at d139a32, 4c6cbcc and c9f4aec, before the flop was drawn, projected 92.8 to 143.8 core-minutes.
+The projection is `python -m uttile.cost` on the cost tables of the fresh-clone run at a32c8cb, with the slices scaled from the flop and the drivers at their drawn device counts. CI prints it anew on every run. The run at 0a623ad, with the first, smaller drivers and while a reviewer's runs shared the machine, projected 178.2. The run at 846a709, before the drivers and the finer delay step, projected 121.8 core-minutes with the drivers planned at 8 devices each. Before the slices were scaled from the flop, the runs at 54ecd2f, 38385ca and 846a709 projected 144.7, 149.0 and 128.2 core-minutes with each slice four times the DICE latch's 28 devices. The runs at d139a32, 4c6cbcc and c9f4aec, before the flop was drawn, projected 92.8 to 143.8 core-minutes.
 
 The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, with about two and four times the DICE latch's devices.
 
@@ -493,21 +493,21 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at 0a623ad on 2026-12-20, on 8 cores, with an empty HOME, while a reviewer's ngspice runs shared the machine. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at a32c8cb on 2026-12-20, on 8 cores, with an empty HOME. The budget is the architecture's, in core-minutes, for the whole library.
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install), with the Hdl21 venv | 57 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
-| layouts, schematics and LEF | 4 s | in the line above |
-| extraction (`signoff extract`) | 3 s | in the line above |
-| unit tests | 89 s wall. By `time` on pytest in a built tree at 0a623ad, 4 min 35 s of user and system time (on the pending list as miss:unit_test_budget). At 753f0f7 it was 3 min 57 s, of which the clock-strike test alone took 2 min 35 s | 3 core-minutes |
-| characterisation of the two latches, the flop, the three clock drivers and the end cap | 162 s wall on 8 workers, 14.9 core-minutes by the characteriser's total | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
-| characterisation of the kit's reference cells | 32 s wall on 8 workers, 2.1 core-minutes | in the line above |
-| `signoff run` of signoff/uttile.toml, with seven faults | 173 s | 35 core-minutes, with all configurations |
-| `signoff run` of signoff/kit_reference.toml, with one fault | 58 s | in the line above |
-| routed block (`make block`) | 46 s wall on 2 threads | 10 core-minutes, with the reference register |
+| environment set-up (install), with the Hdl21 venv | 59 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| layouts, schematics and LEF | 3 s | in the line above |
+| extraction (`signoff extract`) | 2 s | in the line above |
+| unit tests | 102 s wall. By `time` on pytest in a built tree at a32c8cb on an idle machine, 2 min 50 s and 3 min 0 s of user and system time in two runs, and 4 min 35 s at 0a623ad while other ngspice runs shared the machine (on the pending list as miss:unit_test_budget) | 3 core-minutes |
+| characterisation of the two latches, the flop, the three clock drivers and the end cap | 108 s wall on 8 workers, 13.5 core-minutes by the characteriser's total | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
+| characterisation of the kit's reference cells | 23 s wall on 8 workers, 1.5 core-minutes | in the line above |
+| `signoff run` of signoff/uttile.toml, with seven faults | 267 s | 35 core-minutes, with all configurations |
+| `signoff run` of signoff/kit_reference.toml, with one fault | 61 s | in the line above |
+| routed block (`make block`) | 181 s wall on 2 threads, of which the detailed router's pin access took 2 min 55 s (3 min 52 s of CPU). It took 46 s at 0a623ad, before the clock drivers grew for design review D1 | 10 core-minutes, with the reference register |
 | reference register | not built yet | in the line above |
-| whole .ci/run | about 10 min 25 s (568 s for `make test`, 57 s to install) | 60 minutes of wall time |
+| whole .ci/run | about 13 min 26 s (747 s for `make test`, 59 s to install) | 60 minutes of wall time |
 
 The characterisation of the planned library is projected over its budget, as the section on cost says, and stands on the pending list as miss:characterisation_budget.
 
