@@ -242,7 +242,7 @@ The review came after the first drivers were drawn and rated, not before. The re
      - The bench left out the coupling of CLK to CLKB, which move against each other. With the kit's sidewall rule at 0.21 um (231.5 aF/um), uttile_clkdrv_4 on 32 slices gave 69.1 ps of overlap at ff and a far-end slew of 0.734 ns at ss, and at 0.76 um 36.4 ps and 0.408 ns, against 50 ps and 0.3294 ns. The two smaller drivers failed alike.
      - serious
      - The bench reads the sidewall rule with the other Metal2 rules and couples the phases, section by section, at the spine that the drivers are rated for, 0.4 um wide and 0.76 um apart. The slices must draw at least that. The drivers grew to output inverters of 4, 8 and 20 fingers, with middle inverters of 2, 4 and 10, and 16, 27 and 59 sites.
-     - The rows clkdrv_N_far_slew and clkdrv_N_overlap on the bench as changed. tests/test_clock_driver.py holds the coupling to 231.53 aF/um at 0.21 um and 56.37 aF/um at 0.76 um, worked by hand, and the deck's coupling capacitor to its value.
+     - The rows clkdrv_N_far_slew and clkdrv_N_overlap on the bench as changed. tests/test_clock_driver.py holds the coupling to 231.53 aF/um at 0.21 um and 56.37 aF/um at 0.76 um, worked out in its comments, and the deck's coupling capacitor to its value.
    * - D2
      - The bench gave each slice 2.25 fF of spine and no wiring inside the slice, while the extraction gives the row flop's CLK net 13.4 fF. With half of it on each phase of each slice, uttile_clkdrv_4 on 32 slices reached 0.489 ns at ss.
      - serious

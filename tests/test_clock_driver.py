@@ -104,7 +104,7 @@ def test_phase_loads_are_the_flops_clocked_gates():
     assert not {device.name for device in loads["CLK"]} & {device.name for device in loads["CLKB"]}
 
 
-# waveform figures on straight edges worked by hand
+# figures of straight edges, worked out in the comments
 
 def ramp(times, start_level, edges):
     """A waveform that starts at start_level (0 or 1) and toggles in straight 100 ps edges, given by their 50 % times."""

@@ -2,11 +2,11 @@ from pathlib import Path
 
 import pytest
 
+from uttile.driver_sticks import DRIVERS
 from uttile.tracks import TrackError, free_tracks, least_free, measure, platform_pitch
 
 LATCH = "uttile_idice_lat"
 FLOP = "uttile_idice_dff"
-DRIVERS = ("uttile_clkdrv_1", "uttile_clkdrv_2", "uttile_clkdrv_4")
 WIRE, SPACE = 200, 210
 
 

@@ -1,7 +1,6 @@
 """The clock driver's strengths and the bench that rates each one on its spine."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -12,6 +11,7 @@ from pathlib import Path
 from uttile.characterise import CharacteriseError, corners, spiceinit
 from uttile.circuits import load
 from uttile.rules import Rules, kit_root
+from uttile.template import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOP = ROOT / "cells" / "uttile_idice_dff"
@@ -362,11 +362,12 @@ def figures(waves, vdd):
 def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngspice", flop_netlist=FLOP_EXTRACTED):
     kit = kit_root()
     slices = slices or rating(cell)
-    if SPINE_WIDTH_UM < Rules().value("Mn.a"):
+    rules = Rules()
+    if SPINE_WIDTH_UM < rules.value("Mn.a"):
         raise DriverError(f"the spine's width of {SPINE_WIDTH_UM:g} um is under rule Mn.a")
     wire = spine_wire(kit / EXTRACT_TECH, SPINE_WIDTH_UM, SPINE_SPACING_UM)
     wiring = net_capacitance(flop_netlist, "CLK") / 2
-    pitch = BIT_PITCH_SITES * site_width(kit)
+    pitch = BIT_PITCH_SITES * measure(rules=rules).site_width
     ports = subckt_ports(netlist, cell)
     if header_lines is None:
         header_lines = [f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
@@ -388,11 +389,6 @@ def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngs
         if line.startswith("Error"):
             raise DriverError(f"ngspice said '{line.strip()}', see {out / 'run.log'}")
     return figures(read_waves(data, NAMES), corner.vdd)
-
-
-def site_width(kit):
-    from uttile.template import _site, CELL_LEF
-    return _site(Path(kit) / CELL_LEF)[0]
 
 
 def main(argv=None):

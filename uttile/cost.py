@@ -54,7 +54,7 @@ PLANNED = (
     Planned("uttile_tiehi", Constant((("HI", 1),)), devices=2),
     Planned("uttile_tielo", Constant((("LO", 0),)), devices=2),
     Planned("uttile_decap", Constant(), devices=2),
-    Planned("uttile_endcap", Constant(), devices=1),
+    Planned("uttile_endcap", Constant()),
     Planned("uttile_slice_decap", Constant(), devices=4),
 ) + tuple(Planned(cell, function, kit=True) for cell, function in arcs.KIT_CELLS.items())
 SCALED_FROM = "uttile_idice_dff"

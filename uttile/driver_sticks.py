@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 from uttile.circuits import load
+from uttile.clock_driver import RATINGS
 
 ROOT = Path(__file__).resolve().parent.parent
-DRIVERS = ("uttile_clkdrv_1", "uttile_clkdrv_2", "uttile_clkdrv_4")
+DRIVERS = tuple(cell for cell, _ in RATINGS)
 
 # Stages from left to right: (device prefix, gate net, drain net). The CLK stage sits left of the input inverter
 # and the CLKB stage right of the middle one, so that each net keeps to one channel track from end to end.
@@ -117,6 +118,8 @@ SITES = {"uttile_clkdrv_1": 16, "uttile_clkdrv_2": 27, "uttile_clkdrv_4": 59}
 def write(root=ROOT, names=DRIVERS):
     written = []
     for name in names:
+        if name not in SITES:
+            raise DriverStickError(f"{name} is not a clock driver; the drivers are {', '.join(DRIVERS)}")
         circuit = load(Path(root) / "cells" / name)
         path = Path(root) / "cells" / name / f"{name}.stk"
         path.write_text(stick(circuit, SITES[name], widths(circuit)))

@@ -211,7 +211,7 @@ A strength's rating holds when its far-end slew at the slow corner is at most 0.
 
 In uttile_clkdrv_1 and uttile_clkdrv_2, CLK leads on both edges, by 6 to 33 ps at ff, so the overlap has both phases high on the rising edge of CK and both low on the falling edge. In uttile_clkdrv_4 the input inverter of two fingers drives thirty, and the phases cross within 8 ps of each other, either one first. The spine and its coupling are those that the drivers are rated for, and the slices must draw a spine at least 0.4 um wide with CLK and CLKB at least 0.76 um apart, at the budget's pitch of 64 sites. The first drivers, rated on a spine of the least width without coupling or slice wiring, failed on both once these were added (design review D1 and D2), and grew to the sizes above. The drawn slice's pitch, spine and wiring, and the hold of the shift chain, join the rating with the macros (D3). At the 92 sites of the flop as drawn, uttile_clkdrv_4 on 32 slices reached 0.346 ns at ss in a one-off run of the bench on 2026-12-20, over the limit. The driver's critical charge on CLK and CLKB, which must reach the 10x limit because a strike there clocks every bit, waits on the pending list with the critical-charge study.
 
-tests/test_clock_driver.py holds the figures to straight edges worked out by hand (30 ps of overlap crossing at 65 % of the supply, 10 ps crossing at 45 %), in both orders of the edges. It runs the bench once on the schematic of uttile_clkdrv_1 at the fast corner and compares its overlap with the largest gap between the 50 % times of CLK and CLKB read from the same waveforms, within 0.5 ps. It also holds the spine's resistance, capacitance and coupling to a hand calculation from a cut-down rule file and from the kit's, holds the slice wiring to a hand sum of a cut-down extracted netlist, and checks that a garbled or missing rule file, netlist or waveform file fails.
+tests/test_clock_driver.py holds the figures to straight edges whose values its comments work out (30 ps of overlap crossing at 65 % of the supply, 10 ps crossing at 45 %), in both orders of the edges. It runs the bench once on the schematic of uttile_clkdrv_1 at the fast corner and compares its overlap with the largest gap between the 50 % times of CLK and CLKB read from the same waveforms, within 0.5 ps. It also holds the spine's resistance, capacitance and coupling to a hand calculation from a cut-down rule file and from the kit's, holds the slice wiring to a hand sum of a cut-down extracted netlist, and checks that a garbled or missing rule file, netlist or waveform file fails.
 ## The end cap
 
 uttile_endcap closes each end of a macro's row. A macro is two CoreSite rows tall (7.56 um) with its slice row in the middle, so the slice row's VSS rail is centred on y = 1.89 um and its VDD rail on y = 5.67 um. The margins below and above the row carry the macro's Metal3 supply straps. The end cap carries the kit's row template 1.89 um up and joins each strap to its rail. Its right edge is the inner one, where a row cell or a slice abuts it as it abuts another row cell, and the macro mirrors it for the right end of the row. It has no transistors. Its LEF has CLASS BLOCK and no site, since it is placed only inside a macro.
@@ -477,7 +477,7 @@ A build prints which writer it uses on its first line, and the first line of eac
 
 tests/test_hdl21.py holds the two writers' netlists of every cell under cells/ to the same subcircuit name, ports and devices (name, model, terminals, W, L, ng and m) after sorting. It also checks that a changed width or a swapped gate and drain in either writer's netlist is told apart, that a garbled or missing netlist fails, and that the build says which writer it used and stops when the Hdl21 writer fails. It fails, and skips nothing, when build/hdl21 is missing.
 
-On 2026-12-20 ngspice read the Hdl21 and the plain netlists of uttile_tg_lat with the kit's typical models and gave the same D to Q delays with both. `signoff run signoff/uttile.toml --only lvs` passed on the Hdl21 netlists of both latches, and it failed when the width of one device in them was changed by hand.
+On 2026-12-20 ngspice read the Hdl21 and the plain netlists of uttile_tg_lat with the kit's typical models and gave the same D to Q delays with both. `signoff run signoff/uttile.toml --only lvs` passed on the Hdl21 netlists of both latches, and it failed when the width of one device in them was edited.
 
 ## Row template
 
