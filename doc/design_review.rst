@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of uttile went through six design reviews. The first, before any design work, gave findings R1 to R10. R11 came after the first landing, R12 after the first characterisation, and R13 and R14 with the plan of the flop. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. The fifth, by another such reviewer, worked the plan of the flop through ngspice and OpenROAD and gave findings F1 to F3. The sixth, by another such reviewer, worked the clock drivers' rating through ngspice after the drivers were first drawn and gave findings D1 to D4. Each finding below names the run or test that covers it, or the later work that will.
+The plan of uttile went through seven design reviews. The first, before any design work, gave findings R1 to R10. R11 came after the first landing, R12 after the first characterisation, R13 and R14 with the plan of the flop, and R15 from the baseline latch's views, whose change the seventh review worked through ngspice. The second, a reading of the plan and the specification, gave cases C1 to C4. The third, by a reviewer who had no part in the design, worked the changes made for C1 and C4 through ngspice and gave findings P1 to P4. The fourth, by another such reviewer, worked the wiring plan for R11 through the router and OpenROAD and gave findings W1 to W4. The fifth, by another such reviewer, worked the plan of the flop through ngspice and OpenROAD and gave findings F1 to F3. The sixth, by another such reviewer, worked the clock drivers' rating through ngspice after the drivers were first drawn and gave findings D1 to D4. Each finding below names the run or test that covers it, or the later work that will.
 
 First review of the architecture
 --------------------------------
@@ -86,6 +86,11 @@ First review of the architecture
      - serious
      - These pairs join the forward pairs under the 5 um rule, in the spacing bench and in the critical-charge pair rows of the write phase.
      - The row dff_master_slave_spacing of signoff/uttile.toml, which holds every master-slave pair of the flop (these two, the four of w nodes and the four of F1) to 5 um. tests/test_spacing.py checks the least pair in both orders and readings just under and over 5 um. The critical-charge rows are not built yet.
+   * - R15
+     - Setups and pulse widths of uttile_tg_lat, searched with Q at 1 fF, failed once Q drove a kit gate.
+     - serious
+     - A Q-load axis, each figure one resolution past its passing trial.
+     - Rows tg_lat_setup_in_block and tg_lat_constraint_loads, fault tg_lat_light_load_views.
 
 Second review of the plan
 -------------------------

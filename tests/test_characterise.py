@@ -19,6 +19,7 @@ from uttile.verilog import write_model
 ROOT = Path(__file__).parent.parent
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 LATCH = Latch("D", "CLK", "Q")
+LOOP_LATCH = Latch("D", "CLK", "Q", output_in_loop=True)
 FLOP = Flop("D", "CLK", "Q", clear="RESET_B")
 DRIVER = Combinational("CK", (("CLK", "CK"), ("CLKB", "!CK")))
 SLICE = Slice(("SIA", "SIB"), "CLK", "CLKB", ("Q", "SOA", "SOB"), links=("SOA", "SOB"))
@@ -211,7 +212,7 @@ def fake_figures(step, function, points):
                               "charge_rise": -2e-14, "charge_fall": -1e-14, "input_rise": -1.5e-15,
                               "input_fall": 1.4e-15, "level_high": 1.2, "level_low": 0.0}
         elif step.measure in ("constraint", "setup", "hold", "pulse_high", "pulse_low"):
-            value = 0.1 + 0.2 * index + (0.01 if step.edge == "rise" else 0.02)
+            value = 0.1 + 0.2 * index + (0.01 if step.edge == "rise" else 0.02) + (step.load or 0.0)
             if step.measure == "hold":
                 value += 0.005
             results[index] = {"upper": value * 1e-9, "lower": -(value + 0.003) * 1e-9}
@@ -268,6 +269,65 @@ def test_latch_plan_gives_setup_and_hold_from_one_search():
     assert len(timing.pulse("CLK").high.index_1) == len(arcs.ROW_CLOCK_SLEWS)
     assert {arc.related for arc in timing.arcs} == {"D", "CLK"}
     assert len(timing.leakage) == 6
+
+
+def test_loop_output_latch_searches_at_every_load():
+    steps = [step for step in arcs.plan(LOOP_LATCH).steps if step.kind == "search"]
+    assert [(step.name, step.load) for step in steps[:5]] == [
+        (f"constraint_rise_at_{load:g}pf", load) for load in arcs.LOOP_OUTPUT_LOADS]
+    assert len(steps) == 4 * len(arcs.LOOP_OUTPUT_LOADS)
+    assert {step.output for step in steps} == {"Q"}
+    assert [arcs.unloaded_name(step) for step in steps[::5]] == ["constraint_rise", "constraint_fall",
+                                                                  "pulse_high_rise", "pulse_high_fall"]
+    assert all(step.load is None for step in arcs.plan(LATCH).steps)
+
+
+def guarded(value):
+    return value + max(0.002, 0.1 * abs(value))
+
+
+def test_loop_output_latch_tables_take_the_load_one_resolution_later():
+    jobs = fake_jobs(LOOP_LATCH)
+
+    # the write of a 1 is the longer pulse at the lightest load and the write of a 0 at every other
+    for job in jobs:
+        if job.name == "pulse_high_rise_at_0.001pf":
+            job.results[0]["upper"] = 0.5e-9
+    timing = assemble("cell", LOOP_LATCH, TYPICAL, 10.0, jobs)
+    setup = timing.constraint("D", "setup_falling")
+    hold = timing.constraint("D", "hold_falling")
+    assert setup.related_output == hold.related_output == timing.pulse("CLK").related_output == "Q"
+    assert setup.rise.index_3 == arcs.LOOP_OUTPUT_LOADS
+    for layer, output_load in enumerate(arcs.LOOP_OUTPUT_LOADS):
+        # point 3 of the snake is the second data slew at the first clock slew
+        assert setup.rise.at(1, 0, layer) == pytest.approx(guarded(0.1 + 0.6 + 0.01 + output_load))
+        assert setup.fall.at(0, 1, layer) == pytest.approx(guarded(0.1 + 0.2 + 0.02 + output_load))
+        assert hold.rise.at(0, 0, layer) == pytest.approx(guarded(0.1 + 0.01 + output_load + 0.003))
+    pulse = timing.pulse("CLK").high
+    assert pulse.index_2 == arcs.LOOP_OUTPUT_LOADS
+    assert pulse.at(0, 0) == pytest.approx(guarded(0.5))
+    assert pulse.at(0, 1) == pytest.approx(guarded(0.12 + 0.0234))
+    assert pulse.at(1, 4) == pytest.approx(guarded(0.32 + 0.3))
+
+
+@pytest.mark.parametrize("trial, later", [(0.019e-9, 0.002e-9), (0.021e-9, 0.0021e-9), (-0.08e-9, 0.008e-9)])
+def test_guard_is_one_resolution_with_its_floor(trial, later):
+    assert characterise._guarded(trial) == pytest.approx(trial + later, rel=1e-9)
+
+
+def test_search_with_a_load_loads_the_output_and_waits_for_it(netlist):
+    step = arcs.plan(LOOP_LATCH).step("constraint_rise_at_0.3pf")
+    deck = search_constraint(bench(netlist), step, step.points, 48)
+    assert "cload_q q 0 0.3p" in deck
+    assert "+ 1.86e-08" in deck
+
+    # the first guess, 0.1 ns and 4 ns a pF
+    assert "let guess = 1.3e-09" in deck
+    plain = arcs.plan(LATCH).step("constraint_rise")
+    deck = search_constraint(bench(netlist), plain, plain.points, 48)
+    assert "cload_q q 0 0.001p" in deck
+    assert "+ 2e-09" in deck and "1.86e-08" not in deck
+    assert "let guess = 1e-10" in deck
 
 
 def test_flop_plan_gives_setup_hold_and_both_pulses():
@@ -614,3 +674,19 @@ def test_delay_sweeps_take_gear_and_a_fine_step(netlist):
 
     # A fast edge at a light load keeps the floor of 2 ps.
     assert characterise._step(SLEWS[0] * characterise.RAMP, 0.01, 0.001) == pytest.approx(0.002)
+
+
+def test_bench_corner_takes_signoff_header_and_supply(monkeypatch):
+    limits = ROOT / "signoff" / "uttile.limits.toml"
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_125C")
+    corner, models = characterise.bench_corner(limits)
+    assert (corner.process, corner.vdd, corner.temp, models) == ("ss", 1.08, 125.0, None)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.1")
+    corner, models = characterise.bench_corner(limits, "typ_1p20V_25C")
+    assert (corner.name, corner.vdd, corner.temp, models) == ("typ_1p20V_25C", 1.1, 25.0,
+                                                              [".include /run/header.spice"])
+    with pytest.raises(CharacteriseError, match="corner nocorner is not in"):
+        characterise.bench_corner(limits, "nocorner")

@@ -86,3 +86,19 @@ def test_missing_or_wrong_description(tmp_path):
     (cell / "circuit.py").write_text("x = 1\n")
     with pytest.raises(CircuitError, match="has no function circuit"):
         load(cell)
+
+
+def test_output_in_loop_marks_exactly_the_latches_whose_output_drives_a_gate():
+    from pathlib import Path
+    from uttile.circuits import Flop, Latch
+    cells = Path(__file__).parent.parent / "cells"
+    seen = {}
+    for folder in sorted(cells.iterdir()):
+        circuit = load(folder)
+        function = circuit.function
+        if not isinstance(function, (Latch, Flop)):
+            continue
+        drives_a_gate = any(device.gate == function.output for device in circuit.devices)
+        seen[folder.name] = drives_a_gate
+        assert getattr(function, "output_in_loop", False) == drives_a_gate, folder.name
+    assert seen == {"uttile_idice_dff": False, "uttile_idice_lat": False, "uttile_tg_lat": True}

@@ -1,9 +1,10 @@
 import pytest
 
-from tests.timings import (ARC_KEYS, CORNER, SLEWS, arc_tables, buffer_timing, decap_timing, flop_timing,
-                           latch_timing, table, tie_timing)
+from tests.timings import (ARC_KEYS, CLOCK_SLEWS, CORNER, DATA_SLEWS, LOADS, SLEWS, arc_tables, buffer_timing,
+                           decap_timing, flop_timing, latch_timing, loaded_latch_timing, table, tie_timing)
 from uttile.compare import latch_figures, parse
 from uttile.liberty import library_name, write_library
+from uttile.lookup import check_table, value
 
 
 # library readers
@@ -247,6 +248,55 @@ def test_library_name_takes_the_prefix():
     assert library_name(CORNER, "trim") == "trim_typ_1p20V_25C"
 
 
+# latch whose constraints take Q's load
+
+LOAD_VARIABLE = "related_out_total_output_net_capacitance"
+
+
+@pytest.mark.parametrize("kind, offset", [("setup_falling", 30), ("hold_falling", 32)])
+def test_loaded_constraints_read_back_at_every_point(tmp_path, kind, offset):
+    timing = loaded_latch_timing()
+    liberty = library(tmp_path, timing)
+
+    for attribute, shift in (("rise_constraint", 0), ("fall_constraint", 1)):
+        table_group, related_output = check_table(liberty, "uttile_latch", "D", kind, "CLK", attribute)
+        assert related_output == "Q"
+        for row, data_slew in enumerate(DATA_SLEWS):
+            for column, clock_slew in enumerate(CLOCK_SLEWS):
+                for layer, load in enumerate(LOADS):
+                    point = {"constrained_pin_transition": data_slew, "related_pin_transition": clock_slew,
+                             LOAD_VARIABLE: load}
+                    assert value(liberty, table_group, point) == pytest.approx(
+                        offset + shift + 0.1 * row + 0.01 * column + 0.001 * layer)
+
+
+def test_loaded_pulse_width_reads_back_by_slew_and_load(tmp_path):
+    liberty = library(tmp_path, loaded_latch_timing())
+
+    table_group, related_output = check_table(liberty, "uttile_latch", "CLK", "min_pulse_width", "CLK",
+                                              "rise_constraint")
+    assert related_output == "Q"
+    assert value(liberty, table_group, {"constrained_pin_transition": CLOCK_SLEWS[2], LOAD_VARIABLE: LOADS[3]}) == \
+        pytest.approx(40.23)
+
+
+def test_loaded_templates_end_with_the_output_load(tmp_path):
+    plain = latch_timing()
+    plain.cell = "uttile_plain_latch"
+    liberty = library(tmp_path, loaded_latch_timing(), plain)
+    templates = {group.arguments[0]: group for group in liberty.children("lu_table_template")}
+    data = pin(liberty, "uttile_latch", "D")
+
+    setup = child(child(data, "timing", timing_type="setup_falling"), "rise_constraint")
+    variables = templates[setup.arguments[0]].attributes
+    assert [variables[f"variable_{number}"] for number in (1, 2, 3)] == [
+        "constrained_pin_transition", "related_pin_transition", LOAD_VARIABLE]
+    assert numbers(variables["index_3"][0]) == list(LOADS)
+    pulse = child(child(pin(liberty, "uttile_latch", "CLK"), "timing", timing_type="min_pulse_width"),
+                  "rise_constraint")
+    assert templates[pulse.arguments[0]].attributes["variable_2"] == LOAD_VARIABLE
+
+
 # templates
 
 def test_grids_of_one_size_get_their_own_templates(tmp_path):
@@ -262,7 +312,10 @@ def test_grids_of_one_size_get_their_own_templates(tmp_path):
 def test_every_table_names_a_declared_template_of_its_grid(tmp_path):
     timing = latch_timing()
     timing.arcs[1].tables = arc_tables(20, index_1=tuple(2 * slew for slew in SLEWS))
-    liberty = library(tmp_path, timing, flop_timing("RESET_B"), buffer_timing(), tie_timing(), decap_timing())
+    loaded = loaded_latch_timing()
+    loaded.cell = "uttile_loaded_latch"
+    liberty = library(tmp_path, timing, loaded, flop_timing("RESET_B"), buffer_timing(), tie_timing(),
+                      decap_timing())
     templates = {group.arguments[0]: group for kind in ("lu_table_template", "power_lut_template")
                  for group in liberty.children(kind)}
     first_variable = {"cell_rise": "input_net_transition", "cell_fall": "input_net_transition",
@@ -274,7 +327,7 @@ def test_every_table_names_a_declared_template_of_its_grid(tmp_path):
     assert tables
     for group in tables:
         template = templates[group.arguments[0]]
-        axes = [axis for axis in ("index_1", "index_2") if axis in group.attributes]
+        axes = [axis for axis in ("index_1", "index_2", "index_3") if axis in group.attributes]
         assert [template.attributes.get(axis) for axis in axes] == [group.attributes[axis] for axis in axes]
         assert "index_2" in template.attributes or len(axes) == 1
         variables = [template.attributes.get(f"variable_{number}") for number in range(1, len(axes) + 2)]

@@ -1,7 +1,7 @@
 import pytest
 
 from tests.timings import (LOADS, SLEWS, arc_tables, buffer_timing, constraints, decap_timing, flop_timing,
-                           latch_timing, table, tie_timing)
+                           latch_timing, loaded_latch_timing, loaded_table, table, tie_timing)
 from uttile.timing import Constraint, TimingError
 from uttile.verilog import write_model
 
@@ -121,4 +121,30 @@ def test_missing_arc_fails():
     timing.arcs = timing.arcs[1:]
 
     with pytest.raises(TimingError, match="no arc from D to Q"):
+        write_model(timing, LIBERTY)
+
+
+# latch whose constraints take Q's load
+
+def test_loaded_latch_takes_setup_hold_and_width_at_the_delay_load():
+    lines = specify(write_model(loaded_latch_timing(), LIBERTY))
+
+    # 0.0234 pF is the second load, layer 1 of the constraints and column 1 of the pulse width
+    assert "$setuphold(negedge CLK, posedge D, 30.0010, 32.0010);" in lines
+    assert "$setuphold(negedge CLK, negedge D, 31.0010, 33.0010);" in lines
+    assert "$width(posedge CLK, 40.0100);" in lines
+
+
+def test_loaded_latch_note_names_the_load():
+    text = write_model(loaded_latch_timing(), LIBERTY)
+
+    assert "on the clock with 0.0234 pF on the output," in text.splitlines()[1]
+    assert "and the pulse width at 0.0186 ns at the same load." in text.splitlines()[2]
+
+
+def test_loaded_latch_without_the_delay_load_fails():
+    timing = loaded_latch_timing()
+    timing.constraints[0].rise = loaded_table(30, index_3=(0.001, 0.0648, 0.3))
+
+    with pytest.raises(TimingError, match="the load 0.0234 is not on the table's grid 0.001, 0.0648, 0.3"):
         write_model(timing, LIBERTY)

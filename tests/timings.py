@@ -51,6 +51,24 @@ def latch_timing(data_capacitance=(0.002, 0.003)):
     return timing
 
 
+def loaded_table(offset, index_1=DATA_SLEWS, index_2=CLOCK_SLEWS, index_3=LOADS):
+    """Entries offset + 0.1 * row + 0.01 * column + 0.001 * layer."""
+    return Table(index_1, index_2, [[[offset + 0.1 * row + 0.01 * column + 0.001 * layer
+                                      for layer in range(len(index_3))] for column in range(len(index_2))]
+                                    for row in range(len(index_1))], index_3)
+
+
+def loaded_latch_timing():
+    """A latch whose output is on its storage loop: constraints by data slew, clock slew and Q's load, and the
+    pulse width by clock slew and Q's load."""
+    timing = latch_timing()
+    timing.function = Latch("D", "CLK", "Q", output_in_loop=True)
+    timing.constraints = [Constraint("D", "CLK", f"{kind}_falling", loaded_table(offset), loaded_table(offset + 1),
+                                     "Q") for kind, offset in (("setup", 30), ("hold", 32))]
+    timing.pulses = [Pulse("CLK", high=table(40, CLOCK_SLEWS, LOADS), related_output="Q")]
+    return timing
+
+
 def flop_timing(clear=None):
     pins = [Pin("D", "input", capacitance=(0.002, 0.003), max_transition=2.5074, passive=passive("CLK", 50)),
             Pin("CLK", "input", capacitance=(0.004, 0.005), clock=True, max_transition=1.263,

@@ -1,6 +1,6 @@
 """Arc plans: the tables, grids and searches that each kind of cell is characterised on."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from uttile.circuits import CircuitError, Combinational, Constant, Flop, Latch, Slice
 
@@ -29,6 +29,10 @@ SLICE_CLOCK_MAX_TRANSITION = 0.3294
 # A link output drives only the next slice's data pins, so its tables have that one load.
 SLICE_LINK_LOADS = (0.0234,)
 
+# A latch whose output is on its storage loop writes more slowly as that output's load grows, so its constraints and
+# pulse widths are searched at each load of the delay grid and take the load as an axis.
+LOOP_OUTPUT_LOADS = LOADS
+
 
 # Measures that a search finds, and among them those of a data pin to its clock.
 CONSTRAINTS = ("constraint", "setup", "hold")
@@ -45,6 +49,7 @@ class Step:
     columns: tuple = ()
     edge: str = None
     output: str = None
+    load: float = None
 
     @property
     def kind(self):
@@ -82,21 +87,34 @@ def snake(rows, columns):
     return order
 
 
-def _sequential(clock_arcs, data_slews, clock_slews, flop):
-    steps = list(clock_arcs)
+def _sequential(clock_arcs, data_slews, clock_slews, flop, output=None, loads=None):
+    searches = []
     if flop:
-        steps += [Step(f"{measure}_{edge}", measure, data_slews, clock_slews, edge=edge)
-                  for measure in ("setup", "hold") for edge in ("rise", "fall")]
+        searches += [Step(f"{measure}_{edge}", measure, data_slews, clock_slews, edge=edge)
+                     for measure in ("setup", "hold") for edge in ("rise", "fall")]
     else:
-        steps += [Step(f"constraint_{edge}", "constraint", data_slews, clock_slews, edge=edge)
-                  for edge in ("rise", "fall")]
-    steps += [Step("pulse_high_rise", "pulse_high", clock_slews, edge="rise"),
-              Step("pulse_high_fall", "pulse_high", clock_slews, edge="fall")]
+        searches += [Step(f"constraint_{edge}", "constraint", data_slews, clock_slews, edge=edge)
+                     for edge in ("rise", "fall")]
+    searches += [Step("pulse_high_rise", "pulse_high", clock_slews, edge="rise"),
+                 Step("pulse_high_fall", "pulse_high", clock_slews, edge="fall")]
     if flop:
-        steps += [Step("pulse_low_rise", "pulse_low", clock_slews, edge="rise"),
-                  Step("pulse_low_fall", "pulse_low", clock_slews, edge="fall")]
+        searches += [Step("pulse_low_rise", "pulse_low", clock_slews, edge="rise"),
+                     Step("pulse_low_fall", "pulse_low", clock_slews, edge="fall")]
+    if loads:
+        searches = [replace(step, name=loaded_name(step.name, load), output=output, load=load)
+                    for step in searches for load in loads]
+    steps = list(clock_arcs) + searches
     steps += [Step("passive", "passive", PASSIVE_SLEWS), Step("leakage", "leakage")]
     return tuple(steps)
+
+
+def loaded_name(name, load):
+    return f"{name}_at_{load:g}pf"
+
+
+def unloaded_name(step):
+    """The name of a search as it is without a load of its own."""
+    return step.name if step.load is None else step.name[:-len(loaded_name("", step.load))]
 
 
 def plan(function):
@@ -106,7 +124,9 @@ def plan(function):
     if isinstance(function, Latch):
         arcs = (Step("data", "transparent", SLEWS, LOADS, output=function.output),
                 Step("enable", "clock", SLEWS, LOADS, output=function.output))
-        return Plan("latch", _sequential(arcs, ROW_DATA_SLEWS, ROW_CLOCK_SLEWS, flop=False))
+        loads = LOOP_OUTPUT_LOADS if function.output_in_loop else None
+        return Plan("latch", _sequential(arcs, ROW_DATA_SLEWS, ROW_CLOCK_SLEWS, flop=False, output=function.output,
+                                         loads=loads))
     if isinstance(function, Flop):
         arcs = (Step("clock", "clock", SLEWS, LOADS, output=function.output),)
         return Plan("flop", _sequential(arcs, ROW_DATA_SLEWS, ROW_CLOCK_SLEWS, flop=True))

@@ -26,7 +26,7 @@ RAMP = 1 / 0.6
 # Quiet time before the first edge, in ns.
 START = 0.1
 
-# A search judges the output this long after its last edge, in ns.
+# A search judges the output this long after its last edge, in ns, and longer where the output carries a load.
 SEARCH_SETTLE = 2.0
 
 # Searches stop when the passing and failing trials are this close, and state the passing one.
@@ -38,6 +38,11 @@ SEARCH_LIMIT = 6.0
 
 # The first point of a search starts here, in ns. Later points start from their neighbours.
 FIRST_GUESS = {"constraint": 0.1, "setup": 0.1, "hold": 0.0, "pulse_high": 0.1, "pulse_low": 0.1}
+
+# The first point of a search at a load starts this much later for each pF, since the baseline latch's setup and
+# pulse width grew by 3 to 4 ns a pF of Q's load at typ_1p20V_25C. From 0.1 ns its pulse job at 0.3 pF took 16
+# transients, all of its budget.
+LOAD_GUESS_SLOPE = 4.0
 
 # Where no change has been seen yet, a guess moves from its neighbour by this share of the change in slew, along the
 # rows and along the columns. A constraint's change along the clock slew takes either sign.
@@ -101,6 +106,40 @@ def corners(limits):
     return found
 
 
+def bench_corner(limits, name=None):
+    """The corner that a bench runs at, by name or $SIGNOFF_CORNER, and where signoff runs the bench, the lines that
+    include its header of models, temperature and supply, or else None."""
+    name = name or os.environ.get("SIGNOFF_CORNER")
+    known = {corner.name: corner for corner in corners(limits)}
+    if name not in known:
+        raise CharacteriseError(f"corner {name} is not in {limits}")
+    corner = known[name]
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return corner, None
+    corner = Corner(corner.name, corner.process, float(os.environ.get("SIGNOFF_VDD", corner.vdd)),
+                    float(os.environ.get("SIGNOFF_TEMP", corner.temp)))
+    return corner, [f".include {os.environ['SIGNOFF_HEADER']}"]
+
+
+def bench_parser(prog, folder):
+    """The options of a bench that signoff runs for one cell at each corner."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
+    parser.add_argument("--corner", help="a corner of --limits; default: $SIGNOFF_CORNER")
+    parser.add_argument("--limits", default="signoff/uttile.limits.toml")
+    parser.add_argument("--out", help=f"default: $SIGNOFF_DIR, else build/{folder}/CELL/CORNER")
+    return parser
+
+
+def bench_setting(args, folder):
+    """A bench's corner, the lines of signoff's header or None, its netlist and its run folder."""
+    corner, models = bench_corner(args.limits, args.corner)
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or f"build/extracted/{args.cell}.spice"
+    out = args.out or os.environ.get("SIGNOFF_DIR") or f"build/{folder}/{args.cell}/{corner.name}"
+    return corner, models, netlist, out
+
+
 def size_class(devices):
     for name, most in SIZE_CLASSES:
         if devices <= most:
@@ -134,6 +173,10 @@ def _seconds(nanoseconds):
 
 def _settle(load):
     return 0.6 + 60 * load
+
+
+def _search_settle(load):
+    return SEARCH_SETTLE if load is None else max(SEARCH_SETTLE, _settle(load))
 
 
 def _step(ramp, settle, load):
@@ -192,13 +235,14 @@ class Waveform:
 class Bench:
     """The decks of one cell at one corner, around its netlist."""
 
-    def __init__(self, cell, function, ports, corner, netlist, kit):
+    def __init__(self, cell, function, ports, corner, netlist, kit, models=None):
         self.cell = cell
         self.function = function
         self.ports = ports
         self.corner = corner
         self.netlist = netlist
         self.kit = kit
+        self.models = models
         self.vdd = corner.vdd
         self.inputs, self.outputs = _pins(function)
         unknown = [port for port in ports if port not in self.inputs + self.outputs + list(SUPPLIES)]
@@ -211,13 +255,15 @@ class Bench:
 
     # deck text
 
-    def header(self, title, rest):
+    def header(self, title, rest, loads=None):
         corner = self.corner
+        models = self.models or [f".lib {self.kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}"]
+        temperature = [] if self.models else [f".temp {corner.temp:g}"]
         lines = [
             f"* {self.cell} {title} at {corner.name}",
-            f".lib {self.kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
+            *models,
             f".include {self.netlist}",
-            f".temp {corner.temp:g}",
+            *temperature,
             f"xcell {' '.join(port.lower() for port in self.ports)} {self.cell}",
             f"vvdd vdd 0 {self.vdd:g}",
             "vvss vss 0 0",
@@ -226,7 +272,7 @@ class Bench:
             level = self.vdd * self.rest(pin, rest)
             lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level:g} 1 {level:g})")
         for pin in self.outputs:
-            lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {PASSIVE_LOAD}p")
+            lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {(loads or {}).get(pin, PASSIVE_LOAD):g}p")
         return lines
 
     def rest(self, pin, levels):
@@ -489,7 +535,7 @@ def _guess_terms(step, index, points):
     the change seen one row earlier, a straight line through the two points before it, or a neighbour plus the
     plan's prior slope where no change has been seen yet."""
     if index == 0:
-        return [], FIRST_GUESS[step.measure], FIRST_SPREAD
+        return [], FIRST_GUESS[step.measure] + LOAD_GUESS_SLOPE * (step.load or 0.0), FIRST_SPREAD
     row_slope, column_slope = PRIOR_SLOPE[step.measure]
     damping = EXTRAPOLATION[step.measure]
     if not step.columns:
@@ -670,7 +716,26 @@ def _pwl(pin, points):
 
 
 def search_constraint(bench, step_plan, points, budget, reference=None):
-    """Setup and hold of a data edge to the capturing clock edge.
+    """Setup and hold of a data edge to the capturing clock edge."""
+    trials = constraint_trials(bench, step_plan, points)
+    control = search(step_plan, points, budget, trials.lines, trials.judge, trials.two_sided, -SEARCH_LIMIT,
+                     SEARCH_LIMIT, reference)
+    return "\n".join(trials.header + control + _control_end())
+
+
+@dataclass
+class Trials:
+    """The deck's header and the lines of one trial at point index with the separation in the vector s, with the
+    tests of a passing trial (upper) and of one that keeps the old state (lower)."""
+
+    header: list
+    lines: object
+    judge: tuple
+    two_sided: bool = False
+
+
+def constraint_trials(bench, step_plan, points):
+    """Trials of a data edge against the capturing clock edge.
 
     A latch is transparent before it closes, so its output already shows the old data, and one search on the time
     from the data edge to the closing edge gives both: the least at which the new data is stored is the setup (upper
@@ -688,7 +753,9 @@ def search_constraint(bench, step_plan, points, budget, reference=None):
     start_level = after if measure == "hold" else before
     rest = {"clock": 1 if latch else 0, "data": start_level}
     names = {"constraint": "setup and hold", "setup": "setup", "hold": "hold"}
-    lines = bench.header(f"{names[measure]} of {'rising' if rising else 'falling'} data", rest)
+    load = step_plan.load
+    lines = bench.header(f"{names[measure]} of {'rising' if rising else 'falling'} data", rest,
+                         {step_plan.output: load} if load is not None else None)
     out = bench.outputs[0].lower()
     vdd = bench.vdd
     fast = SLEWS[0] * RAMP * 1e-9
@@ -718,7 +785,7 @@ def search_constraint(bench, step_plan, points, budget, reference=None):
                 result.append("let tc = max(t2 + cramp + 0.5e-9, tr + 0.3e-9 + s + dramp / 2)")
             clock_levels = [("t1 - cramp / 2", 0.0), ("t1 + cramp / 2", vdd), ("t2 - cramp / 2", vdd),
                             ("t2 + cramp / 2", 0.0), ("tc - cramp / 2", 0.0), ("tc + cramp / 2", vdd)]
-        result.append(f"let stop = max(tc + cramp / 2, {change} + dramp / 2) + {_seconds(SEARCH_SETTLE)}")
+        result.append(f"let stop = max(tc + cramp / 2, {change} + dramp / 2) + {_seconds(_search_settle(load))}")
         for pin in bench.roles["clock"]:
             result += _pwl(pin, [(0.0, clock_levels[0][1])] + clock_levels)
         for pin in bench.inverted:
@@ -729,22 +796,28 @@ def search_constraint(bench, step_plan, points, budget, reference=None):
             result += _pwl(pin, data_levels)
         return result + _trial_tail(out)
 
-    two_sided = measure == "constraint"
     judge = _judge(bench, before if measure == "hold" else after)
-    control = search(step_plan, points, budget, trial_lines, judge, two_sided, -SEARCH_LIMIT, SEARCH_LIMIT,
-                     reference)
-    return "\n".join(lines + control + _control_end())
+    return Trials(lines, trial_lines, judge, measure == "constraint")
 
 
 def search_pulse(bench, step_plan, points, budget, reference=None):
     """The least clock pulse, 50 % to 50 %, that still writes new data: high pulses for latches and the slave of a flop,
     low pulses for a flop's master."""
+    trials = pulse_trials(bench, step_plan, points)
+    control = search(step_plan, points, budget, trials.lines, trials.judge, False, 0.0, SEARCH_LIMIT, reference)
+    return "\n".join(trials.header + control + _control_end())
+
+
+def pulse_trials(bench, step_plan, points):
+    """Trials of a clock pulse of width s."""
     function = bench.function
     writes = 1 if step_plan.edge == "rise" else 0
     high = step_plan.measure == "pulse_high"
     latch = isinstance(function, Latch)
     rest = {"clock": 1 if latch else 0, "data": 1 - writes}
-    lines = bench.header(f"least {'high' if high else 'low'} pulse writing {writes}", rest)
+    load = step_plan.load
+    lines = bench.header(f"least {'high' if high else 'low'} pulse writing {writes}", rest,
+                         {step_plan.output: load} if load is not None else None)
     out = bench.outputs[0].lower()
     vdd = bench.vdd
     fast = SLEWS[0] * RAMP
@@ -780,7 +853,7 @@ def search_pulse(bench, step_plan, points, budget, reference=None):
         # A pulse shorter than its ramps never reaches the far rail: it turns back at the share s/cramp of the swing.
         # The femtoseconds keep the corners in order when s is 0 or equals the ramp.
         result = [f"let cramp = {cramp * 1e-9:.6g}", "let top = min(s, cramp)",
-                  f"let stop = {tp:.6g} + s + cramp / 2 + {_seconds(SEARCH_SETTLE)}"]
+                  f"let stop = {tp:.6g} + s + cramp / 2 + {_seconds(_search_settle(load))}"]
         turn = f"{base:.6g} + ({far - base:.6g}) * top / cramp"
         shape = clock.points + [
             (pulse - cramp / 2, base),
@@ -799,9 +872,7 @@ def search_pulse(bench, step_plan, points, budget, reference=None):
             result.append(f"alter @v{pin.lower()}[pwl] = [ {data.literal()} ]")
         return result + _trial_tail(out)
 
-    control = search(step_plan, points, budget, trial_lines, _judge(bench, writes), False, 0.0, SEARCH_LIMIT,
-                     reference)
-    return "\n".join(lines + control + _control_end())
+    return Trials(lines, trial_lines, _judge(bench, writes))
 
 
 # running
@@ -1097,35 +1168,63 @@ def _sequential_pins(timing, function, plan, by_name, vdd, energy):
     for pin in outputs:
         timing.pins.append(Pin(pin, "output", function="IQ", max_capacitance=LOADS[-1]))
 
-    # setup and hold: one search each way for a latch, one each for a flop
+    # setup and hold: one search each way for a latch, one each for a flop, at each load of the output where the
+    # plan has loads
+    loads = sorted({step.load for step in plan.steps if step.load is not None})
+    layers = loads or [None]
+    related_output = output if loads else None
+
+    def named(name, layer):
+        return name if layer is None else arcs.loaded_name(name, layer)
+
     edge_name = "falling" if latch else "rising"
     tables = {}
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             name = f"constraint_{edge}" if latch else f"{kind}_{edge}"
-            job = by_name[name]
-            step = plan.step(name)
-            values = [[0.0] * len(step.columns) for _ in step.rows]
-            for index, (data_slew, clock_slew) in enumerate(job.points):
-                figures = job.results[index]
-                value = -figures["lower"] if latch and kind == "hold" else figures["upper"]
-                values[step.rows.index(data_slew)][step.columns.index(clock_slew)] = value * 1e9
-            tables[kind, edge] = Table(step.rows, step.columns, values)
+            step = plan.step(named(name, layers[0]))
+            values = [[[] for _ in step.columns] for _ in step.rows]
+            for layer in layers:
+                job = by_name[named(name, layer)]
+                for index, (data_slew, clock_slew) in enumerate(job.points):
+                    figures = job.results[index]
+                    value = -figures["lower"] if latch and kind == "hold" else figures["upper"]
+                    if loads:
+                        value = _guarded(value)
+                    values[step.rows.index(data_slew)][step.columns.index(clock_slew)].append(value * 1e9)
+            if loads:
+                tables[kind, edge] = Table(step.rows, step.columns, values, tuple(loads))
+            else:
+                tables[kind, edge] = Table(step.rows, step.columns, [[cell[0] for cell in row] for row in values])
     for pin in data_pins:
         for kind in ("setup", "hold"):
             timing.constraints.append(Constraint(pin, clock, f"{kind}_{edge_name}", tables[kind, "rise"],
-                                                 tables[kind, "fall"]))
+                                                 tables[kind, "fall"], related_output))
 
     # pulses: the longer of writing a 1 and writing a 0
-    pulse = Pulse(clock)
+    pulse = Pulse(clock, related_output=related_output)
     for measure, attribute in (("pulse_high", "high"), ("pulse_low", "low")):
         names = [f"{measure}_rise", f"{measure}_fall"]
-        if names[0] not in by_name:
+        if named(names[0], layers[0]) not in by_name:
             continue
-        rows = plan.step(names[0]).rows
-        values = [max(by_name[name].results[index]["upper"] for name in names) * 1e9 for index in range(len(rows))]
-        setattr(pulse, attribute, Table(rows, (), [values]))
+        rows = plan.step(named(names[0], layers[0])).rows
+        values = [[max(by_name[named(name, layer)].results[index]["upper"] for name in names) for layer in layers]
+                  for index in range(len(rows))]
+        values = [[(_guarded(value) if loads else value) * 1e9 for value in row] for row in values]
+        if loads:
+            setattr(pulse, attribute, Table(rows, tuple(loads), values))
+        else:
+            setattr(pulse, attribute, Table(rows, (), [[row[0] for row in values]]))
     timing.pulses.append(pulse)
+
+
+def _guarded(trial):
+    """A figure one resolution later than its passing trial, in s.
+
+    A timer reads a table with a load axis between its loads, where the baseline latch's least setup lies up to 2.3 %
+    above the straight line, and a passing trial may lie within 0.2 ps of the least. So such a table states each
+    figure a resolution later, at least 10 % past the least."""
+    return trial + max(RESOLUTION_FLOOR * 1e-9, RESOLUTION_RELATIVE * abs(trial))
 
 
 # command line

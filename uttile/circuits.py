@@ -33,11 +33,13 @@ class Device:
 
 @dataclass(frozen=True)
 class Latch:
-    """A latch that passes data to output while enable is high."""
+    """A latch that passes data to output while enable is high. output_in_loop marks an output that is a node of the
+    storage loop, whose load slows the write that the loop must keep."""
 
     data: str
     enable: str
     output: str
+    output_in_loop: bool = False
 
 
 

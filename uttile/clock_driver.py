@@ -1,6 +1,5 @@
 """The clock driver's strengths and the bench that rates each one on its spine."""
 
-import argparse
 import os
 import re
 import subprocess
@@ -8,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from uttile.characterise import CharacteriseError, corners, spiceinit
+from uttile.characterise import CharacteriseError, bench_parser, bench_setting, spiceinit
 from uttile.circuits import load
 from uttile.rules import Rules, kit_root
 from uttile.template import measure
@@ -392,27 +391,11 @@ def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngs
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uttile.clock_driver")
-    parser.add_argument("cell")
-    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
-    parser.add_argument("--corner", help="a corner of --limits; default: $SIGNOFF_CORNER")
-    parser.add_argument("--limits", default="signoff/uttile.limits.toml")
+    parser = bench_parser("python -m uttile.clock_driver", "clock_driver")
     parser.add_argument("--slices", type=int)
-    parser.add_argument("--out", help="default: $SIGNOFF_DIR, else build/clock_driver/CELL/CORNER")
     args = parser.parse_args(argv)
     try:
-        name = args.corner or os.environ.get("SIGNOFF_CORNER")
-        known = {corner.name: corner for corner in corners(args.limits)}
-        if name not in known:
-            raise DriverError(f"corner {name} is not in {args.limits}")
-        corner = known[name]
-        header = None
-        if os.environ.get("SIGNOFF_HEADER"):
-            header = [f".include {os.environ['SIGNOFF_HEADER']}"]
-            corner = type(corner)(corner.name, corner.process, float(os.environ.get("SIGNOFF_VDD", corner.vdd)),
-                                  float(os.environ.get("SIGNOFF_TEMP", corner.temp)))
-        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or f"build/extracted/{args.cell}.spice"
-        out = args.out or os.environ.get("SIGNOFF_DIR") or f"build/clock_driver/{args.cell}/{corner.name}"
+        corner, header, netlist, out = bench_setting(args, "clock_driver")
         found = run(args.cell, netlist, corner, out, args.slices, header)
     except (DriverError, CharacteriseError) as error:
         print(f"clock_driver: {error}", file=sys.stderr)

@@ -6,7 +6,10 @@ TEMPLATE_VARIABLES = {
     "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
     "energy": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
     "constraint": ("lu_table_template", ("constrained_pin_transition", "related_pin_transition")),
+    "constraint_load": ("lu_table_template", ("constrained_pin_transition", "related_pin_transition",
+                                              "related_out_total_output_net_capacitance")),
     "pulse": ("lu_table_template", ("constrained_pin_transition",)),
+    "pulse_load": ("lu_table_template", ("constrained_pin_transition", "related_out_total_output_net_capacitance")),
     "passive": ("power_lut_template", ("input_transition_time",)),
 }
 
@@ -26,9 +29,9 @@ class Templates:
         self.names = {}
 
     def name(self, kind, table):
-        key = (kind, tuple(table.index_1), tuple(table.index_2))
+        key = (kind, tuple(table.index_1), tuple(table.index_2), tuple(table.index_3))
         if key not in self.names:
-            size = "x".join(str(len(index)) for index in (table.index_1, table.index_2) if index)
+            size = "x".join(str(len(index)) for index in (table.index_1, table.index_2, table.index_3) if index)
             name = f"{kind}_{size}"
             taken = {existing for existing in self.names.values()}
             number = 2
@@ -40,13 +43,11 @@ class Templates:
 
     def lines(self):
         lines = []
-        for (kind, index_1, index_2), name in self.names.items():
+        for (kind, *indices), name in self.names.items():
             group, variables = TEMPLATE_VARIABLES[kind]
             lines.append(f"  {group} ({name}) {{")
             lines += [f"    variable_{number} : {variable};" for number, variable in enumerate(variables, 1)]
-            lines.append(f'    index_1 ("{_index(index_1)}");')
-            if index_2:
-                lines.append(f'    index_2 ("{_index(index_2)}");')
+            lines += [f'    index_{number} ("{_index(index)}");' for number, index in enumerate(indices, 1) if index]
             lines.append("  }")
         return lines
 
@@ -56,7 +57,12 @@ def _table(attribute, kind, table, templates, indent):
     lines = [f"{pad}{attribute} ({templates.name(kind, table)}) {{", f'{pad}  index_1 ("{_index(table.index_1)}");']
     if table.index_2:
         lines.append(f'{pad}  index_2 ("{_index(table.index_2)}");')
-        rows = [f'{pad}    "{_index(row)}"' for row in table.values]
+        if table.index_3:
+            # One string for each point of the first two axes, the first slowest, along the third.
+            lines.append(f'{pad}  index_3 ("{_index(table.index_3)}");')
+            rows = [f'{pad}    "{_index(cell)}"' for row in table.values for cell in row]
+        else:
+            rows = [f'{pad}    "{_index(row)}"' for row in table.values]
         lines.append(f"{pad}  values ( \\")
         lines.append(", \\\n".join(rows) + " \\")
         lines.append(f"{pad}  );")
@@ -193,19 +199,26 @@ def _input(timing, pin, templates):
     for constraint in timing.constraints:
         if constraint.pin != pin.name:
             continue
-        lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
-                  f"        timing_type : {constraint.timing_type};"]
-        lines += _table("rise_constraint", "constraint", constraint.rise, templates, 8)
-        lines += _table("fall_constraint", "constraint", constraint.fall, templates, 8)
+        kind = "constraint_load" if constraint.related_output else "constraint"
+        lines += ["      timing () {", f'        related_pin : "{constraint.related}";']
+        if constraint.related_output:
+            lines.append(f'        related_output_pin : "{constraint.related_output}";')
+        lines.append(f"        timing_type : {constraint.timing_type};")
+        lines += _table("rise_constraint", kind, constraint.rise, templates, 8)
+        lines += _table("fall_constraint", kind, constraint.fall, templates, 8)
         lines.append("      }")
     for pulse in timing.pulses:
         if pulse.pin != pin.name:
             continue
-        lines += ["      timing () {", f'        related_pin : "{pin.name}";', "        timing_type : min_pulse_width;"]
+        kind = "pulse_load" if pulse.related_output else "pulse"
+        lines += ["      timing () {", f'        related_pin : "{pin.name}";']
+        if pulse.related_output:
+            lines.append(f'        related_output_pin : "{pulse.related_output}";')
+        lines.append("        timing_type : min_pulse_width;")
         if pulse.high is not None:
-            lines += _table("rise_constraint", "pulse", pulse.high, templates, 8)
+            lines += _table("rise_constraint", kind, pulse.high, templates, 8)
         if pulse.low is not None:
-            lines += _table("fall_constraint", "pulse", pulse.low, templates, 8)
+            lines += _table("fall_constraint", kind, pulse.low, templates, 8)
         lines.append("      }")
     if pin.passive is not None:
         lines += ["      internal_power () {", f'        when : "{pin.passive.when}";']

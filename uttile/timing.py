@@ -17,14 +17,21 @@ class Corner:
 
 @dataclass
 class Table:
-    """Values by index_1 (rows) and index_2 (columns). A table of one axis has an empty index_2 and one row."""
+    """Values by index_1 (rows) and index_2 (columns), and by index_3 within each where it is given. A table of one
+    axis has an empty index_2 and one row."""
 
     index_1: tuple
     index_2: tuple
     values: list
+    index_3: tuple = ()
 
-    def at(self, row, column=0):
-        return self.values[row][column]
+    def at(self, row, column=0, layer=None):
+        value = self.values[row][column]
+        if self.index_3:
+            if layer is None:
+                raise TimingError("a table of three axes needs a point on its third")
+            return value[layer]
+        return value
 
     def check_rising(self, label):
         """Refuse a delay or slew that falls as the load grows."""
@@ -55,15 +62,18 @@ class Constraint:
     timing_type: str
     rise: Table
     fall: Table
+    related_output: str = None
 
 
 @dataclass
 class Pulse:
-    """Least high (rise) and low (fall) pulse of a clock pin, by its slew."""
+    """Least high (rise) and low (fall) pulse of a clock pin, by its slew, and by the load of related_output where
+    that is given."""
 
     pin: str
     high: Table = None
     low: Table = None
+    related_output: str = None
 
 
 @dataclass

@@ -27,11 +27,24 @@ def _delays(timing, related, output):
     return _ns(rise.at(row, column)), _ns(fall.at(row, column))
 
 
+def _first(table):
+    """The entry at the first point of each slew axis, and at DELAY_LOAD where the table takes the output's load."""
+    if table.index_3:
+        return table.at(0, 0, _position(table.index_3, DELAY_LOAD, "load"))
+    return table.at(0, 0)
+
+
+def _pulse(pulse, table):
+    if pulse.related_output:
+        return table.at(0, _position(table.index_2, DELAY_LOAD, "load"))
+    return table.at(0)
+
+
 def _constraints(timing, pin, edge):
     setup = timing.constraint(pin, f"setup_{edge}")
     hold = timing.constraint(pin, f"hold_{edge}")
-    return ({"rise": _ns(setup.rise.at(0, 0)), "fall": _ns(setup.fall.at(0, 0))},
-            {"rise": _ns(hold.rise.at(0, 0)), "fall": _ns(hold.fall.at(0, 0))})
+    return ({"rise": _ns(_first(setup.rise)), "fall": _ns(_first(setup.fall))},
+            {"rise": _ns(_first(hold.rise)), "fall": _ns(_first(hold.fall))})
 
 
 def _header(timing, liberty_name, notes):
@@ -41,8 +54,9 @@ def _header(timing, liberty_name, notes):
 
 def _delay_note(timing):
     setup = timing.constraints[0].rise
+    loaded = f" with {DELAY_LOAD:g} pF on the output" if setup.index_3 else ""
     return (f"Delays are the Liberty's at {DELAY_SLEW:g} ns input slew and {DELAY_LOAD:g} pF load. Setup and hold "
-            f"are at {setup.index_1[0]:g} ns on the data pin and {setup.index_2[0]:g} ns on the clock,")
+            f"are at {setup.index_1[0]:g} ns on the data pin and {setup.index_2[0]:g} ns on the clock{loaded},")
 
 
 def write_model(timing, liberty_name):
@@ -64,7 +78,8 @@ def _latch(timing, latch, liberty_name):
     enable_rise, enable_fall = _delays(timing, enable, output)
     setup, hold = _constraints(timing, data, "falling")
     high = timing.pulse(enable).high
-    notes = [_delay_note(timing), f"and the pulse width at {high.index_1[0]:g} ns."]
+    same = " at the same load" if timing.pulse(enable).related_output else ""
+    notes = [_delay_note(timing), f"and the pulse width at {high.index_1[0]:g} ns{same}."]
     return "\n".join(_header(timing, liberty_name, notes) + [
         f"module {timing.cell} ({data}, {enable}, {output});",
         f"  input {data};",
@@ -83,7 +98,7 @@ def _latch(timing, latch, liberty_name):
         f"    (posedge {enable} => ({output} +: {data})) = ({enable_rise}, {enable_fall});",
         f"    $setuphold(negedge {enable}, posedge {data}, {setup['rise']}, {hold['rise']});",
         f"    $setuphold(negedge {enable}, negedge {data}, {setup['fall']}, {hold['fall']});",
-        f"    $width(posedge {enable}, {_ns(high.at(0))});",
+        f"    $width(posedge {enable}, {_ns(_pulse(timing.pulse(enable), high))});",
         "  endspecify",
         "endmodule",
         "",
@@ -113,8 +128,8 @@ def _flop(timing, flop, liberty_name):
         f"    (posedge {clock} => ({output} +: {data})) = ({clock_rise}, {clock_fall});",
         f"    $setuphold(posedge {clock}, posedge {data}, {setup['rise']}, {hold['rise']});",
         f"    $setuphold(posedge {clock}, negedge {data}, {setup['fall']}, {hold['fall']});",
-        f"    $width(posedge {clock}, {_ns(pulse.high.at(0))});",
-        f"    $width(negedge {clock}, {_ns(pulse.low.at(0))});",
+        f"    $width(posedge {clock}, {_ns(_pulse(pulse, pulse.high))});",
+        f"    $width(negedge {clock}, {_ns(_pulse(pulse, pulse.low))});",
         "  endspecify",
         "endmodule",
         "",

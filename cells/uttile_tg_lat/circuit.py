@@ -6,7 +6,7 @@ PMOS = 0.75
 
 def circuit():
     c = Circuit("uttile_tg_lat", ports=["D", "CLK", "Q", "VDD", "VSS"])
-    c.function = Latch(data="D", enable="CLK", output="Q")
+    c.function = Latch(data="D", enable="CLK", output="Q", output_in_loop=True)
 
     # input inverter
     c.pmos("TP1", d="db", g="D", s="VDD", w=PMOS)

@@ -95,6 +95,8 @@ uttile_tg_lat is the conventional latch of the Isolated-DICE paper's Fig. 1, the
 
 The layout is 10 sites wide (4.80 um, 18.14 um2). The clock inverter sits between the two transmission gates with its drains on either side of its gate, so clkb crosses the CLK poly and neither clock crosses the other. CLK and clkb then fill the channel between the rows, so in1 joins its drains on two Metal3 lanes over the diffusion rows. db, fb, Q and clkb use short vertical Metal2 jumpers, none over a pin. The storage nodes in1 and fb and the inner nodes db and clkb are labelled on Metal1 in the top cell.
 
+Q is a node of the storage loop. When CLK falls, the feedback gate keeps the new bit only if Q has already moved, and a load on Q slows it. So the setup and the least clock pulse grow with Q's load, and its Liberty states them, with the hold, at each load of Q. At typ_1p20V_25C with 0.0186 ns on D and CLK, the Liberty of views/1v20 states a setup of 0.093 ns for D rising with 1 fF on Q and 1.36 ns with 0.3 pF.
+
 ## The isolated-DICE flop
 
 uttile_idice_dff is a rising-edge flop and a row cell with pins D, CLK and Q. A master isolated-DICE latch, open while CLK is low, feeds a slave open while CLK is high. Each latch has the ring, isolation pairs and writers of uttile_idice_lat, with its devices named as there and prefixed m or s, and its nets prefixed m_ or s_. The master writes both its q nodes from D. The slave writes s_q1 from m_w4 and s_q3 from m_w3, so one struck master node reaches only one of the slave's written nodes (design review R2). Only the slave has a guard gate, which drives Q. Each latch has two clock inverters, one for each half, all fed from CLK, so a clock tree never skews one phase against the other (R3) and one struck inverter opens one writer (C1).
@@ -277,6 +279,7 @@ Each job is one ngspice deck that runs every point of one table. The deck change
 | data | D to Q with the latch open | 5 slews by 5 loads | D rises, then falls |
 | enable, clock | CLK to Q | 5 slews by 5 loads | CLK opens the latch, or a flop's CLK rises, after D has changed, once for each edge of Q |
 | constraint_rise, constraint_fall | setup and hold of a latch's D | 3 slews of D by 2 of CLK | one search for both, see below |
+| constraint_EDGE_at_LOADpf, pulse_high_WRITE_at_LOADpf | the same of uttile_tg_lat, whose Q is on its storage loop, with Q at one load | as above | as above, once at each load of the delay grid |
 | setup_rise, setup_fall, hold_rise, hold_fall | setup and hold of a flop's D | 3 slews of D by 2 of CLK | one search for each |
 | pulse_high_*, pulse_low_* | least high and low pulse of CLK | 2 slews of CLK | a search for the least pulse that writes a 1, and one that writes a 0 |
 | passive | energy of edges that leave the outputs alone, and input charge | 4 slews | each clock and data edge in turn, with the data pins' closed and open states |
@@ -291,6 +294,7 @@ Each job is one ngspice deck that runs every point of one table. The deck change
 | setup and hold of row cells | data slew | 0.0186, 0.51636, 1.263 ns | the data pins' max_transition is 1.263 ns |
 | setup, hold and pulse width of row cells | clock slew | 0.0186, 0.51636 ns | the clock pin's max_transition is 0.51636 ns |
 | passive energy | input slew | 0.0186, 0.0966, 0.3294, 2.5074 ns | the energy grows smoothly with slew, and 0.0966 ns is the point that the comparison below reads |
+| setup, hold and pulse width of uttile_tg_lat | load of Q | 0.001, 0.0234, 0.0648, 0.18, 0.3 pF | the delay tables' loads, since Q is on the storage loop |
 | slices | clock slew, data slew, load of a link output | 0.0966 and 0.3294 ns, 0.0966 ns, 0.0234 pF | set by the driver and spine and by the slice before. To be confirmed when the slices are drawn |
 
 A row cell's Liberty limits its data pins to 1.263 ns and its clock pin to 0.51636 ns, so that a block's repair and clock tree keep every slew inside the tables. The constraint axes end at those limits. The kit's 2.5074 ns points were the longest transients of the searches and a third of the constraint points.
@@ -299,13 +303,15 @@ A row cell's Liberty limits its data pins to 1.263 ns and its clock pin to 0.516
 
 A search finds the least value of a separation at which the cell passes, and states the passing trial. It stops when a passing and a failing trial lie within the resolution, 10 % of the passing value or 2 ps, whichever is larger. A stated setup, hold or pulse width is so at most 10 % (or 2 ps) longer than the least that works. `signoff`'s arcs check requires the cell to work at the stated value and to fail 30 % short of it, and the 10 % keeps the least working value well inside that.
 
+A search at a load puts it on Q and judges Q after the delay sweeps' settling window, 0.6 ns and 60 ns a pF, or after 2 ns where that is longer. A table with a load axis states each figure one resolution later than its passing trial, so 10 to 21 % past the least (a hold later, toward the safe side). A timer reads such a table between its loads, where uttile_tg_lat's least setup bends above the straight line by up to 2.3 % at 12.2 fF, and a passing trial may lie within 0.2 ps of the least. In the block, the edges of sg13g2_buf_1 need 2 ps more than straight ramps of the same slew, and at the fast corner their slews lie below the grid's first point, where the timer extrapolates. The design review of this change measured these on the extracted latch on 2026-12-21, in decks that are not kept.
+
 A latch's output follows D until the latch closes, so the transient that decides whether the new D was stored also decides whether the old one stayed. One search on the time from the D edge to the closing edge gives both. The setup is the least time at which the new data is stored, and the hold, as a time after the closing edge, follows from the greatest time at which the old data stays. A flop is different. Its hold must write the old data over an output that starts at the new level, and between the two boundaries its slave keeps whatever it held (sg13g2_dfrbpq_1 did so over 15 to 50 ps). So a flop has a setup search from an output at the old level and a hold search from an output that took the new level on a first clock edge.
 
 Each point starts from a guess. The first trial lies half a resolution above it and the second half a resolution below, so a guess within half a resolution costs two transients. Past that the trials step out, doubling, until the outcome changes, and then bisect. No trial repeats an earlier one or lies where an earlier trial of its point already decided the outcome.
 
 | corner | point | guess |
 | --- | --- | --- |
-| the first of the run | the first | 0.1 ns (0 for a hold) |
+| the first of the run | the first | 0.1 ns (0 for a hold), and 4 ns more a pF of Q's load in a search at a load |
 | the first of the run | inside the grid | its neighbour plus the change seen one row earlier |
 | the first of the run | first row and first column | its neighbour plus half the change along the line through the two points before it, or a prior slope (0.3 of the change in data slew for a setup, 0.8 of the change in clock slew for a pulse) where no change has been seen |
 | every later corner | every point | the same table at the first corner, mapped onto this corner through this corner's first and latest points |
@@ -325,7 +331,35 @@ The tables follow the kit's conventions. Delays run from 50 % to 50 % of the sup
 | energy of an edge | the supply's energy over the edge's window, less leakage over the window and less the load's CV2 on an edge that charges it, in pJ |
 | leakage | the power of every source (VDD and every input) in each state after 1 ms, in pW, and the cell's figure the mean of its states |
 
-The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0.0234 pF, setup and hold at the first points of the constraint grid (0.0186 ns on both pins) and the pulse widths at 0.0186 ns. Their first lines name the generator and the table entries.
+Setup, hold and pulse width hold only for some loads on Q. The rows tg_lat_constraint_loads, idice_lat_constraint_loads and idice_dff_constraint_loads try every entry at the loads below (see Checks under load).
+
+| cell | searched with Q at | its entries hold with Q at |
+| --- | --- | --- |
+| uttile_tg_lat | each load of its tables, 0.001 to 0.3 pF | each load of its tables from 0.001 pF to its max_capacitance of 0.3 pF, and midway between them, read as a timer reads them |
+| uttile_idice_lat | 0.001 pF | 0.001 pF. With 23.4 fF to 0.3 pF, 2 or 3 of its 12 holds fail at each corner (pending row uttile:spec:idice_lat_constraint_loads) |
+| uttile_idice_dff | 0.001 pF | each load of the delay grid from 0.001 to 0.3 pF |
+| sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 (the reference) | 0.001 pF | not tried |
+
+The Verilog models take their delays from the typical Liberty at 0.0966 ns and 0.0234 pF, setup and hold at the first points of the constraint grid (0.0186 ns on both pins) and the pulse widths at 0.0186 ns, and uttile_tg_lat's with 0.0234 pF on Q. Their first lines name the generator and the table entries.
+
+### Checks under load
+
+Two benches of our own hold the setup, hold and pulse width tables to the load on Q. `signoff` runs each at the three 1.2 V corners, on the extracted netlist and the committed views, with its own header of models.
+
+| bench | command | what it runs | row |
+| --- | --- | --- | --- |
+| setup_in_block | `python -m uttile.setup_in_block uttile_tg_lat` | D and CLK each through sg13g2_buf_1 from 0.1 ns ramps and Q into input A of sg13g2_nand2_1 with B high, as in the routed block. A first run measures the slews at the latch's pins. The setup is read from the corner's Liberty at those slews and at the gate pin's capacitance in the kit's Liberty, as OpenSTA reads it. Later runs put D that far before CLK at the latch's pins, rising and then falling, to within 0.5 ps | tg_lat_setup_in_block, Q at least 90 % of the way to the new bit |
+| constraint_loads_CELL | `python -m uttile.constraint_loads CELL` | every setup, hold and pulse width entry at the value a timer reads, in the characteriser's own trial, at both ends of Q's range (0.001 pF and max_capacitance), at each load of the delay grid, and where a table has a load axis, at each of its loads and midway between them | CELL_constraint_loads, no failing entry |
+
+The figures below are from `signoff run signoff/uttile.toml --only spec` on the views of this change on 2026-12-21.
+
+| corner | setup stated in the block, D rising and falling (ns) | Q toward the new bit | failing entries of uttile_tg_lat | of uttile_idice_lat | of uttile_idice_dff |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 0.0994, 0.0980 | 100 % | 0 of 252 | 12 of 140 | 0 of 160 |
+| slow_1p08V_125C | 0.1719, 0.1653 | 100 % | 0 of 252 | 8 of 140 | 0 of 160 |
+| fast_1p32V_m40C | 0.0658, 0.0604 | 100 % | 0 of 252 | 12 of 140 | 0 of 160 |
+
+With the views before this change, which stated uttile_tg_lat's figures with Q at 0.001 pF, the block's setup left Q at 0 V with D rising at all three corners. The faults tg_lat_light_load_views and tg_lat_light_load_views_loads put those tables back into the typical Liberty, and the two rows of uttile_tg_lat must fail on them. The failing entries of uttile_idice_lat are all holds, with Q at 23.4 fF or more. The same block bench on the DICE latch leaves Q at 0 V with D rising at typ_1p20V_25C and fast_1p32V_m40C, which stands as miss:idice_lat_setup_in_block. The bench does not run on the flop, which has no falling-edge setup.
 
 ### The kit's cells as a reference
 
@@ -407,23 +441,27 @@ tests/test_characterise.py holds the characteriser's own tests.
 | second simulations | the leakage of the open latch agrees with an operating point within 2 %, the energy of the D to Q edges at one point with a plain transient within 3 %, and D's charge with the latch closed with a plain transient within 3 % |
 | cost | one job's CPU seconds agree with the children's total within 5 %, and the cost table sums each cell and corner |
 | delay sweeps | a delay deck takes Gear integration and a truncation tolerance of 0.15, and the step ceiling is worked out at a slow input at 1 fF, at 300 fF and at a fast edge |
+| searches at a load | a latch with its output on the loop searches at each load of the delay grid and the others at none, its deck loads Q and waits 18.6 ns at 0.3 pF, its first guess is 1.3 ns there, and every entry of its tables is one resolution past its trial at its own slews and load, with the resolution's 2 ps floor tried just under and over 20 ps |
+| bench corner | a bench takes `signoff`'s header, supply and corner where `signoff` runs it, and refuses an unknown corner |
 
-tests/test_cost.py holds the projection of a latch to the figure that its comments work out step by step, and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models written out in tests/timings.py, in which every table entry differs. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again.
+tests/test_cost.py holds the projection of a latch to the figure that its comments work out step by step, and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models written out in tests/timings.py, in which every table entry differs, and read a table of three axes back at every point. tests/test_circuits.py holds output_in_loop to the circuits, set exactly where the output drives a gate inside the cell. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again, at one load of a table with a load axis.
+
+tests/test_lookup.py holds the Liberty reader of the two checks below to values worked out in its comments, between points, beyond the last load and with a template that puts the clock's axis first, and refuses a short or garbled table, a falling index, a missing template and a missing cell, pin, group or axis. tests/test_setup_in_block.py works the bench's closing times out by hand, takes the lesser write with unequal levels in both orders, places D within 0.49 ps and fails at 0.51 ps after four runs, refuses garbled logs, and runs the schematic latch with setups of 1 ns, which store, and of 5 ps, which do not. tests/test_constraint_loads.py checks the loads tried, the entries read from a written library by hand, a table tied to another output and a missing one, and one entry of the check against a plain transient of its own at 0.25 ns, which stores, and 0.1 ns, which does not, with Q's levels within 0.05 V.
 
 ### The latches beside the kit's latch
 
-Each figure is from the Liberty of its corner, at 0.0966 ns input slew and 0.0234 pF load. Clock to Q is the mean of the rising and falling delays from CLK (GATE for the kit's latch). The edge writing Q is the mean internal energy of the clock edges that change Q, and the clock edge alone is the mean energy of the clock pin's edges that leave Q alone, with D and Q low. The tables come from `python -m uttile.compare` on views/1v20 as built by `make views` with the characteriser of this release on 2026-12-20, and on the kit's Liberty of the same corner. The passive energy is read between the grid's points where 0.0966 ns is not one of them.
+Each figure is from the Liberty of its corner, at 0.0966 ns input slew and 0.0234 pF load. Clock to Q is the mean of the rising and falling delays from CLK (GATE for the kit's latch). The edge writing Q is the mean internal energy of the clock edges that change Q, and the clock edge alone is the mean energy of the clock pin's edges that leave Q alone, with D and Q low. The tables come from `python -m uttile.compare` on views/1v20 as committed with the load axes of uttile_tg_lat, run on 2026-12-21, and on the kit's Liberty of the same corner. The passive energy is read between the grid's points where 0.0966 ns is not one of them.
 
 | corner | cell | area (um2) | clock to Q (ns) | edge writing Q (fJ) | clock edge alone (fJ) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | uttile_idice_lat | 58.06 | 0.380 | 22.91 | 6.12 |
-| typ_1p20V_25C | uttile_tg_lat | 18.14 | 0.231 | 10.22 | 2.84 |
+| typ_1p20V_25C | uttile_idice_lat | 58.06 | 0.380 | 22.85 | 6.12 |
+| typ_1p20V_25C | uttile_tg_lat | 18.14 | 0.231 | 10.20 | 2.84 |
 | typ_1p20V_25C | sg13g2_dlhq_1 | 30.84 | 0.251 | 13.32 | 11.46 |
-| slow_1p08V_125C | uttile_idice_lat | 58.06 | 0.596 | 18.98 | 5.03 |
-| slow_1p08V_125C | uttile_tg_lat | 18.14 | 0.353 | 8.28 | 2.30 |
+| slow_1p08V_125C | uttile_idice_lat | 58.06 | 0.596 | 18.90 | 5.03 |
+| slow_1p08V_125C | uttile_tg_lat | 18.14 | 0.353 | 8.25 | 2.30 |
 | slow_1p08V_125C | sg13g2_dlhq_1 | 30.84 | 0.381 | 10.07 | 9.52 |
-| fast_1p32V_m40C | uttile_idice_lat | 58.06 | 0.255 | 28.01 | 7.80 |
-| fast_1p32V_m40C | uttile_tg_lat | 18.14 | 0.159 | 12.83 | 3.66 |
+| fast_1p32V_m40C | uttile_idice_lat | 58.06 | 0.255 | 27.77 | 7.80 |
+| fast_1p32V_m40C | uttile_tg_lat | 18.14 | 0.159 | 12.77 | 3.66 |
 | fast_1p32V_m40C | sg13g2_dlhq_1 | 30.84 | 0.172 | 17.07 | 14.23 |
 
 At every corner the isolated-DICE latch is about 1.5 times slower from the clock than the kit's latch and takes 1.6 to 1.9 times its energy on a writing edge. Its clock edges alone cost about half of the kit's.
@@ -515,7 +553,7 @@ The characterisation of the planned library is projected over its budget, as the
 
 | path | holds |
 | --- | --- |
-| uttile/ | the Python package: rules, template, sticks, route, driver_sticks, endcap, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, clock_driver, compare, cost, cli |
+| uttile/ | the Python package: rules, template, sticks, route, driver_sticks, endcap, circuits, lef, spacing, tracks, arcs, characterise, timing, liberty, verilog, lookup, setup_in_block, constraint_loads, clock_driver, compare, cost, cli |
 | flow/block/ | the routed block: netlist, OpenROAD script, driver, verdict and GDS merge |
 | cells/NAME/ | circuit description, stick diagram and routed wires of each leaf cell (the end cap has its circuit description only, and uttile/endcap.py draws it) |
 | views/1v20/ | committed Liberty of the three 1.2 V corners and Verilog models, rewritten by `make views` |
