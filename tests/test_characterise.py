@@ -282,6 +282,15 @@ def test_loop_output_latch_searches_at_every_load():
     assert all(step.load is None for step in arcs.plan(LATCH).steps)
 
 
+def test_searches_at_a_load_are_costed_apart(netlist):
+    jobs = characterise.plan_jobs("uttile_tg_lat", LOOP_LATCH, 10, TYPICAL, netlist,
+                                  ["D", "CLK", "Q", "VDD", "VSS"], kit_root())
+    measures = {job.name: job.measure for job in jobs}
+    assert measures["constraint_rise_at_0.3pf"] == "constraint_loaded"
+    assert measures["pulse_high_fall_at_0.001pf"] == "pulse_high_loaded"
+    assert measures["enable"] == "clock"
+
+
 def guarded(value):
     return value + max(0.002, 0.1 * abs(value))
 

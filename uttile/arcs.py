@@ -56,6 +56,12 @@ class Step:
         return "search" if self.measure in SEARCHES else "sweep"
 
     @property
+    def costed_measure(self):
+        """The measure whose rates the cost projection pools this step with. A search at a load waits far longer
+        for its output, so it is pooled apart."""
+        return self.measure if self.load is None else f"{self.measure}_loaded"
+
+    @property
     def points(self):
         if self.measure == "leakage":
             return [()]

@@ -1006,7 +1006,7 @@ def plan_jobs(cell, function, devices, corner, netlist, ports, kit, reference=No
         if step.kind == "search":
             build = functools.partial(build, reference=(reference or {}).get(step.name))
         body = build(bench, step, points, count)
-        jobs.append(Job(step.name, cell, corner, step.kind, points, body, count, step.measure))
+        jobs.append(Job(step.name, cell, corner, step.kind, points, body, count, step.costed_measure))
     return jobs
 
 

@@ -157,7 +157,7 @@ def project(rows, planned=None, low_supply_factor=None, low_corners=LOW_SUPPLY):
         per_corner = 0.0
         for step in arcs.plan(entry.function).steps:
             groups = entry.groups if step.measure in arcs.CONSTRAINTS else 1
-            per_corner += groups * rates.job(step.measure, len(step.points), devices)
+            per_corner += groups * rates.job(step.costed_measure, len(step.points), devices)
         measured = [row for row in high if row.cell == entry.cell]
         high_supply = sum(row.cpu for row in measured) if measured else per_corner * len(HIGH_SUPPLY)
         if measured and len({row.corner for row in measured}) != corners:
