@@ -351,7 +351,7 @@ Two benches of our own hold the setup, hold and pulse width tables to the load o
 | setup_in_block | `python -m uttile.setup_in_block uttile_tg_lat` | D and CLK each through sg13g2_buf_1 from 0.1 ns ramps and Q into input A of sg13g2_nand2_1 with B high, as in the routed block. A first run measures the slews at the latch's pins. The setup is read from the corner's Liberty at those slews and at the gate pin's capacitance in the kit's Liberty, as OpenSTA reads it. Later runs put D that far before CLK at the latch's pins, rising and then falling, to within 0.5 ps | tg_lat_setup_in_block, Q at least 90 % of the way to the new bit |
 | constraint_loads_CELL | `python -m uttile.constraint_loads CELL` | every setup, hold and pulse width entry at the value a timer reads, in the characteriser's own trial, at both ends of Q's range (0.001 pF and max_capacitance), at each load of the delay grid, and where a table has a load axis, at each of its loads and midway between them | CELL_constraint_loads, no failing entry |
 
-The figures below are from `signoff run signoff/uttile.toml --only spec` on the views of this change on 2026-12-21.
+The figures below are from the fresh-clone .ci/run at 6956fdc on 2026-12-21.
 
 | corner | setup stated in the block, D rising and falling (ns) | Q toward the new bit | failing entries of uttile_tg_lat | of uttile_idice_lat | of uttile_idice_dff |
 | --- | --- | --- | --- | --- | --- |
@@ -379,49 +379,50 @@ The fault latch_hold_sign writes a latch's hold with the wrong sign, and the arc
 
 The characteriser prints the transients and CPU seconds of every cell at every corner, and the total, on every run. It keeps each job's figures in build/characterise/cost.tsv. The CPU seconds are each ngspice process's own user and system time.
 
-The table below is from the fresh-clone run of .ci/run at a32c8cb on 2026-12-20, on 8 cores with 8 workers. The CPU seconds of the same decks differed by up to 30 % between runs on this machine, so the transient counts are the steadier measure.
+The table below is from the fresh-clone run of .ci/run at 6956fdc on 2026-12-21, on 8 cores with 8 workers. The CPU seconds of the same decks differed by up to 30 % between runs on 2026-12-20, and this run's ran about 50 % above that day's, so the transient counts are the steadier measure.
 
 | cell | corner | sweep transients | search transients | CPU s |
 | --- | --- | --- | --- | --- |
-| uttile_idice_dff | typ_1p20V_25C | 30 | 144 (4.5 a point) | 111.1 |
-| uttile_idice_dff | slow_1p08V_125C | 30 | 140 (4.4 a point) | 91.5 |
-| uttile_idice_dff | fast_1p32V_m40C | 30 | 135 (4.2 a point) | 90.0 |
-| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 43.0 |
-| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 37.3 |
-| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 38.0 |
-| uttile_tg_lat | typ_1p20V_25C | 55 | 67 (4.2 a point) | 17.9 |
-| uttile_tg_lat | slow_1p08V_125C | 55 | 71 (4.4 a point) | 17.3 |
-| uttile_tg_lat | fast_1p32V_m40C | 55 | 74 (4.6 a point) | 19.7 |
-| uttile_clkdrv_1 | each corner | 51 | none | 15.3 to 21.8 |
-| uttile_clkdrv_2 | each corner | 51 | none | 26.7 to 32.7 |
-| uttile_clkdrv_4 | each corner | 51 | none | 65.6 to 70.5 |
-| uttile_endcap | each corner | 1 | none | 0.2 |
-| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 1.8 |
-| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 28.8 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 60.1 |
+| uttile_idice_dff | typ_1p20V_25C | 30 | 144 (4.5 a point) | 161.3 |
+| uttile_idice_dff | slow_1p08V_125C | 30 | 140 (4.4 a point) | 146.0 |
+| uttile_idice_dff | fast_1p32V_m40C | 30 | 135 (4.2 a point) | 140.9 |
+| uttile_idice_lat | typ_1p20V_25C | 55 | 68 (4.2 a point) | 56.1 |
+| uttile_idice_lat | slow_1p08V_125C | 55 | 67 (4.2 a point) | 59.8 |
+| uttile_idice_lat | fast_1p32V_m40C | 55 | 71 (4.4 a point) | 59.8 |
+| uttile_tg_lat | typ_1p20V_25C | 55 | 334 (4.2 a point) | 87.1 |
+| uttile_tg_lat | slow_1p08V_125C | 55 | 321 (4.0 a point) | 78.1 |
+| uttile_tg_lat | fast_1p32V_m40C | 55 | 335 (4.2 a point) | 79.6 |
+| uttile_clkdrv_1 | each corner | 51 | none | 23.1 to 25.3 |
+| uttile_clkdrv_2 | each corner | 51 | none | 43.1 to 45.8 |
+| uttile_clkdrv_4 | each corner | 51 | none | 98.4 to 105.1 |
+| uttile_endcap | each corner | 1 | none | 0.2 to 0.3 |
+| sg13g2_buf_1 | typ_1p20V_25C | 26 | none | 2.6 |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 55 | 80 (5.0 a point) | 41.5 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | 30 | 146 (4.6 a point) | 93.6 |
 
-The seven cells at the three corners took 1719 transients and 812.2 CPU s (13.5 core-minutes) by the characteriser's own total, of which the drivers took 5.9. The flop takes 90 to 111 CPU s a corner, against the plan's 45 for a sequential cell at typ 1.2 V, because its 52 devices make every transient about twice as long as the DICE latch's. The finer step and Gear integration of the delay sweeps, which the clock drivers' arcs need, cost more again. Run one after the other at typ_1p20V_25C on 2 workers, the DICE latch and the flop took 162.0 CPU s before that change and 197.0 s after it, 22 % more. With the old step and only the new options the latch took 11 % more, and with the new step and the old options 34 % more, so the step is most of it. In the fresh-clone run at 54ecd2f, before the drivers, the three cells took 1257 transients and 539.0 CPU s. With the method of the release before, the two latches took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.2 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
+The seven cells at the three corners took 2497 transients and 1380.2 CPU s (23.0 core-minutes) by the characteriser's own total, of which the drivers took 8.5. uttile_tg_lat took 1155 transients and 244.8 CPU s, since it searches at five loads of Q, some of them with 18.6 ns transients. In the fresh-clone run at a32c8cb, before those loads and on the faster machine of 2026-12-20, the seven cells took 1719 transients and 812.2 CPU s, and uttile_tg_lat 377 transients and 54.9 CPU s. The flop takes 141 to 161 CPU s a corner in this run (90 to 111 at a32c8cb), against the plan's 45 for a sequential cell at typ 1.2 V, because its 52 devices make every transient about twice as long as the DICE latch's. The finer step and Gear integration of the delay sweeps, which the clock drivers' arcs need, cost more again. Run one after the other at typ_1p20V_25C on 2 workers, the DICE latch and the flop took 162.0 CPU s before that change and 197.0 s after it, 22 % more. With the old step and only the new options the latch took 11 % more, and with the new step and the old options 34 % more, so the step is most of it. In the fresh-clone run at 54ecd2f, before the drivers, the three cells took 1257 transients and 539.0 CPU s. With the method of the release before, the two latches took 4327 transients and 19.7 core-minutes, and the probe of design review R12 counted 9.2 transients a search point where this release takes 4.0 to 4.6. The first points of each search, whose guesses have nothing to follow, take most of them.
 
 `reset` before every transient, which the characteriser used until this release, reloads the circuit. On the DICE latch at typ_1p20V_25C, the data sweep (25 transients) took 9.13 CPU s with a reset before each transient and 8.09 s without, and a constraint search of 25 trials 6.58 s and 3.72 s. Those are the means of three runs of each deck, one after another, on 2026-12-20, with identical figures.
 
-`python -m uttile.cost` (`make cost`) projects the whole planned library at both supplies from the arc plans and the measured cost. Each job costs its points, times the measured transients a point of its kind, times the cell's devices, times the measured CPU seconds per transient and device of its kind at the 1.2 V corners. Drawn cells take their measured cost at the 1.2 V corners. A cell with no device, the end cap, adds its measured cost but stays out of the rates per device. Cells not drawn yet take their devices from the flop, each slice twice its 52, and the PISO slice has three groups of data pins to search. A 0.8 V corner costs 1.9 times a 1.2 V one. That factor is from a probe of both latches at typ_0p80V_25C with every settling window three times as long, which took 1.92 times the CPU of typ_1p20V_25C. The probe was not run at the slow 0.72 V corners, whose windows need more, and the characteriser does not yet run at 0.8 V at all.
+`python -m uttile.cost` (`make cost`) projects the whole planned library at both supplies from the arc plans and the measured cost. Each job costs its points, times the measured transients a point of its kind, times the cell's devices, times the measured CPU seconds per transient and device of its kind at the 1.2 V corners. A search at a load is a kind of its own, since its transients wait up to 18.6 ns for Q. Drawn cells take their measured cost at the 1.2 V corners. A cell with no device, the end cap, adds its measured cost but stays out of the rates per device. Cells not drawn yet take their devices from the flop, each slice twice its 52, and the PISO slice has three groups of data pins to search. A 0.8 V corner costs 1.9 times a 1.2 V one. That factor is from a probe of both latches at typ_0p80V_25C with every settling window three times as long, which took 1.92 times the CPU of typ_1p20V_25C. The probe was not run at the slow 0.72 V corners, whose windows need more, and the characteriser does not yet run at 0.8 V at all.
 
 | cell | projected CPU minutes at both supplies |
 | --- | --- |
-| uttile_idice_lat | 8.94 |
-| uttile_tg_lat | 3.90 |
-| uttile_idice_dff | 19.61 |
-| uttile_slice_sipo | 23.32 |
-| uttile_slice_piso | 33.06 |
-| uttile_slice_pipo | 23.32 |
-| uttile_clkdrv_1 | 3.44 |
-| uttile_clkdrv_2 | 6.18 |
-| uttile_clkdrv_4 | 14.55 |
-| uttile_tiehi, uttile_tielo, uttile_decap, uttile_endcap, uttile_slice_decap | 0.01 each |
-| sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 1.51 together, measured |
-| all | 137.9 core-minutes, and 96.4 without the 0.8 V fast corners |
+| uttile_idice_lat | 13.26 |
+| uttile_tg_lat | 8.51 |
+| uttile_idice_dff | 29.93 |
+| uttile_slice_sipo | 35.39 |
+| uttile_slice_piso | 50.05 |
+| uttile_slice_pipo | 35.39 |
+| uttile_clkdrv_1 | 5.01 |
+| uttile_clkdrv_2 | 9.18 |
+| uttile_clkdrv_4 | 21.58 |
+| uttile_tiehi, uttile_tielo, uttile_decap, uttile_endcap | 0.01 each |
+| uttile_slice_decap | 0.02 |
+| sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 | 2.29 together, measured |
+| all | 210.6 core-minutes, and 148.1 without the 0.8 V fast corners |
 
-The projection is `python -m uttile.cost` on the cost tables of the fresh-clone run at a32c8cb, with the slices scaled from the flop and the drivers at their drawn device counts. CI prints it anew on every run. The run at 0a623ad, with the first, smaller drivers and while a reviewer's runs shared the machine, projected 178.2. The run at 846a709, before the drivers and the finer delay step, projected 121.8 core-minutes with the drivers planned at 8 devices each. Before the slices were scaled from the flop, the runs at 54ecd2f, 38385ca and 846a709 projected 144.7, 149.0 and 128.2 core-minutes with each slice four times the DICE latch's 28 devices. The runs at d139a32, 4c6cbcc and c9f4aec, before the flop was drawn, projected 92.8 to 143.8 core-minutes.
+The projection is `python -m uttile.cost` on the cost tables of the fresh-clone run at 6956fdc, with the slices scaled from the flop and the drivers at their drawn device counts. CI prints it anew on every run. Most of its rise from the 137.9 core-minutes of the run at a32c8cb (96.4 without the 0.8 V fast corners) is the slower machine, since every cell's CPU seconds rose by about half. uttile_tg_lat's share, with its five loads, went from 3.90 to 8.51. The run at 0a623ad, with the first, smaller drivers and while a reviewer's runs shared the machine, projected 178.2. The run at 846a709, before the drivers and the finer delay step, projected 121.8 core-minutes with the drivers planned at 8 devices each. Before the slices were scaled from the flop, the runs at 54ecd2f, 38385ca and 846a709 projected 144.7, 149.0 and 128.2 core-minutes with each slice four times the DICE latch's 28 devices. The runs at d139a32, 4c6cbcc and c9f4aec, before the flop was drawn, projected 92.8 to 143.8 core-minutes.
 
 The projection is over the 60 core-minutes of the architecture's budget, and so is it without the 0.8 V fast corners, the architecture's second cut. It stands on the pending list as miss:characterisation_budget. Most of it is the flop and the slices, with about two and four times the DICE latch's devices.
 
@@ -441,7 +442,7 @@ tests/test_characterise.py holds the characteriser's own tests.
 | second simulations | the leakage of the open latch agrees with an operating point within 2 %, the energy of the D to Q edges at one point with a plain transient within 3 %, and D's charge with the latch closed with a plain transient within 3 % |
 | cost | one job's CPU seconds agree with the children's total within 5 %, and the cost table sums each cell and corner |
 | delay sweeps | a delay deck takes Gear integration and a truncation tolerance of 0.15, and the step ceiling is worked out at a slow input at 1 fF, at 300 fF and at a fast edge |
-| searches at a load | a latch with its output on the loop searches at each load of the delay grid and the others at none, its deck loads Q and waits 18.6 ns at 0.3 pF, its first guess is 1.3 ns there, and every entry of its tables is one resolution past its trial at its own slews and load, with the resolution's 2 ps floor tried just under and over 20 ps |
+| searches at a load | a latch with its output on the loop searches at each load of the delay grid and the others at none, its deck loads Q and waits 18.6 ns at 0.3 pF, its first guess is 1.3 ns there, and every entry of its tables is one resolution past its trial at its own slews and load, with the resolution's 2 ps floor tried just under and over 20 ps, and the cost projection pools them under measures of their own |
 | bench corner | a bench takes `signoff`'s header, supply and corner where `signoff` runs it, and refuses an unknown corner |
 
 tests/test_cost.py holds the projection of a latch to the figure that its comments work out step by step, and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models written out in tests/timings.py, in which every table entry differs, and read a table of three axes back at every point. tests/test_circuits.py holds output_in_loop to the circuits, set exactly where the output drives a gate inside the cell. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again, at one load of a table with a load axis.
@@ -531,21 +532,21 @@ The template is measured from the kit's GDS (sg13g2_inv_1, sg13g2_buf_1 and sg13
 
 ## Build steps and budget
 
-CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at a32c8cb on 2026-12-20, on 8 cores, with an empty HOME. The budget is the architecture's, in core-minutes, for the whole library.
+CI prints the wall time of each step. The times below are from the fresh-clone .ci/run at 6956fdc on 2026-12-21, on 8 cores, with an empty HOME. That run took 77 min 27 s of user time in all. CPU times on this machine ran about 50 % above those of 2026-12-20 for the same decks (the kit's reference cells, which no change since touched, took 137.8 CPU s against 90.7). The budget is the architecture's, in core-minutes, for the whole library.
 
 | step | measured | budget |
 | --- | --- | --- |
-| environment set-up (install), with the Hdl21 venv | 59 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
+| environment set-up (install), with the Hdl21 venv | 69 s | 8 core-minutes, with layouts, LEF, Verilog and extraction |
 | layouts, schematics and LEF | 3 s | in the line above |
-| extraction (`signoff extract`) | 2 s | in the line above |
-| unit tests | 102 s wall. By `time` on pytest in a built tree at a32c8cb on an idle machine, 2 min 50 s and 3 min 0 s of user and system time in two runs, and 4 min 35 s at 0a623ad while other ngspice runs shared the machine (on the pending list as miss:unit_test_budget) | 3 core-minutes |
-| characterisation of the two latches, the flop, the three clock drivers and the end cap | 108 s wall on 8 workers, 13.5 core-minutes by the characteriser's total | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
-| characterisation of the kit's reference cells | 23 s wall on 8 workers, 1.5 core-minutes | in the line above |
-| `signoff run` of signoff/uttile.toml, with seven faults | 267 s | 35 core-minutes, with all configurations |
+| extraction (`signoff extract`) | 3 s | in the line above |
+| unit tests | 125 s wall. By `time` on pytest in a built tree at a32c8cb on an idle machine, 2 min 50 s and 3 min 0 s of user and system time in two runs, and 4 min 35 s at 0a623ad while other ngspice runs shared the machine (on the pending list as miss:unit_test_budget). The tests of the checks under load add about 10 s | 3 core-minutes |
+| characterisation of the two latches, the flop, the three clock drivers and the end cap | 186 s wall on 8 workers, 23.0 core-minutes by the characteriser's total | 60 core-minutes, for every cell and slice at both supplies and the kit's reference cells |
+| characterisation of the kit's reference cells | 35 s wall on 8 workers, 2.3 core-minutes | in the line above |
+| `signoff run` of signoff/uttile.toml, with nine faults | 577 s, of which the spec rows took 250 s and the faults 323 s | 35 core-minutes, with all configurations |
 | `signoff run` of signoff/kit_reference.toml, with one fault | 61 s | in the line above |
-| routed block (`make block`) | 181 s wall on 2 threads, of which the detailed router's pin access took 2 min 55 s (3 min 52 s of CPU). It took 46 s at 0a623ad, before the clock drivers grew for design review D1 | 10 core-minutes, with the reference register |
+| routed block (`make block`) | 227 s wall on 2 threads. It took 181 s at a32c8cb | 10 core-minutes, with the reference register |
 | reference register | not built yet | in the line above |
-| whole .ci/run | about 13 min 26 s (747 s for `make test`, 59 s to install) | 60 minutes of wall time |
+| whole .ci/run | about 21 min 26 s (1217 s for `make test`, 69 s to install) | 60 minutes of wall time |
 
 The characterisation of the planned library is projected over its budget, as the section on cost says, and stands on the pending list as miss:characterisation_budget.
 
