@@ -6,7 +6,7 @@ from uttile import setup_in_block
 from uttile.circuits import load, write_spice
 from uttile.lookup import read
 from uttile.rules import kit_root
-from uttile.setup_in_block import (BenchError, closing_times, gate_capacitance, read_figures, stated_setup, stored)
+from uttile.setup_in_block import BenchError, closing_times, gate_capacitance, measured, stated_setup, stored
 from uttile.timing import Corner
 
 ROOT = Path(__file__).parent.parent
@@ -94,37 +94,25 @@ def test_edges_out_of_order_fail():
         setup_in_block.source_edges((3.0, 4.0), 1.2)
 
 
-# the log
+# the figures
 
-def figures_line(**changed):
-    values = {name: 1e-9 * (number + 1) for number, name in enumerate(setup_in_block.MEASURES)}
-    values.update(changed)
-    return "figures " + " ".join(f"{name}={value}" for name, value in values.items())
-
-
-def test_log_gives_every_measure(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Circuit: x\n" + figures_line() + "\n")
-    assert read_figures(log)["q_second"] == pytest.approx(13e-9)
+def test_a_run_without_every_measure_fails():
+    # ngspice's log itself, garbled, short or with an error, is refused by the characteriser's parse_log, whose
+    # tests are in tests/test_characterise.py
+    figures = {name: 1e-9 for name in setup_in_block.MEASURES}
+    assert measured(figures, "run") is figures
+    del figures["q_first"]
+    with pytest.raises(BenchError, match="run lacks q_first"):
+        measured(figures, "run")
 
 
-@pytest.mark.parametrize("text, message", [
-    ("nothing\n", "0 lines of figures"),
-    (figures_line() + "\n" + figures_line() + "\n", "2 lines of figures"),
-    (figures_line(q_first="$&q_first") + "\n", "unreadable figure 'q_first=\\$&q_first'"),
-    (figures_line().replace(" q_first=4e-09", "").replace("q_first=", "x=") + "\n", "lacks q_first"),
-    ("Error: measure d_rise failed\n" + figures_line() + "\n", "ngspice said 'Error: measure d_rise failed'"),
-])
-def test_garbled_logs_fail(tmp_path, text, message):
-    log = tmp_path / "run.log"
-    log.write_text(text)
-    with pytest.raises(BenchError, match=message):
-        read_figures(log)
-
-
-def test_missing_log_fails(tmp_path):
-    with pytest.raises(BenchError, match="run.log"):
-        read_figures(tmp_path / "run.log")
+def test_the_deck_counts_its_one_transient_and_echoes_every_measure():
+    deck = setup_in_block.write_deck("uttile_tg_lat", ["D", "CLK", "Q", "VDD", "VSS"], (3.0, 8.0), 1.2, [],
+                                     "cell.spice", kit_root())
+    assert "set budget = 1" in deck and 'echo "transient $count"' in deck
+    result = [line for line in deck.splitlines() if line.startswith('echo "result 0 ')]
+    assert len(result) == 1
+    assert all(f"{name}=$&{name}" in result[0] for name in setup_in_block.MEASURES)
 
 
 # placing D at the setup
@@ -133,7 +121,7 @@ def fake_runs(monkeypatch, library, offset):
     """ngspice replaced: a calibration run, then runs that put D offset ns further from CLK than the setup."""
     calls = []
 
-    def simulate(cell, ports, close_times, vdd, header_lines, netlist, kit, folder, ngspice):
+    def simulate(cell, ports, close_times, corner, header_lines, netlist, kit, folder, ngspice):
         calls.append(close_times)
         figures = {"d_rise": 1.0e-9, "d_fall": 6.0e-9, "source_d_rise": 0.95e-9, "source_d_fall": 5.95e-9,
                    "clock_first": 3.05e-9, "clock_second": 8.05e-9, "source_clock_first": 3.0e-9,

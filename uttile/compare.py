@@ -105,15 +105,15 @@ def parse(path):
     return libraries[0]
 
 
-def _numbers(text):
+def numbers(text):
     return [float(value) for value in text.replace("\\", " ").replace('"', " ").replace(",", " ").split()]
 
 
 def lookup(table, slew, load, where):
     """The table's entry at one input slew and one load, which must be points of its grid. A table of slew alone is
     read between its points too."""
-    index_1 = _numbers(table.attributes["index_1"][0])
-    rows = [_numbers(row) for row in table.attributes["values"]]
+    index_1 = numbers(table.attributes["index_1"][0])
+    rows = [numbers(row) for row in table.attributes["values"]]
     if "index_2" not in table.attributes and slew not in index_1:
         return _between(index_1, rows[0], slew, where)
     try:
@@ -122,7 +122,7 @@ def lookup(table, slew, load, where):
         raise CompareError(f"{where}: slew {slew} ns is not on its grid {index_1}") from None
     if "index_2" not in table.attributes:
         return rows[0][row]
-    index_2 = _numbers(table.attributes["index_2"][0])
+    index_2 = numbers(table.attributes["index_2"][0])
     try:
         column = index_2.index(load)
     except ValueError:

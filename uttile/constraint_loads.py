@@ -71,17 +71,22 @@ def _tables(function):
     return found
 
 
+def searches(function):
+    """Each search of the cell's plan by its name without a load, as first planned."""
+    found = {}
+    for step in arcs.plan(function).steps:
+        if step.kind == "search":
+            found.setdefault(arcs.unloaded_name(step), step)
+    return found
+
+
 def entries(library, cell, function):
-    """Every trial of the check, by search step and load."""
-    plan = arcs.plan(function)
+    """Every trial of the check, by search and load."""
     output = function.output
     most = output_capacitance(library, cell, output)
     tables = _tables(function)
     found = {}
-    for step in plan.steps:
-        if step.kind != "search" or step.load not in (None, arcs.LOOP_OUTPUT_LOADS[0]):
-            continue
-        name = arcs.unloaded_name(step)
+    for name, step in searches(function).items():
         for pin, timing_type, related, attribute, side, sign in tables[name]:
             table, related_output = check_table(library, cell, pin, timing_type, related, attribute)
             where = f"{cell} {pin} {timing_type} {attribute}"
@@ -131,12 +136,10 @@ def run(cell, netlist, corner, liberty, out, kit=None, workers=1, ngspice="ngspi
         raise CheckError(f"{cell} is not a latch or a flop")
     library = read(liberty)
     bench = Bench(cell, function, _ports(netlist, cell), corner, Path(netlist).resolve(), kit, models)
-    plan = arcs.plan(function)
-    steps = {step.name: step for step in plan.steps}
+    steps = searches(function)
     jobs = []
     for (name, load_value), trials in entries(library, cell, function).items():
-        step = steps.get(name) or steps[arcs.loaded_name(name, arcs.LOOP_OUTPUT_LOADS[0])]
-        body = deck(bench, step, load_value, trials)
+        body = deck(bench, steps[name], load_value, trials)
         job = Job(f"{name}_at_{load_value:g}pf", cell, corner, "check", trials, body, len(trials))
         jobs.append(job)
     run_jobs(jobs, out, kit, workers, ngspice)

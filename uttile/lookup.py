@@ -1,6 +1,6 @@
 """Liberty tables read at any point, as a timer reads them."""
 
-from uttile.compare import CompareError, parse
+from uttile.compare import CompareError, numbers, parse
 
 class TableError(Exception):
     pass
@@ -8,7 +8,7 @@ class TableError(Exception):
 
 def _numbers(text, where):
     try:
-        return [float(word) for word in text.replace("\\", " ").replace('"', " ").replace(",", " ").split()]
+        return numbers(text)
     except ValueError:
         raise TableError(f"{where}: '{text.strip()}' is not a list of numbers") from None
 
@@ -34,8 +34,8 @@ def pin_group(library, cell, pin):
 def check_table(library, cell, pin, timing_type, related, attribute):
     """The table of one timing check on a pin, such as the rise_constraint of D's setup_falling to CLK."""
     where = f"{cell} {pin} {timing_type} to {related}"
-    checks = [group for group in pin_group(library, cell, pin).children("timing") if group.attributes.get("timing_type") == timing_type
-              and group.attributes.get("related_pin") == related]
+    checks = [group for group in pin_group(library, cell, pin).children("timing")
+              if group.attributes.get("timing_type") == timing_type and group.attributes.get("related_pin") == related]
     if len(checks) != 1:
         raise TableError(f"{where}: {len(checks)} timing groups, not one")
     tables = checks[0].children(attribute)
@@ -44,44 +44,41 @@ def check_table(library, cell, pin, timing_type, related, attribute):
     return tables[0], checks[0].attributes.get("related_output_pin")
 
 
-def axis(library, table, variable, where="table"):
-    """The points of the table's axis of one variable."""
+def _axes(library, table, where):
+    """Each variable of the table's template with the points of its axis, in the template's order."""
     template = _template(library, table.arguments[0], where)
-    number = 1
-    while f"variable_{number}" in template.attributes:
-        if template.attributes[f"variable_{number}"] == variable:
-            source = table.attributes.get(f"index_{number}") or template.attributes.get(f"index_{number}")
-            if not source:
-                raise TableError(f"{where}: no index_{number} for {variable}")
-            return _numbers(source[0], where)
-        number += 1
-    raise TableError(f"{where}: the table has no axis {variable}")
-
-
-def value(library, table, point, where="table"):
-    """The table's value at point, a dict from the template's variables to numbers. Each axis is read linearly
-    between its two nearest points, and beyond its ends along its end segment, as OpenSTA does."""
-    template = _template(library, table.arguments[0], where)
-    variables = []
-    number = 1
-    while f"variable_{number}" in template.attributes:
-        variables.append(template.attributes[f"variable_{number}"])
-        number += 1
-    if not variables:
-        raise TableError(f"{where}: template {table.arguments[0]} names no variable")
     axes = []
-    for number, variable in enumerate(variables, 1):
-        key = f"index_{number}"
+    while f"variable_{len(axes) + 1}" in template.attributes:
+        key = f"index_{len(axes) + 1}"
+        variable = template.attributes[f"variable_{len(axes) + 1}"]
         source = table.attributes.get(key) or template.attributes.get(key)
         if not source:
             raise TableError(f"{where}: no {key} for {variable}")
         index = _numbers(source[0], where)
         if not index or any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise TableError(f"{where}: {key} is empty or does not rise")
-        if variable not in point:
-            raise TableError(f"{where}: no value given for {variable}")
-        axes.append((index, point[variable]))
-    unknown = set(point) - set(variables)
+        axes.append((variable, index))
+    if not axes:
+        raise TableError(f"{where}: template {table.arguments[0]} names no variable")
+    return axes
+
+
+def axis(library, table, variable, where="table"):
+    """The points of the table's axis of one variable."""
+    for name, index in _axes(library, table, where):
+        if name == variable:
+            return index
+    raise TableError(f"{where}: the table has no axis {variable}")
+
+
+def value(library, table, point, where="table"):
+    """The table's value at point, a dict from the template's variables to numbers. Each axis is read linearly
+    between its two nearest points, and beyond its ends along its end segment, as OpenSTA does."""
+    axes = _axes(library, table, where)
+    missing = [variable for variable, _ in axes if variable not in point]
+    if missing:
+        raise TableError(f"{where}: no value given for {', '.join(missing)}")
+    unknown = set(point) - {variable for variable, _ in axes}
     if unknown:
         raise TableError(f"{where}: the table has no axis {', '.join(sorted(unknown))}")
 
@@ -90,15 +87,16 @@ def value(library, table, point, where="table"):
     for text in table.attributes.get("values", []):
         flat += _numbers(text, where)
     size = 1
-    for index, _ in axes:
+    for _, index in axes:
         size *= len(index)
     if len(flat) != size:
         raise TableError(f"{where}: {len(flat)} values, not {size}")
 
     corners = [(1.0, 0)]
-    for index, at in axes:
+    for variable, index in axes:
         if len(index) == 1:
             continue
+        at = point[variable]
         segment = 0
         while segment < len(index) - 2 and at > index[segment + 1]:
             segment += 1

@@ -1,13 +1,11 @@
 """A latch's setup as the routed block drives and loads it: D and CLK each through sg13g2_buf_1, Q into input A of
 sg13g2_nand2_1 with B high."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from uttile.characterise import CharacteriseError, bench_parser, bench_setting, spiceinit
+from uttile.characterise import (CharacteriseError, Job, _control_end, _control_start, _count, _ports, bench_parser,
+                                 bench_setting, run_job)
 from uttile.lookup import TableError, check_table, pin_group, read, value
 from uttile.rules import RuleError, kit_root
 
@@ -104,7 +102,8 @@ def write_deck(cell, ports, close_times, vdd, header_lines, netlist, kit):
         f"xdriver_clk clk source_clk vdd vss {DRIVER}",
         f"xcell {' '.join(nodes[port] for port in ports)} {cell}",
         f"xgate y q vdd vdd vss {GATE}",
-        ".control",
+        *_control_start(1),
+        *_count(),
         f"tran {STEP_NS}n {stop:.6g}n 0 {STEP_NS}n",
         f"meas tran d_rise when v(d)={half:g} rise=1",
         f"meas tran d_fall when v(d)={half:g} fall=1",
@@ -119,50 +118,24 @@ def write_deck(cell, ports, close_times, vdd, header_lines, netlist, kit):
         f"meas tran source_clock_second when v(source_clk)={half:g} fall=2",
         f"meas tran q_first find v(q) at={first + JUDGE_AFTER_NS:.6g}n",
         f"meas tran q_second find v(q) at={stop - STEP_NS:.6g}n",
-        'echo "figures ' + " ".join(f"{name}=$&{name}" for name in MEASURES) + '"',
-        ".endc",
-        ".end",
-        "",
+        'echo "result 0 ' + " ".join(f"{name}=$&{name}" for name in MEASURES) + '"',
+        *_control_end(),
     ]
     return "\n".join(lines)
 
 
-def read_figures(log):
-    """The measures that the deck echoes, in seconds and volts."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"{log}: {error.strerror}") from None
-    for line in text.splitlines():
-        if line.startswith("Error") or "failed" in line.lower() and "meas" in line.lower():
-            raise BenchError(f"ngspice said '{line.strip()}', see {log}")
-    found = [line for line in text.splitlines() if line.startswith("figures ")]
-    if len(found) != 1:
-        raise BenchError(f"{log} holds {len(found)} lines of figures, not one")
-    figures = {}
-    for word in found[0].split()[1:]:
-        match = re.fullmatch(r"(\w+)=(\S+)", word)
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except (AttributeError, ValueError):
-            raise BenchError(f"{log}: unreadable figure '{word}'") from None
+def measured(figures, label):
     missing = [name for name in MEASURES if name not in figures]
     if missing:
-        raise BenchError(f"{log} lacks {', '.join(missing)}")
+        raise BenchError(f"{label} lacks {', '.join(missing)}")
     return figures
 
 
-def simulate(cell, ports, close_times, vdd, header_lines, netlist, kit, folder, ngspice):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(write_deck(cell, ports, close_times, vdd, header_lines, netlist, kit))
-    (folder / ".spiceinit").write_text(spiceinit(kit))
-    log = folder / "run.log"
-    with open(log, "w") as output:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed with exit {result.returncode}, see {log}")
-    return read_figures(log)
+def simulate(cell, ports, close_times, corner, header_lines, netlist, kit, folder, ngspice):
+    """One run of the deck, through the characteriser's job runner, and its measures in seconds and volts."""
+    body = write_deck(cell, ports, close_times, corner.vdd, header_lines, netlist, kit)
+    job = run_job(Job(folder.name, cell, corner, "bench", [()], body, 1), folder, kit, ngspice)
+    return measured(job.results[0], job.label)
 
 
 def closing_times(calibration, setups):
@@ -187,14 +160,7 @@ def stored(figures, vdd):
 
 def run(cell, netlist, corner, liberty, kit_liberty, out, header_lines=None, ngspice="ngspice"):
     kit = kit_root()
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"{netlist}: {error.strerror}") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
-    if not match:
-        raise BenchError(f"{netlist} has no subcircuit {cell}")
-    ports = match.group(1).split()
+    ports = _ports(netlist, cell)
     if header_lines is None:
         header_lines = [f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
                         f".temp {corner.temp:g}"]
@@ -203,8 +169,8 @@ def run(cell, netlist, corner, liberty, kit_liberty, out, header_lines=None, ngs
     vdd = corner.vdd
 
     # buffers' delays and slews at the latch's pins
-    calibration = simulate(cell, ports, CALIBRATION_CLOSE_NS, vdd, header_lines, netlist, kit, out / "calibration",
-                           ngspice)
+    calibration = simulate(cell, ports, CALIBRATION_CLOSE_NS, corner, header_lines, netlist, kit,
+                           out / "calibration", ngspice)
     ns = 1e9
     clock_slew = calibration["clock_slew"] * ns
     loads = {edge: gate_capacitance(kit_library, edge) for edge in ("rise", "fall")}
@@ -216,7 +182,7 @@ def run(cell, netlist, corner, liberty, kit_liberty, out, header_lines=None, ngs
     # corrected by what each run measured, a few runs at most.
     close_times = closing_times(calibration, setups)
     for attempt in range(1, PLACEMENT_RUNS + 1):
-        figures = simulate(cell, ports, close_times, vdd, header_lines, netlist, kit, out / f"setup_{attempt}",
+        figures = simulate(cell, ports, close_times, corner, header_lines, netlist, kit, out / f"setup_{attempt}",
                            ngspice)
         separations = {"rise": (figures["clock_first"] - figures["d_rise"]) * ns,
                        "fall": (figures["clock_second"] - figures["d_fall"]) * ns}

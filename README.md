@@ -447,7 +447,7 @@ tests/test_characterise.py holds the characteriser's own tests.
 
 tests/test_cost.py holds the projection of a latch to the figure that its comments work out step by step, and refuses a garbled, empty or missing table and a count out of range. tests/test_liberty.py and tests/test_verilog.py check the writers on timing models written out in tests/timings.py, in which every table entry differs, and read a table of three axes back at every point. tests/test_circuits.py holds output_in_loop to the circuits, set exactly where the output drives a gate inside the cell. `signoff`'s arcs check simulates the delays, slews, constraints and pulse widths again, at one load of a table with a load axis.
 
-tests/test_lookup.py holds the Liberty reader of the two checks below to values worked out in its comments, between points, beyond the last load and with a template that puts the clock's axis first, and refuses a short or garbled table, a falling index, a missing template and a missing cell, pin, group or axis. tests/test_setup_in_block.py works the bench's closing times out by hand, takes the lesser write with unequal levels in both orders, places D within 0.49 ps and fails at 0.51 ps after four runs, refuses garbled logs, and runs the schematic latch with setups of 1 ns, which store, and of 5 ps, which do not. tests/test_constraint_loads.py checks the loads tried, the entries read from a written library by hand, a table tied to another output and a missing one, and one entry of the check against a plain transient of its own at 0.25 ns, which stores, and 0.1 ns, which does not, with Q's levels within 0.05 V.
+tests/test_lookup.py holds the Liberty reader of the checks under load to values that its comments calculate, between points, beyond the last load and with a template that puts the clock's axis first, and refuses a short or garbled table, a falling index, a missing template and a missing cell, pin, group or axis. tests/test_setup_in_block.py holds the bench's closing times to a calculation in its comments, takes the lesser write with unequal levels in both orders, places D within 0.49 ps and fails at 0.51 ps after four runs, refuses a run that lacks a measure, and runs the schematic latch with setups of 1 ns, which store, and of 5 ps, which do not. The bench runs its decks through the characteriser's job runner, whose tests refuse a garbled or failed log. tests/test_constraint_loads.py checks the loads tried, the entries read from a written library against figures its comments calculate, a table tied to another output and a missing one, and one entry of the check against a plain transient of its own at 0.25 ns, which stores, and 0.1 ns, which does not, with Q's levels within 0.05 V.
 
 ### The latches beside the kit's latch
 
