@@ -320,7 +320,7 @@ The guesses start from the middle of each final bracket. A search that reaches t
 
 ### Conventions
 
-The tables follow the kit's conventions. Delays run from 50 % to 50 % of the supply, slews from 20 to 80 %, in ns and pF. An input is a straight ramp. The delay sweeps take Gear integration with a truncation tolerance of 0.15, and a time step of at most 5 ps plus 0.25 ps a fF of load. With ngspice's defaults, the clock drivers' output slews at 300 fF and at input slews past 0.3 ns came out up to 17 % slow in `signoff`'s arcs check, since their outputs switch much faster than their inputs.
+The tables follow the kit's conventions. Delays run from 50 % to 50 % of the supply, slews from 20 to 80 %, in ns and pF. An input is a straight ramp. A cell with two outputs has the tables of each output taken with the other output at 0.001 pF, so on a spine, where both outputs of a clock driver are loaded, CLKB's delay differs from its tables. The delay sweeps take Gear integration with a truncation tolerance of 0.15, and a time step of at most 5 ps plus 0.25 ps a fF of load. With ngspice's defaults, the clock drivers' output slews at 300 fF and at input slews past 0.3 ns came out up to 17 % slow in `signoff`'s arcs check, since their outputs switch much faster than their inputs.
 
 | figure | definition |
 | --- | --- |
