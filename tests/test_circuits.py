@@ -1,10 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from uttile.circuits import Circuit, CircuitError, load, write_spice
+from uttile.circuits import Circuit, CircuitError, Flop, Latch, load, write_spice
 
 
 def test_latch_description(tmp_path):
-    from pathlib import Path
     circuit = load(Path(__file__).parent.parent / "cells" / "uttile_idice_lat")
     assert circuit.ports == ["D", "CLK", "Q", "VDD", "VSS"]
     assert {"w4", "q1", "w3", "q3", "u1", "d1", "u3", "d3", "clkb1", "clkb3"} <= circuit.nets()
@@ -15,7 +16,6 @@ def test_latch_description(tmp_path):
 
 
 def test_flop_description():
-    from pathlib import Path
     circuit = load(Path(__file__).parent.parent / "cells" / "uttile_idice_dff")
     assert circuit.ports == ["D", "CLK", "Q", "VDD", "VSS"]
     assert len(circuit.devices) == 52
@@ -40,7 +40,6 @@ def test_flop_description():
 @pytest.mark.parametrize("name, fingers", [("uttile_clkdrv_1", (2, 2, 4)), ("uttile_clkdrv_2", (2, 4, 8)),
                                            ("uttile_clkdrv_4", (2, 10, 20))])
 def test_clock_driver_description(name, fingers):
-    from pathlib import Path
     circuit = load(Path(__file__).parent.parent / "cells" / name)
     assert circuit.ports == ["CK", "CLK", "CLKB", "VDD", "VSS"]
     assert circuit.function.sense("CLK") == "positive_unate"
@@ -89,8 +88,6 @@ def test_missing_or_wrong_description(tmp_path):
 
 
 def test_output_in_loop_marks_exactly_the_latches_whose_output_drives_a_gate():
-    from pathlib import Path
-    from uttile.circuits import Flop, Latch
     cells = Path(__file__).parent.parent / "cells"
     seen = {}
     for folder in sorted(cells.iterdir()):

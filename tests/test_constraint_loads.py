@@ -10,7 +10,7 @@ from uttile.characterise import Bench, Job, run_jobs, spiceinit
 from uttile.circuits import Latch, load, write_spice
 from uttile.constraint_loads import CheckError, Entry, deck, entries, loads_to_try, main, output_capacitance
 from uttile.liberty import write_library
-from uttile.lookup import read
+from uttile.lookup import TableError, read
 from uttile.rules import kit_root
 from uttile.timing import Corner
 
@@ -91,7 +91,6 @@ def test_table_related_to_another_output_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     timing = loaded_latch_timing()
     timing.pulses = []
-    from uttile.lookup import TableError
     with pytest.raises(TableError, match="min_pulse_width to CLK: 0 timing groups"):
         entries(written(tmp_path, timing), "uttile_latch", LOOP_LATCH)
 

@@ -1,7 +1,7 @@
 import pytest
 
 from tests.timings import (ARC_KEYS, CLOCK_SLEWS, CORNER, DATA_SLEWS, LOADS, SLEWS, arc_tables, buffer_timing,
-                           decap_timing, flop_timing, latch_timing, loaded_latch_timing, table, tie_timing)
+                           decap_timing, flop_timing, latch_timing, loaded_latch_timing, tie_timing)
 from uttile.compare import latch_figures, parse
 from uttile.liberty import library_name, write_library
 from uttile.lookup import check_table, value

@@ -4,7 +4,7 @@ import pytest
 
 from uttile import setup_in_block
 from uttile.circuits import load, write_spice
-from uttile.lookup import read
+from uttile.lookup import TableError, read
 from uttile.rules import kit_root
 from uttile.setup_in_block import BenchError, closing_times, gate_capacitance, measured, stated_setup, stored
 from uttile.timing import Corner
@@ -59,7 +59,6 @@ def test_setup_related_to_another_output_fails(cases, tmp_path):
 
 
 def test_load_axis_without_its_output_fails(cases, tmp_path):
-    from uttile.lookup import TableError
     library = read(variant(cases, tmp_path, 'related_output_pin : "Q";\n        timing_type : setup_falling;',
                            'timing_type : setup_falling;'))
     with pytest.raises(TableError, match="no value given for related_out_total_output_net_capacitance"):

@@ -121,6 +121,11 @@ def bench_corner(limits, name=None):
     return corner, [f".include {os.environ['SIGNOFF_HEADER']}"]
 
 
+def model_lines(kit, corner):
+    """The kit's models and the temperature of a corner, where signoff gives no header."""
+    return [f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}"]
+
+
 def bench_parser(prog, folder):
     """The options of a bench that signoff runs for one cell at each corner."""
     parser = argparse.ArgumentParser(prog=prog)
@@ -257,13 +262,10 @@ class Bench:
 
     def header(self, title, rest, loads=None):
         corner = self.corner
-        models = self.models or [f".lib {self.kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}"]
-        temperature = [] if self.models else [f".temp {corner.temp:g}"]
         lines = [
             f"* {self.cell} {title} at {corner.name}",
-            *models,
+            *(self.models or model_lines(self.kit, corner)),
             f".include {self.netlist}",
-            *temperature,
             f"xcell {' '.join(port.lower() for port in self.ports)} {self.cell}",
             f"vvdd vdd 0 {self.vdd:g}",
             "vvss vss 0 0",

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from uttile.characterise import CharacteriseError, bench_parser, bench_setting, spiceinit
+from uttile.characterise import CharacteriseError, bench_parser, bench_setting, model_lines, spiceinit
 from uttile.circuits import load
 from uttile.rules import Rules, kit_root
 from uttile.template import measure
@@ -368,9 +368,7 @@ def run(cell, netlist, corner, out, slices=None, header_lines=None, ngspice="ngs
     wiring = net_capacitance(flop_netlist, "CLK") / 2
     pitch = BIT_PITCH_SITES * measure(rules=rules).site_width
     ports = subckt_ports(netlist, cell)
-    if header_lines is None:
-        header_lines = [f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
-                        f".temp {corner.temp:g}"]
+    header_lines = header_lines or model_lines(kit, corner)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     data = out / "waves.txt"

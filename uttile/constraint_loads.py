@@ -140,7 +140,7 @@ def run(cell, netlist, corner, liberty, out, kit=None, workers=1, ngspice="ngspi
     jobs = []
     for (name, load_value), trials in entries(library, cell, function).items():
         body = deck(bench, steps[name], load_value, trials)
-        job = Job(f"{name}_at_{load_value:g}pf", cell, corner, "check", trials, body, len(trials))
+        job = Job(arcs.loaded_name(name, load_value), cell, corner, "check", trials, body, len(trials))
         jobs.append(job)
     run_jobs(jobs, out, kit, workers, ngspice)
     failures = []

@@ -2,6 +2,7 @@
 
 from uttile.compare import CompareError, numbers, parse
 
+
 class TableError(Exception):
     pass
 

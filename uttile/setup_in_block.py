@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from uttile.characterise import (CharacteriseError, Job, _control_end, _control_start, _count, _ports, bench_parser,
-                                 bench_setting, run_job)
+                                 bench_setting, model_lines, run_job)
 from uttile.lookup import TableError, check_table, pin_group, read, value
 from uttile.rules import RuleError, kit_root
 
@@ -161,9 +161,7 @@ def stored(figures, vdd):
 def run(cell, netlist, corner, liberty, kit_liberty, out, header_lines=None, ngspice="ngspice"):
     kit = kit_root()
     ports = _ports(netlist, cell)
-    if header_lines is None:
-        header_lines = [f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
-                        f".temp {corner.temp:g}"]
+    header_lines = header_lines or model_lines(kit, corner)
     library, kit_library = read(liberty), read(kit_liberty)
     out = Path(out)
     vdd = corner.vdd
